@@ -1,0 +1,1 @@
+"""kosmorad: sizing and layout of a radiation-tolerant 6T SRAM cell on SKY130 thick-oxide devices."""
