@@ -1,0 +1,43 @@
+# kosmorad: sizing, layout and sign-off of the kr_miller bit cell
+
+PYTHON_BASE ?= python3
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+CONFIG := signoff/miller.toml
+
+.PHONY: setup size firstcut netlist layout build signoff test clean
+
+# install the package and its test tools into a local venv
+setup: $(STAMP)
+
+$(STAMP): pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# main job: first cut, netlist and layout, then the cell size
+size: $(STAMP)
+	$(PYTHON) -m kosmorad size
+
+firstcut: $(STAMP)
+	$(PYTHON) -m kosmorad firstcut
+
+netlist: $(STAMP)
+	$(PYTHON) -m kosmorad netlist
+
+layout: $(STAMP)
+	$(PYTHON) -m kosmorad layout
+
+# every view that sign-off reads, from the committed design point
+build: netlist layout
+
+signoff: build
+	signoff run $(CONFIG)
+
+test: $(STAMP)
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

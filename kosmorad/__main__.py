@@ -1,0 +1,7 @@
+"""Run the kosmorad command line with python -m kosmorad"""
+
+import sys
+
+from .cli import main
+
+sys.exit(main())

@@ -1,0 +1,85 @@
+"""kosmorad command line"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import design, firstcut, netlist, spec
+from .devices import KitError
+from .layout import bitcell, gds, geometry
+
+DESIGN_POINT = Path("design") / "kr_miller.toml"
+SCHEMATIC = Path("cells") / "kr_miller.spice"
+LAYOUT = Path("build") / "gds" / "kr_miller.gds"
+
+
+def _root(arguments):
+    return Path(arguments.root)
+
+
+def run_firstcut(arguments):
+    root = _root(arguments)
+    specification = spec.load(root)
+    cut = firstcut.write(specification, root / DESIGN_POINT)
+    print(f"firstcut: wrote {DESIGN_POINT} (pass gate {cut.pass_gate} um, pull-down {cut.pull_down} um, "
+          f"pull-up {cut.pull_up} um, capm {cut.capm_w} x {cut.capm_l} um)")
+
+
+def run_netlist(arguments):
+    root = _root(arguments)
+    point = design.load(root / DESIGN_POINT)
+    netlist.write(point, DESIGN_POINT.as_posix(), root / SCHEMATIC)
+    print(f"netlist: wrote {SCHEMATIC}")
+
+
+def cell_geometry(point):
+    return geometry.bitcell(point.pass_gate.w_um, point.pull_down.w_um, point.pull_up.w_um,
+                            point.capacitor.w_um, point.capacitor.l_um)
+
+
+def run_layout(arguments):
+    root = _root(arguments)
+    point = design.load(root / DESIGN_POINT)
+    shape = cell_geometry(point)
+    gds.write(bitcell.draw(shape), root / LAYOUT)
+    print(f"layout: wrote {LAYOUT}, {shape.width / 1000:.3f} x {shape.height / 1000:.3f} um")
+
+
+def run_size(arguments):
+    # read every input before anything is written
+    root = _root(arguments)
+    spec.load(root)
+    run_firstcut(arguments)
+    run_netlist(arguments)
+    run_layout(arguments)
+    shape = cell_geometry(design.load(root / DESIGN_POINT))
+    capm = shape.capm
+    print(f"size: kr_miller is {shape.width / 1000:.3f} x {shape.height / 1000:.3f} um, "
+          f"{shape.area_um2:.3f} um2 a bit, capm {capm.width / 1000:.3f} x {capm.height / 1000:.3f} um")
+
+
+COMMANDS = {
+    "firstcut": (run_firstcut, "write the first-cut design point"),
+    "netlist": (run_netlist, "write the schematic netlist from the design point"),
+    "layout": (run_layout, "draw the bit cell from the design point"),
+    "size": (run_size, "first cut, netlist and layout, then print the cell size"),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="kosmorad", description=__doc__)
+    parser.add_argument("--root", default=".", help="project folder (default: the current folder)")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, (function, text) in COMMANDS.items():
+        commands.add_parser(name, help=text).set_defaults(function=function)
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.function(arguments)
+    except (spec.SpecError, design.DesignError, geometry.GeometryError, KitError) as error:
+        print(f"kosmorad {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

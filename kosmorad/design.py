@@ -1,0 +1,79 @@
+"""Design point reader"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Any
+
+from kosmorad.devices import GRID_UM, LENGTH_UM, MIN_CAPM_UM, MIN_WIDTH_UM, on_grid
+from kosmorad.spec import REPOSITORY, Table, read_toml
+
+DEFAULT = Path("design") / "kr_miller.toml"
+DEVICES = ("pass_gate", "pull_down", "pull_up")
+SIZES = ("w_um", "l_um")
+TOLERANCE_UM = 1e-9
+
+
+class DesignError(ValueError):
+    """A design point that is missing, garbled or not drawable"""
+
+
+@dataclass(frozen=True)
+class Device:
+    w_um: float
+    l_um: float
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    w_um: float
+    l_um: float
+
+
+@dataclass(frozen=True)
+class DesignPoint:
+    cell: str
+    pass_gate: Device
+    pull_down: Device
+    pull_up: Device
+    capacitor: Capacitor
+    extra: dict[str, Any] = field(default_factory=dict)
+
+
+def load(path: Path | str | None = None) -> DesignPoint:
+    """Read and check one design point"""
+    path = REPOSITORY / DEFAULT if path is None else Path(path)
+    top = Table(path, read_toml(path, DesignError), error=DesignError)
+
+    cell = top.text("cell")
+    devices = {}
+    for name in DEVICES:
+        table = top.table(name)
+        width, length = _sizes(table, {"w_um": MIN_WIDTH_UM, "l_um": LENGTH_UM}, "device")
+        devices[name] = Device(width, length)
+
+    table = top.table("capacitor")
+    width, length = _sizes(table, {"w_um": MIN_CAPM_UM, "l_um": MIN_CAPM_UM}, "capacitor")
+    capacitor = Capacitor(width, length)
+
+    # Keep further tables unchecked
+    known = {"cell", "capacitor", *DEVICES}
+    extra = {key: value for key, value in top.data.items() if key not in known}
+    return DesignPoint(cell, capacitor=capacitor, extra=extra, **devices)
+
+
+def _sizes(table: Table, least: dict[str, float], what: str) -> tuple[float, float]:
+    for key in table.data:
+        if key not in SIZES:
+            table.fail(key, f"unknown key, a {what} holds only {' and '.join(SIZES)}")
+
+    sizes = []
+    for key in SIZES:
+        value = table.number(key)
+        if value < least[key] - TOLERANCE_UM:
+            table.fail(key, f"{value:g} um is under the {least[key]:g} um minimum")
+        if not on_grid(value):
+            table.fail(key, f"{value:g} um is off the {GRID_UM * 1000:g} nm grid")
+        sizes.append(value)
+    return sizes[0], sizes[1]

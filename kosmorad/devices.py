@@ -1,0 +1,189 @@
+"""Thick-oxide device facts"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+GRID_UM = 0.005
+MIN_WIDTH_UM = 0.42
+LENGTH_UM = 0.5
+MIN_CAPM_UM = 1.0
+
+# saturation current per um at W 1 um, L 0.5 um, 3.3 V and 27 C, measured in the tt section
+IDSAT_TT_UA_PER_UM = {NFET: 346.0, PFET: 158.0}
+
+# thick-oxide gate capacitance, from toxe = 11.6 nm in the model cards
+OXIDE_FF_PER_UM2 = 2.97
+
+# MIM density (fF/um2) and the growth of each side (um) at the three corners
+MIM_CORNERS = {"low": (1.78, 0.055), "nominal": (2.0, 0.15), "high": (2.23, 0.245)}
+
+PDK_FOLDER = "sky130A"
+NGSPICE = "ngspice"
+TIMEOUT_S = 300
+
+# Copy the kit's spinit settings, because ngspice reads .spiceinit from the run folder
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+
+FIGURE = re.compile(r"^idsat(\d+)\s*=\s*(\S+)\s*$", re.MULTILINE)
+ERROR = re.compile(r"^\s*error\b.*$", re.MULTILINE | re.IGNORECASE)
+SECTION = re.compile(r"^\.lib\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that gave no usable figure"""
+
+
+class KitError(RuntimeError):
+    """The process kit cannot be found"""
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set; point it at the folder that holds sky130A")
+    return Path(root)
+
+
+def model_library() -> Path:
+    return pdk_root() / PDK_FOLDER / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def sections() -> tuple[str, ...]:
+    """Corner sections that the combined model library defines"""
+    return tuple(SECTION.findall(model_library().read_text()))
+
+
+def on_grid(value_um: float) -> bool:
+    steps = round(value_um / GRID_UM)
+    return abs(value_um - steps * GRID_UM) <= 1e-9
+
+
+def idsat_ua(
+    device: str,
+    process: str,
+    w_um: float = 1.0,
+    l_um: float = LENGTH_UM,
+    vdd: float = 3.3,
+    temp: float = 27,
+) -> float:
+    """Saturation current magnitude in uA at Vgs = Vds = vdd, bulk tied to source"""
+    return idsat_table_ua(process, (device,), w_um, l_um, vdd, temp)[device]
+
+
+def idsat_table_ua(
+    process: str,
+    devices: tuple[str, ...] = (NFET, PFET),
+    w_um: float = 1.0,
+    l_um: float = LENGTH_UM,
+    vdd: float = 3.3,
+    temp: float = 27,
+) -> dict[str, float]:
+    """Idsat in uA of several devices from one ngspice run of one kit section"""
+    devices = tuple(dict.fromkeys(devices))
+    deck = _idsat_deck(process, devices, w_um, l_um, vdd, temp)
+    output = _run(deck)
+    figures = _idsat_figures(output, len(devices))
+    return dict(zip(devices, figures))
+
+
+def _polarity(device: str) -> str:
+    if "__nfet" in device:
+        return "n"
+    if "__pfet" in device:
+        return "p"
+    raise ValueError(f"device {device!r} is neither an nfet nor a pfet")
+
+
+def _idsat_deck(
+    process: str,
+    devices: tuple[str, ...],
+    w_um: float,
+    l_um: float,
+    vdd: float,
+    temp: float,
+) -> str:
+    library = model_library()
+    if not library.is_file():
+        raise SimulationError(f"model library {library} not found, check $PDK_ROOT")
+
+    # Refuse an unknown section here, ngspice takes seconds to say so
+    if process not in sections():
+        raise ValueError(f"process {process!r} is not a section of {library.name}")
+
+    # Size instances in um, the library sets scale=1u
+    lines = [
+        "* idsat of thick-oxide devices",
+        f".lib {library} {process}",
+        f".temp {temp:g}",
+    ]
+    for index, device in enumerate(devices):
+        size = f"w={w_um:g} l={l_um:g}"
+        if _polarity(device) == "n":
+            lines.append(f"v{index} d{index} 0 {vdd:g}")
+            lines.append(f"x{index} d{index} d{index} 0 0 {device} {size}")
+        else:
+            lines.append(f"v{index} s{index} 0 {vdd:g}")
+            lines.append(f"x{index} 0 0 s{index} s{index} {device} {size}")
+
+    lines += [".control", "set num_threads=1", "op"]
+    for index in range(len(devices)):
+        lines.append(f"let idsat{index} = abs(v{index}#branch) * 1e6")
+    for index in range(len(devices)):
+        lines.append(f"print idsat{index}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _run(deck: str) -> str:
+    with tempfile.TemporaryDirectory(prefix="kosmorad-") as folder:
+        run = Path(folder)
+        (run / ".spiceinit").write_text(SPICEINIT)
+        (run / "deck.spice").write_text(deck)
+        try:
+            result = subprocess.run(
+                [NGSPICE, "-b", "deck.spice"],
+                cwd=run,
+                capture_output=True,
+                text=True,
+                timeout=TIMEOUT_S,
+            )
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise SimulationError(f"ngspice did not run: {error}") from error
+
+    output = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode}:\n{_tail(output)}")
+    errors = ERROR.findall(output)
+    if errors:
+        raise SimulationError("ngspice reported errors:\n" + "\n".join(errors))
+    return output
+
+
+def _idsat_figures(output: str, count: int) -> list[float]:
+    found = {int(index): text for index, text in FIGURE.findall(output)}
+    figures = []
+    for index in range(count):
+        if index not in found:
+            raise SimulationError(f"ngspice printed no idsat{index}:\n{_tail(output)}")
+        try:
+            value = float(found[index])
+        except ValueError:
+            raise SimulationError(f"unreadable idsat{index} {found[index]!r}") from None
+        if not math.isfinite(value) or value <= 0:
+            raise SimulationError(f"idsat{index} is {value}, expected a positive current")
+        figures.append(value)
+    return figures
+
+
+def _tail(output: str, lines: int = 20) -> str:
+    return "\n".join(output.strip().splitlines()[-lines:])

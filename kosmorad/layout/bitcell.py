@@ -1,0 +1,203 @@
+"""kr_miller bit-cell generator
+
+Places the templates of the technology module on the 5 nm placement grid at
+the coordinates of the geometry function and adds the wires between them.
+"""
+
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.physical import Pin
+
+from . import geometry as rules
+from . import tech
+from .geometry import Box
+from .tech import rect
+
+CELL = "kr_miller"
+PORTS = ("BL", "BLB", "WL", "VDD", "VSS", "Q", "QB")
+
+
+class Drawing:
+    """A laygo2 design with the helpers the generator uses."""
+
+    def __init__(self, name):
+        self.design = Design(name=name, libname="kosmorad")
+        self.grid = tech.placement_grid()
+        self.count = 0
+
+    def place(self, template, x, y, **params):
+        """Place a template instance with its origin at (x, y) nm."""
+        if x % rules.GRID or y % rules.GRID:
+            raise ValueError(f"{template} placed off the grid at {x},{y}")
+        self.count += 1
+        instance = tech.TEMPLATES[template].generate(name=f"{template}{self.count}", params=params)
+        self.design.place(inst=instance, grid=self.grid, mn=[x // rules.GRID, y // rules.GRID])
+        return instance
+
+    def add(self, layer, x0, y0, x1, y1):
+        """Add a wire or fill rectangle."""
+        self.count += 1
+        self.design.append(rect(layer, x0, y0, x1, y1, name=f"r{self.count}"))
+
+    def add_box(self, layer, box):
+        self.add(layer, box.x0, box.y0, box.x1, box.y1)
+
+    def pin(self, net, layer, x0, y0, x1, y1):
+        """Add a port: a pin rectangle on the metal's pin purpose, labelled with the net."""
+        self.design.append(Pin(xy=[[x0, y0], [x1, y1]], layer=[layer, "pin"], netname=net, name=net))
+
+
+def _centre(x):
+    return x + rules.LICON // 2
+
+
+def draw(geometry):
+    """Return the laygo2 design of kr_miller for a CellGeometry."""
+    g = geometry
+    width, height = g.width, g.height
+    gx, cx = g.gate_x, g.contact_x
+    drawing = Drawing(CELL)
+    add, place = drawing.add, drawing.place
+
+    # outline and thick-oxide marker
+    add("prBoundary", 0, 0, width, height)
+    add("hvi", 0, 0, width, height)
+
+    # p-tap strip and VSS rail along the bottom edge
+    place("tap", 0, 0, kind="p", width=width, implant=(0, 0, 0, tech.IMPLANT_ENCLOSE))
+    add("li", 0, 0, width, 60 + rules.LICON)
+    add("met1", 0, 0, width, rules.TAP_HEIGHT)
+
+    # n-diffusion row, narrow at the pass gates
+    bottom = g.ndiff_bottom
+    narrow_top = bottom + g.pass_gate
+    step_left = gx["PG_L"] + rules.GATE_LENGTH + rules.STEP_CLEARANCE
+    step_right = gx["PG_R"] - rules.STEP_CLEARANCE
+    add("diff", rules.MV_DIFF_SPACE // 2, bottom, step_left, narrow_top)
+    add("diff", step_left, bottom, step_right, g.ndiff_top)
+    add("diff", step_right, bottom, width - rules.MV_DIFF_SPACE // 2, narrow_top)
+
+    # gates: pass gates end at their poly contact, pull-downs run on as pull-ups
+    pass_top = g.row_a + rules.LICON + tech.POLY_ENCLOSE_LICON_END
+    pull_top = g.pdiff_top + rules.POLY_PAST_DIFF
+    for name in ("PG_L", "PG_R"):
+        place("mos", gx[name], bottom, w=g.pass_gate, l=rules.GATE_LENGTH,
+              poly_above=pass_top - narrow_top)
+    for name in ("PD_L", "PD_R"):
+        place("mos", gx[name], bottom, w=g.pull_down, l=rules.GATE_LENGTH,
+              poly_above=pull_top - g.ndiff_top)
+
+    # n-diffusion contacts
+    for name in ("BL", "Q", "QB", "BLB"):
+        place("diff_contact", cx[name], bottom, h=g.pass_gate)
+    vss = place("diff_contact", cx["VSS"], bottom, h=g.pull_down)
+
+    # poly contacts: word line on both pass gates, QB on PD_L, Q on PD_R
+    poly_contact_x = {name: gx[name] + (rules.GATE_LENGTH - rules.LICON) // 2
+                      for name in ("PG_L", "PD_L", "PD_R", "PG_R")}
+    # keep the storage-node pads flat, the li bands past them give the li.5 enclosure
+    for name in ("PG_L", "PG_R"):
+        place("poly_contact", poly_contact_x[name], g.row_a)
+    place("poly_contact", poly_contact_x["PD_L"], g.row_a, li_extend=0)
+    place("poly_contact", poly_contact_x["PD_R"], g.row_b, li_extend=0)
+
+    # p-diffusion row under the pull-down gate lines
+    p_left = cx["Q"] - rules.DIFF_ENCLOSE_LICON
+    p_right = cx["QB"] + rules.LICON + rules.DIFF_ENCLOSE_LICON
+    add("diff", p_left, g.pdiff_bottom, p_right, g.pdiff_top)
+    for name in ("Q", "QB"):
+        place("diff_contact", cx[name], g.pdiff_bottom, h=g.pull_up)
+    place("diff_contact", cx["VSS"], g.pdiff_bottom, h=g.pull_up)
+
+    # n-tap strip and VDD rail along the top
+    ntap = g.ntap
+    place("tap", ntap.x0, ntap.y0, kind="n", width=ntap.width)
+    add("li", 0, ntap.y0 + 60, width, ntap.y0 + 60 + rules.LICON)
+    add("met1", 0, ntap.y0, width, ntap.y1)
+
+    # wells and implants
+    add("nwell", 0, g.nwell_bottom, width, height)
+    add("hvntm", 0, bottom - tech.HVNTM_ENCLOSE, width, g.ndiff_top + tech.HVNTM_ENCLOSE)
+    add("nsdm", 0, bottom - tech.IMPLANT_ENCLOSE, width, g.ndiff_top + tech.IMPLANT_ENCLOSE)
+    add("psdm", p_left - tech.IMPLANT_ENCLOSE, g.pdiff_bottom - tech.IMPLANT_ENCLOSE,
+        p_right + tech.IMPLANT_ENCLOSE, g.pdiff_top + tech.IMPLANT_ENCLOSE)
+
+    # local interconnect of the storage nodes
+    n_licon = bottom + (g.pass_gate - rules.LICON) // 2
+    n_licon -= n_licon % rules.GRID
+    p_licon = g.pdiff_bottom + (g.pull_up - rules.LICON) // 2
+    p_licon -= p_licon % rules.GRID
+    li_bottom = n_licon - tech.LI_ENCLOSE_END
+    li_top = p_licon + rules.LICON + tech.LI_ENCLOSE_END
+    for name in ("Q", "QB"):
+        add("li", cx[name], li_bottom, cx[name] + rules.LICON, li_top)
+    add("li", cx["Q"], g.row_b, poly_contact_x["PD_R"] + rules.LICON + tech.LI_ENCLOSE_END,
+        g.row_b + rules.LICON)
+    add("li", poly_contact_x["PD_L"] - tech.LI_ENCLOSE_END, g.row_a, cx["QB"] + rules.LICON,
+        g.row_a + rules.LICON)
+
+    # supply straps from the middle contacts to the taps
+    vss_top = max(r.bbox[1][1] for k, r in vss.native_elements.items() if k.startswith("licon"))
+    add("li", cx["VSS"], 0, cx["VSS"] + rules.LICON, vss_top + tech.LI_ENCLOSE_END)
+    add("li", cx["VSS"], p_licon - tech.LI_ENCLOSE_END, cx["VSS"] + rules.LICON, ntap.y0 + 60 + rules.LICON)
+
+    # word line on met1 across the cell
+    add("met1", 0, g.row_a - tech.MCON_ENCLOSE, width, g.row_a + rules.LICON + tech.MCON_ENCLOSE)
+    for name in ("PG_L", "PG_R"):
+        x = poly_contact_x[name]
+        add("mcon", x, g.row_a, x + tech.MCON, g.row_a + tech.MCON)
+
+    # bit lines on met2 inside the outline
+    bit_half = tech.VIA // 2 + tech.VIA_ENCLOSE
+    n_centre = n_licon + rules.LICON // 2
+    for name in ("BL", "BLB"):
+        centre = _centre(cx[name])
+        place("via_stack", centre, n_centre, top="met2")
+        add("met2", centre - bit_half, 0, centre + bit_half, height)
+
+    # storage nodes up to met2
+    p_centre = p_licon + rules.LICON // 2
+    node_half = rules.VIA2 // 2 + tech.VIA2_MET2_ENCLOSE
+    for name in ("Q", "QB"):
+        place("via_stack", _centre(cx[name]), p_centre, top="met2")
+    q = _centre(cx["Q"])
+    pad_reach = p_centre + tech.VIA // 2 + tech.VIA_ENCLOSE_END
+    add("met2", q - node_half, g.tab_via2.y0 - tech.VIA2_MET2_ENCLOSE_END,
+        q + node_half, max(pad_reach, g.tab_via2.y1 + tech.VIA2_MET2_ENCLOSE_END))
+    qb = _centre(cx["QB"])
+    add("met2", qb - node_half, p_centre - tech.VIA // 2 - tech.VIA_ENCLOSE_END,
+        qb + node_half, g.landing_via2.y1 + tech.VIA2_MET2_ENCLOSE_END)
+
+    # coupling capacitor: Q on the met3 bottom plate, QB on capm and met4
+    capm = g.capm
+    mim = place("mim", capm.x0, capm.y0, w=capm.width, l=capm.height)
+    drawing.add_box("via2", g.tab_via2)
+    enclose = rules.MET3_ENCLOSE_VIA2
+    add("met3", g.tab_via2.x0 - enclose, capm.y1, g.tab_via2.x1 + enclose, g.tab_via2.y1 + enclose)
+    drawing.add_box("met3", g.landing)
+    drawing.add_box("via2", g.landing_via2)
+    drawing.add_box("via3", g.landing_via3)
+
+    # carry the top plate to the landing on met4
+    top_plate = mim.native_elements["top"].bbox + np.array(mim.xy)
+    cover = rules.MET4_ENCLOSE_VIA3
+    strip_x0, strip_x1 = g.landing_via3.x0 - cover, g.landing_via3.x1 + cover
+    band = 2 * cover + rules.VIA3
+    add("met4", strip_x0, int(top_plate[1][1]) - band, strip_x1, g.landing_via3.y1 + cover)
+    add("met4", int(top_plate[0][0]), int(top_plate[1][1]) - band, strip_x1, int(top_plate[1][1]))
+
+    # ports
+    for name in ("BL", "BLB"):
+        centre = _centre(cx[name])
+        drawing.pin(name, "met2", centre - bit_half, 0, centre + bit_half, height)
+    drawing.pin("WL", "met1", 0, g.row_a - tech.MCON_ENCLOSE, width, g.row_a + rules.LICON + tech.MCON_ENCLOSE)
+    drawing.pin("VSS", "met1", 0, 0, width, rules.TAP_HEIGHT)
+    drawing.pin("VDD", "met1", 0, ntap.y0, width, ntap.y1)
+    drawing.pin("Q", "met2", q - node_half, g.tab_via2.y0, q + node_half, g.tab_via2.y1)
+    drawing.pin("QB", "met2", qb - node_half, g.landing_via2.y0, qb + node_half, g.landing_via2.y1)
+    return drawing.design
+
+
+def port_boxes(design):
+    """Return the pin rectangle of every port, nm."""
+    return {pin.netname: Box(*(int(v) for v in np.asarray(pin.xy).flatten())) for pin in design.pins.values()}

@@ -1,0 +1,232 @@
+"""Bit-cell geometry of kr_miller
+
+Every coordinate of the drawn cell is computed here, in nanometres, from the
+three device widths and the capacitor size. The layout generator draws from
+these numbers and the sizing engine takes the cell area from them, so the
+area that is optimised is the area that is drawn.
+
+The cell, from the bottom edge up: a p-tap strip with the VSS rail, one
+horizontal n-diffusion holding BL | PG_L | Q | PD_L | VSS | PD_R | QB | PG_R | BLB,
+two rows of poly contacts, the p-diffusion Q | PU_L | VDD | PU_R | QB under
+the same gate lines as the pull-downs, and an n-tap strip with the VDD rail.
+BL and BLB run vertically on met2 inside the outline. The MIM sits on met3
+and met4 over the whole cell with its QB landing near the top edge.
+"""
+
+from dataclasses import dataclass
+
+# design rules used, nm
+LICON = 170
+GATE_TO_LICON = 55            # licon.11
+DIFF_ENCLOSE_LICON = 40       # licon.5a
+POLY_TO_DIFF = 75             # poly.4
+DIFF_PAST_GATE = 250          # poly.7
+POLY_PAST_DIFF = 130          # poly.8
+POLY_LICON_TO_DIFF = 190      # licon.14
+POLY_LICON_TO_PDIFF = 235     # licon.9 with psdm.5a
+LI_SPACE = 170                # li.3
+MV_DIFF_SPACE = 300           # diff/tap.15a
+MV_NDIFF_TO_PTAP = 370        # diff/tap.15b
+MV_DIFF_TO_TAP = 270          # diff/tap.3
+NWELL_ENCLOSE_MV = 330        # diff/tap.17 and .19
+NDIFF_TO_NWELL = 340          # diff/tap.9
+TAP_HEIGHT = 290
+CAPM_MIN = 1000               # capm.1
+CAPM_INSET = 740              # half of 1.34 um (capm.11, Magic) plus the met3 enclosure
+CAPM_TO_MET3 = 1340           # capm.11 in Magic's rules; also 1.2 um bottom plate spacing (capm.2b)
+MET3_ENCLOSE_CAPM = 140       # capm.3
+VIA2 = 200
+VIA2_TO_CAPM = 140           # Magic draws via2 0.04 um larger each side, then asks 0.1 um to capm
+MET3_ENCLOSE_VIA2 = 65        # met3.4
+VIA3 = 200
+MET3_ENCLOSE_VIA3 = 60        # via3.4
+MET3_ENCLOSE_VIA3_ADJACENT = 90  # via3.5
+MET4_ENCLOSE_VIA3 = 65        # m4.3
+MET3_SPACE = 300              # met3.2
+LANDING_HEIGHT = VIA3 + MET3_ENCLOSE_VIA3_ADJACENT + MET4_ENCLOSE_VIA3
+LANDING_LENGTH = 750          # met3.6 needs 0.24 um2
+GRID = 5
+
+# fixed x plan of the diffusion row, for L = 0.5 um
+GATE_LENGTH = 500
+STEP_CLEARANCE = POLY_TO_DIFF          # pass gate poly to the wider pull-down diffusion
+
+
+class GeometryError(ValueError):
+    """A size the cell cannot be drawn with."""
+
+
+def nm(value_um):
+    """Convert um to whole nm on the 5 nm grid, refusing off-grid values."""
+    value = round(value_um * 1000)
+    if abs(value - value_um * 1000) > 1e-6 or value % GRID:
+        raise GeometryError(f"{value_um} um is off the {GRID} nm grid")
+    return value
+
+
+@dataclass(frozen=True)
+class Box:
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+
+@dataclass(frozen=True)
+class CellGeometry:
+    """All coordinates of one kr_miller, nm, origin at the lower left corner."""
+
+    width: int
+    height: int
+    pass_gate: int
+    pull_down: int
+    pull_up: int
+    # x of gate left edges and contact left edges
+    gate_x: dict
+    contact_x: dict
+    # y levels
+    ptap: Box
+    ndiff_bottom: int
+    ndiff_top: int
+    row_a: int            # bottom of the lower poly-contact row
+    row_b: int            # bottom of the upper poly-contact row
+    pdiff_bottom: int
+    pdiff_top: int
+    ntap: Box
+    nwell_bottom: int
+    # capacitor and its met3 landing
+    capm: Box
+    capm_limit: Box
+    landing: Box
+    landing_via2: Box
+    landing_via3: Box
+    tab_via2: Box
+
+    @property
+    def area_um2(self):
+        return self.width * self.height / 1e6
+
+    @property
+    def largest_capm_um(self):
+        return self.capm_limit.width / 1000, self.capm_limit.height / 1000
+
+
+def _x_plan():
+    """Place gates and contacts along the diffusion row, left to right."""
+    left_diff = MV_DIFF_SPACE // 2
+    contact = {}
+    gate = {}
+    contact["BL"] = left_diff + DIFF_ENCLOSE_LICON
+    gate["PG_L"] = contact["BL"] + LICON + GATE_TO_LICON
+    contact["Q"] = gate["PG_L"] + GATE_LENGTH + GATE_TO_LICON
+
+    # widen the diffusion only past the pass-gate poly end cap clearance
+    step_left = gate["PG_L"] + GATE_LENGTH + STEP_CLEARANCE
+    gate["PD_L"] = max(step_left + DIFF_PAST_GATE,
+                       contact["Q"] + LICON + GATE_TO_LICON)
+    contact["VSS"] = gate["PD_L"] + GATE_LENGTH + GATE_TO_LICON
+    gate["PD_R"] = contact["VSS"] + LICON + GATE_TO_LICON
+
+    # mirror the right half about the VSS contact centre
+    centre2 = 2 * contact["VSS"] + LICON
+    gate["PG_R"] = centre2 - gate["PG_L"] - GATE_LENGTH
+    contact["QB"] = centre2 - contact["Q"] - LICON
+    contact["BLB"] = centre2 - contact["BL"] - LICON
+    width = contact["BLB"] + LICON + DIFF_ENCLOSE_LICON + MV_DIFF_SPACE // 2
+    return width, gate, contact
+
+
+def capm_limit(width, height):
+    """Largest legal capm box for a cell outline, landing along the top edge."""
+    landing_bottom = height - MET3_SPACE // 2 - LANDING_HEIGHT
+    return Box(CAPM_INSET, CAPM_INSET, width - CAPM_INSET, landing_bottom - CAPM_TO_MET3)
+
+
+def bitcell(pass_gate_um, pull_down_um, pull_up_um, capm_w_um, capm_l_um):
+    """Return the geometry of kr_miller for the given sizes.
+
+    capm_w_um is the capacitor side along x and capm_l_um along y.
+    """
+    pass_gate, pull_down, pull_up = nm(pass_gate_um), nm(pull_down_um), nm(pull_up_um)
+    capm_w, capm_l = nm(capm_w_um), nm(capm_l_um)
+    if pass_gate > pull_down:
+        raise GeometryError("the pass gate is wider than the pull-down; the row is drawn for a beta ratio of 1 or more")
+    if min(capm_w, capm_l) < CAPM_MIN:
+        raise GeometryError(f"capm side under {CAPM_MIN / 1000} um (capm.1)")
+    width, gate_x, contact_x = _x_plan()
+
+    # stack the rows bottom to top
+    ptap = Box(0, 0, width, TAP_HEIGHT)
+    ndiff_bottom = ptap.y1 + MV_NDIFF_TO_PTAP
+    ndiff_top = ndiff_bottom + pull_down
+    row_a = ndiff_top + POLY_LICON_TO_DIFF
+    row_b = row_a + 2 * LICON
+    pdiff_bottom = row_b + LICON + POLY_LICON_TO_PDIFF
+
+    # grow the gap between the rows when the capacitor needs more height
+    devices_height = pdiff_bottom + pull_up + MV_DIFF_TO_TAP + TAP_HEIGHT + NWELL_ENCLOSE_MV
+    capacitor_height = CAPM_INSET + capm_l + CAPM_TO_MET3 + LANDING_HEIGHT + MET3_SPACE // 2
+    height = max(devices_height, capacitor_height)
+    height += -height % GRID
+    pdiff_bottom += height - devices_height
+    pdiff_top = pdiff_bottom + pull_up
+    ntap = Box(NWELL_ENCLOSE_MV, pdiff_top + MV_DIFF_TO_TAP,
+               width - NWELL_ENCLOSE_MV, pdiff_top + MV_DIFF_TO_TAP + TAP_HEIGHT)
+    nwell_bottom = ndiff_top + NDIFF_TO_NWELL
+
+    # place the capacitor in the lower left of its legal box
+    limit = capm_limit(width, height)
+    if capm_w > limit.width:
+        raise GeometryError(f"capm side {capm_w_um} um along x exceeds the largest legal {limit.width / 1000} um")
+    capm = Box(limit.x0, limit.y0, limit.x0 + capm_w, limit.y0 + capm_l)
+
+    # land QB over its own contact column, via3 beside via2
+    landing_y0 = height - MET3_SPACE // 2 - LANDING_HEIGHT
+    via_y0 = landing_y0 + MET3_ENCLOSE_VIA3_ADJACENT
+    qb_centre = contact_x["QB"] + LICON // 2
+    landing_via2 = Box(qb_centre - VIA2 // 2, via_y0, qb_centre + VIA2 // 2, via_y0 + VIA2)
+    landing_via3 = Box(landing_via2.x1, via_y0, landing_via2.x1 + VIA3, via_y0 + VIA3)
+    landing_x1 = landing_via3.x1 + MET3_ENCLOSE_VIA3_ADJACENT
+    landing = Box(landing_x1 - LANDING_LENGTH, landing_y0, landing_x1, landing_y0 + LANDING_HEIGHT)
+
+    # reach Q through a tab on the bottom plate above its contact column
+    q_centre = contact_x["Q"] + LICON // 2
+    tab_via2 = Box(q_centre - VIA2 // 2, capm.y1 + VIA2_TO_CAPM,
+                   q_centre + VIA2 // 2, capm.y1 + VIA2_TO_CAPM + VIA2)
+
+    return CellGeometry(
+        width=width, height=height,
+        pass_gate=pass_gate, pull_down=pull_down, pull_up=pull_up,
+        gate_x=gate_x, contact_x=contact_x,
+        ptap=ptap, ndiff_bottom=ndiff_bottom, ndiff_top=ndiff_top,
+        row_a=row_a, row_b=row_b, pdiff_bottom=pdiff_bottom, pdiff_top=pdiff_top,
+        ntap=ntap, nwell_bottom=nwell_bottom,
+        capm=capm, capm_limit=limit, landing=landing,
+        landing_via2=landing_via2, landing_via3=landing_via3, tab_via2=tab_via2,
+    )
+
+
+def capm_clearances(geometry):
+    """Return the capm inset from each cell edge and the capm to landing gap, nm."""
+    capm, landing = geometry.capm, geometry.landing
+    insets = {
+        "left": capm.x0,
+        "bottom": capm.y0,
+        "right": geometry.width - capm.x1,
+        "top": geometry.height - capm.y1,
+    }
+    return insets, landing.y0 - capm.y1
+
+
+def capm_is_legal(geometry):
+    """True when the capm keeps 0.74 um from every edge and 1.34 um from other met3."""
+    insets, landing_gap = capm_clearances(geometry)
+    return min(insets.values()) >= CAPM_INSET and landing_gap >= CAPM_TO_MET3

@@ -1,0 +1,269 @@
+"""laygo2 technology module for SKY130 thick-oxide bit cells
+
+Layers, grids and templates. Coordinates are in nanometres, one database
+unit each. The layer numbers were read from thick-oxide devices and a
+cap_mim_m3_1 that Magic's device generator drew in a scratch folder.
+"""
+
+import numpy as np
+from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
+from laygo2.object.physical import Pin, Rect, VirtualInstance
+from laygo2.object.template import NativeInstanceTemplate, UserDefinedTemplate
+
+from . import geometry as rules
+
+# GDS layer and datatype of each drawing layer
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "hvntm": (125, 20),
+    "hvi": (75, 20),
+    "poly": (66, 20),
+    "npc": (95, 20),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
+    "prBoundary": (235, 4),
+}
+
+# label and pin purposes of the routing layers
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+# cut sizes and the enclosures each metal needs around them, nm
+MCON = 170
+VIA = 150
+VIA_ENCLOSE = 55                # via.4a and met2.4
+VIA_ENCLOSE_END = 85            # via.5a and met2.5
+MCON_ENCLOSE = 30               # met1.4
+MCON_ENCLOSE_END = 60           # met1.5
+VIA2_MET2_ENCLOSE = 40          # via2.4
+VIA2_MET2_ENCLOSE_END = 85      # via2.4a
+LI_ENCLOSE_END = 80             # li.5
+POLY_ENCLOSE_LICON = 50         # licon.8
+POLY_ENCLOSE_LICON_END = 80     # licon.8a
+NPC_ENCLOSE = 100               # npc.5
+IMPLANT_ENCLOSE = 125           # nsd.5a and psd.5a
+HVNTM_ENCLOSE = 185             # hvntm.3
+TAP_ENCLOSE_LICON_END = 120     # licon.7
+LICON_SPACE = 170               # licon.2
+MIMCC_PITCH = 400               # via3.2 at 0.2 um cuts
+CAPM_ENCLOSE_VIA3 = 140         # capm.4
+
+# grids
+PLACEMENT_PITCH = rules.GRID
+MET1_PITCH = 340
+MET2_PITCH = 400
+
+
+def placement_grid():
+    """Return the 5 nm grid on which every template is placed."""
+    x = OneDimGrid(name="x", scope=[0, PLACEMENT_PITCH], elements=[0])
+    y = OneDimGrid(name="y", scope=[0, PLACEMENT_PITCH], elements=[0])
+    return PlacementGrid(name="placement", vgrid=x, hgrid=y)
+
+
+def _via_template(name):
+    """Return an empty native template that stands for a via on a routing grid."""
+    return NativeInstanceTemplate(libname="kosmorad", cellname=name)
+
+
+def routing_grid(name, vertical_layer, horizontal_layer, pitch_x, pitch_y, width_v, width_h):
+    """Return a routing grid whose tracks carry wires of the given widths."""
+    x = OneDimGrid(name=f"{name}_x", scope=[0, pitch_x], elements=[0])
+    y = OneDimGrid(name=f"{name}_y", scope=[0, pitch_y], elements=[0])
+    via = _via_template(f"{name}_via")
+    return RoutingGrid(
+        name=name, vgrid=x, hgrid=y,
+        vwidth=OneDimGrid(name=f"{name}_vw", scope=[0, pitch_x], elements=[width_v]),
+        hwidth=OneDimGrid(name=f"{name}_hw", scope=[0, pitch_y], elements=[width_h]),
+        vextension=OneDimGrid(name=f"{name}_ve", scope=[0, pitch_x], elements=[0]),
+        hextension=OneDimGrid(name=f"{name}_he", scope=[0, pitch_y], elements=[0]),
+        vlayer=np.array([[vertical_layer, "drawing"]], dtype=object),
+        hlayer=np.array([[horizontal_layer, "drawing"]], dtype=object),
+        pin_vlayer=np.array([[vertical_layer, "pin"]], dtype=object),
+        pin_hlayer=np.array([[horizontal_layer, "pin"]], dtype=object),
+        viamap=OneDimGrid(name=f"{name}_via", scope=[0, pitch_x], elements=[via]),
+        primary_grid="vertical",
+    )
+
+
+def rect(layer, x0, y0, x1, y1, name=None):
+    """Return a laygo2 rectangle on a drawing layer."""
+    if x1 <= x0 or y1 <= y0:
+        raise ValueError(f"empty {layer} rectangle {x0},{y0} {x1},{y1}")
+    return Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, "drawing"], name=name)
+
+
+def _template(name, draw):
+    """Wrap a drawing function into a laygo2 user-defined template.
+
+    draw(params) returns a dict of rectangles placed about the origin.
+    """
+
+    def elements(params):
+        return draw(params or {})
+
+    def bbox(params=None):
+        boxes = np.array([r.bbox for r in elements(params).values()])
+        return np.array([boxes[:, 0].min(axis=0), boxes[:, 1].max(axis=0)])
+
+    def pins(params=None):
+        return {}
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", netmap=None, params=None):
+        native = elements(params)
+        return VirtualInstance(
+            name=name, libname="kosmorad", cellname=draw.__name__, xy=np.array([0, 0]),
+            native_elements=native, shape=shape, pitch=pitch,
+            unit_size=bbox(params)[1] - bbox(params)[0], pins=pins(params),
+            transform=transform, params=params,
+        )
+
+    return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=name)
+
+
+def _licon_column(x, y0, y1):
+    """Return licon cuts stacked at the least pitch, centred between y0 and y1."""
+    count = max(1, (y1 - y0 + LICON_SPACE) // (rules.LICON + LICON_SPACE))
+    span = count * rules.LICON + (count - 1) * LICON_SPACE
+    start = y0 + (y1 - y0 - span) // 2
+    start -= start % rules.GRID
+    return [
+        rect("licon", x, start + k * (rules.LICON + LICON_SPACE), x + rules.LICON,
+             start + k * (rules.LICON + LICON_SPACE) + rules.LICON)
+        for k in range(count)
+    ]
+
+
+def mos(params):
+    """Draw a gate: poly over a channel of width w and length l, origin at the channel corner."""
+    w, l = params["w"], params["l"]
+    below = params.get("poly_below", rules.POLY_PAST_DIFF)
+    above = params.get("poly_above", rules.POLY_PAST_DIFF)
+    return {
+        "poly": rect("poly", 0, -below, l, w + above),
+        "channel": rect("diff", 0, 0, l, w),
+    }
+
+
+def diff_contact(params):
+    """Draw a source or drain contact: diffusion, licon column and li strip."""
+    height = params["h"]
+    li_below = params.get("li_below", LI_ENCLOSE_END)
+    li_above = params.get("li_above", LI_ENCLOSE_END)
+    elements = {"diff": rect("diff", -rules.DIFF_ENCLOSE_LICON, 0,
+                             rules.LICON + rules.DIFF_ENCLOSE_LICON, height)}
+    cuts = _licon_column(0, rules.DIFF_ENCLOSE_LICON, height - rules.DIFF_ENCLOSE_LICON)
+    for index, cut in enumerate(cuts):
+        elements[f"licon{index}"] = cut
+    bottom = cuts[0].bbox[0][1] - li_below
+    top = cuts[-1].bbox[1][1] + li_above
+    elements["li"] = rect("li", 0, bottom, rules.LICON, top)
+    return elements
+
+
+def poly_contact(params):
+    """Draw a poly contact: licon, npc and an li pad that runs along y."""
+    extend = params.get("li_extend", LI_ENCLOSE_END)
+    return {
+        "licon": rect("licon", 0, 0, rules.LICON, rules.LICON),
+        "poly": rect("poly", -POLY_ENCLOSE_LICON, -POLY_ENCLOSE_LICON_END,
+                     rules.LICON + POLY_ENCLOSE_LICON, rules.LICON + POLY_ENCLOSE_LICON_END),
+        "npc": rect("npc", -NPC_ENCLOSE, -NPC_ENCLOSE, rules.LICON + NPC_ENCLOSE, rules.LICON + NPC_ENCLOSE),
+        "li": rect("li", 0, -extend, rules.LICON, rules.LICON + extend),
+    }
+
+
+def tap(params):
+    """Draw a tap strip of the given width: tap diffusion, implant, and licons with mcons above them."""
+    width, kind = params["width"], params["kind"]
+    implant = "psdm" if kind == "p" else "nsdm"
+    enclose = params.get("implant", (IMPLANT_ENCLOSE,) * 4)
+    licon_y = (rules.TAP_HEIGHT - rules.LICON) // 2
+    licon_y -= licon_y % rules.GRID
+    elements = {
+        "tap": rect("tap", 0, 0, width, rules.TAP_HEIGHT),
+        "implant": rect(implant, -enclose[0], -enclose[1], width + enclose[2], rules.TAP_HEIGHT + enclose[3]),
+    }
+    pitch = 2 * (rules.LICON + LICON_SPACE)
+    usable = width - 2 * TAP_ENCLOSE_LICON_END
+    count = max(1, (usable - rules.LICON) // pitch + 1)
+    start = (width - (count - 1) * pitch - rules.LICON) // 2
+    start -= start % rules.GRID
+    for k in range(count):
+        x = start + k * pitch
+        elements[f"licon{k}"] = rect("licon", x, licon_y, x + rules.LICON, licon_y + rules.LICON)
+        elements[f"mcon{k}"] = rect("mcon", x, licon_y, x + MCON, licon_y + MCON)
+    return elements
+
+
+def via_stack(params):
+    """Draw cuts and pads from li up to the named metal, centred on the origin.
+
+    The pads are sized by the cuts they carry; met1 and met2 pads are made
+    tall enough for the least metal area.
+    """
+    top = params["top"]
+    elements = {}
+    half = MCON // 2
+    elements["mcon"] = rect("mcon", -half, -half, half, half)
+    pad_x = max(half + MCON_ENCLOSE, VIA // 2 + VIA_ENCLOSE)
+    pad_y = max(half + MCON_ENCLOSE_END, VIA // 2 + VIA_ENCLOSE_END, 170)
+    elements["met1"] = rect("met1", -pad_x, -pad_y, pad_x, pad_y)
+    if top == "met1":
+        return elements
+    elements["via"] = rect("via", -VIA // 2, -VIA // 2, VIA // 2, VIA // 2)
+    elements["met2"] = rect("met2", -pad_x, -pad_y, pad_x, pad_y)
+    return elements
+
+
+def mim(params):
+    """Draw the MIM: capm, the met3 bottom plate, the via3 array and the met4 top plate.
+
+    The origin is the capm's lower left corner.
+    """
+    w, l = params["w"], params["l"]
+    plate = rules.MET3_ENCLOSE_CAPM
+    elements = {
+        "capm": rect("capm", 0, 0, w, l),
+        "bottom": rect("met3", -plate, -plate, w + plate, l + plate),
+    }
+    inner = CAPM_ENCLOSE_VIA3
+    columns = (w - 2 * inner - rules.VIA3) // MIMCC_PITCH + 1
+    rows = (l - 2 * inner - rules.VIA3) // MIMCC_PITCH + 1
+    x_start = (w - (columns - 1) * MIMCC_PITCH - rules.VIA3) // 2
+    y_start = (l - (rows - 1) * MIMCC_PITCH - rules.VIA3) // 2
+    x_start -= x_start % rules.GRID
+    y_start -= y_start % rules.GRID
+    for i in range(columns):
+        for j in range(rows):
+            x = x_start + i * MIMCC_PITCH
+            y = y_start + j * MIMCC_PITCH
+            elements[f"mimcc{i}_{j}"] = rect("via3", x, y, x + rules.VIA3, y + rules.VIA3)
+    cover = rules.MET4_ENCLOSE_VIA3
+    elements["top"] = rect("met4", x_start - cover, y_start - cover,
+                           x_start + (columns - 1) * MIMCC_PITCH + rules.VIA3 + cover,
+                           y_start + (rows - 1) * MIMCC_PITCH + rules.VIA3 + cover)
+    return elements
+
+
+TEMPLATES = {
+    "mos": _template("mos", mos),
+    "diff_contact": _template("diff_contact", diff_contact),
+    "poly_contact": _template("poly_contact", poly_contact),
+    "tap": _template("tap", tap),
+    "via_stack": _template("via_stack", via_stack),
+    "mim": _template("mim", mim),
+}

@@ -1,0 +1,7 @@
+# garbled design point, the pull-down table is never closed
+
+cell = "kr_miller"
+
+[pull_down
+w_um = 0.84
+l_um = 0.5

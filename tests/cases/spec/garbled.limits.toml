@@ -1,0 +1,4 @@
+# garbled limits table, the kit line lacks its equals sign
+
+kind = "analog"
+kit "sky130"

@@ -1,0 +1,17 @@
+# limits table whose corner gives its supply as text
+
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = "3.3"
+temp = 27
+
+[[spec]]
+name = "hold_snm"
+figure = "hold.snm_mv"
+min = 600
+unit = "mV"
+cell = "kr_miller"

@@ -1,0 +1,112 @@
+"""Bit-cell geometry tests"""
+
+import dataclasses
+
+import pytest
+
+from kosmorad.layout import geometry
+from kosmorad.layout.geometry import Box, GeometryError
+
+FIRST_CUT = (0.42, 0.84, 0.42)
+
+
+def largest():
+    least = geometry.bitcell(*FIRST_CUT, 1.0, 1.0)
+    return geometry.bitcell(*FIRST_CUT, *least.largest_capm_um)
+
+
+def moved_capm(shape, dx=0, dy=0, grow_x=0, grow_y=0):
+    capm = shape.capm
+    return dataclasses.replace(shape, capm=Box(capm.x0 + dx, capm.y0 + dy, capm.x1 + dx + grow_x, capm.y1 + dy + grow_y))
+
+
+def test_outline_of_the_first_cut():
+    shape = largest()
+    print(f"kr_miller {shape.width} x {shape.height} nm")
+    assert (shape.width, shape.height) == (3760, 3745)
+    assert shape.area_um2 == pytest.approx(14.0812)
+
+
+def test_height_follows_the_pull_down_and_pull_up():
+    # hand sum of the rows: tap 0.29, tap to ndiff 0.37, contact rows 0.935,
+    # n-tap spacing 0.27, tap 0.29 and well enclosure 0.33
+    shape = geometry.bitcell(0.42, 1.0, 0.6, 1.0, 1.0)
+    assert shape.height == 290 + 370 + 1000 + 935 + 600 + 270 + 290 + 330
+
+
+def test_a_large_capacitor_grows_the_cell():
+    shape = geometry.bitcell(*FIRST_CUT, 1.0, 2.0)
+    insets, gap = geometry.capm_clearances(shape)
+    assert shape.height > largest().height
+    assert insets["bottom"] == 740 and gap == 1340
+
+
+def test_largest_capm_keeps_every_inset():
+    shape = largest()
+    insets, gap = geometry.capm_clearances(shape)
+    print(f"insets {insets}, landing gap {gap} nm")
+    assert min(insets.values()) == 740
+    assert gap == 1340
+    assert geometry.capm_is_legal(shape)
+
+
+@pytest.mark.parametrize("edge", ["left", "bottom", "right"])
+def test_inset_just_past_the_limit_fails(edge):
+    shape = largest()
+    moves = {"left": {"dx": -5}, "bottom": {"dy": -5}, "right": {"grow_x": 5}}
+    moved = moved_capm(shape, **moves[edge])
+    insets, _ = geometry.capm_clearances(moved)
+    assert insets[edge] == 735
+    assert not geometry.capm_is_legal(moved)
+
+
+def test_inset_just_inside_the_limit_passes():
+    shape = moved_capm(largest(), dx=5, grow_x=-10)
+    insets, _ = geometry.capm_clearances(shape)
+    assert insets["left"] == 745
+    assert geometry.capm_is_legal(shape)
+
+
+def test_landing_gap_just_past_the_limit_fails():
+    moved = moved_capm(largest(), grow_y=5)
+    assert geometry.capm_clearances(moved)[1] == 1335
+    assert not geometry.capm_is_legal(moved)
+
+
+def test_landing_gap_just_inside_the_limit_passes():
+    moved = moved_capm(largest(), grow_y=-5)
+    assert geometry.capm_clearances(moved)[1] == 1345
+    assert geometry.capm_is_legal(moved)
+
+
+def test_capm_wider_than_the_outline_is_refused():
+    width, _ = largest().largest_capm_um
+    with pytest.raises(GeometryError, match="largest legal"):
+        geometry.bitcell(*FIRST_CUT, width + 0.005, 1.0)
+
+
+def test_capm_under_the_least_side_is_refused():
+    with pytest.raises(GeometryError, match="capm.1"):
+        geometry.bitcell(*FIRST_CUT, 0.995, 1.0)
+
+
+def test_off_grid_width_is_refused():
+    with pytest.raises(GeometryError, match="grid"):
+        geometry.bitcell(0.4225, 0.84, 0.42, 1.0, 1.0)
+
+
+def test_pass_gate_wider_than_pull_down_is_refused():
+    with pytest.raises(GeometryError, match="beta"):
+        geometry.bitcell(0.9, 0.84, 0.42, 1.0, 1.0)
+
+
+def test_every_column_keeps_its_own_bit_lines():
+    # design review R1: BL and BLB lie inside the outline, half the met2 spacing clear of the edges
+    from kosmorad.layout import bitcell
+
+    shape = largest()
+    ports = bitcell.port_boxes(bitcell.draw(shape))
+    half_space = 70
+    assert ports["BL"].x0 >= half_space
+    assert shape.width - ports["BLB"].x1 >= half_space
+    assert ports["BL"].x1 < ports["BLB"].x0
