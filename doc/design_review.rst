@@ -1,0 +1,64 @@
+Design review findings
+======================
+
+This table follows the findings R1 to R10 of the design review of the kosmorad plan. Each row gives the failing case that the review worked, its severity, what the project does about it, and the test or run that now covers it. A finding whose test comes with a later step names that step. The steps are the project's issues: Step 1 draws kr_miller, Step 2 writes the bit-cell benches, Step 3 the sizing engine, and Step 4 the arrays.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Bit lines on the vertical edges, mirrored about them, join the BLB of neighbouring columns, so a 4x4 block has five met2 tracks for eight bit lines.
+     - high
+     - BL and BLB run on met2 inside the outline, 0.145 um from the vertical edges. Only the rails, the tap strips and the word line cross the vertical edges, and the mirrored neighbour shares them.
+     - ``tests/test_geometry.py::test_every_column_keeps_its_own_bit_lines`` (Step 1). LVS of kr_miller_4x4 against eight separate bit lines and the 8x8 pattern row come with Step 4.
+   * - R2
+     - A capm inset by 0.42 um is clean in a lone cell but breaks capm.2b (1.2 um between mirrored bottom plates) and capm.11 (1.34 um from capm to other met3) in every array.
+     - high
+     - The geometry function keeps the capm 0.74 um from every edge and the QB met3 landing 1.34 um from the capm, and refuses a capm that does not fit. The layout generator and the first cut both take the capm from it.
+     - ``tests/test_geometry.py``, with insets of 0.735 and 0.745 um and landing gaps of 1.335 and 1.345 um (Step 1); drc of kr_miller in ``signoff run``. The deck's verdict on a two-cell layout at 0.735 um was not run; drc of kr_miller_4x4 comes with Step 4.
+   * - R3
+     - The kit's ``sf`` section gives a fast nfet and a slow pfet for these devices, and read SNM falls with temperature, so the first corner set never held the worst read SNM, write margin or critical charge.
+     - high
+     - The locked corners are chosen by measured skew: sf_hot at 125 °C with low R and C, fs_cold at -40 °C with high R and C. Hold SNM, write margin and critical charge run at both temperatures.
+     - ``tests/test_devices.py`` holds the Idsat order of the tt, sf and fs sections for both devices (Step 1). The read_snm, write_margin and qcrit rows come with Step 2.
+   * - R4
+     - A start state set with ``uic`` on an extracted net reaches only the named piece, so the write bench reports a false margin and the critical-charge bench flips with no charge.
+     - high
+     - No bench template uses ``uic``. Each bench prints its start state and gives no figure after a bad start.
+     - Step 2: a unit test that fails on ``uic`` in any rendered deck, and a copy of the write deck without its start phase that must fail.
+   * - R5
+     - Dummy cells that hold only extracted wiring miss the pass-gate junction and gate load, so the reduced model's bit-line delay is 20 to 33 % short.
+     - high
+     - Each dummy cell holds the extracted wiring plus the pass-gate terminal capacitance from a one-device AC run at the bias of the mode.
+     - Step 4 and the reduced-array model: a unit test against an AC run on one extracted 16x16 column, and the reduced_bl_delay row.
+   * - R6
+     - The first corner set put the MIM high at ss_hot, the best case for critical charge.
+     - medium
+     - Critical charge is held at sf_hot with low R and C, and the opposite R and C crossings are in the engine's set.
+     - Step 2: the qcrit rows at sf_hot. The crossing run stays in ``signoff/pending`` as ``kosmorad:study:crossings``.
+   * - R7
+     - Nothing bounded the capacitor, and a large MIM slows the write.
+     - medium
+     - The engine sets the capacitor by a one-dimensional search bounded above by the lone-cell write time. The first cut takes the largest capm that the outline holds, 2.28 x 1.16 um.
+     - Step 3: a sizing run started at the largest capacitor. Step 4: the write_time row on the extracted 8x8.
+   * - R8
+     - The agreement study held figures that the engine does not predict, and a wiring-free prediction of critical charge is about 19 % low.
+     - medium
+     - Agreement covers only the rows in ``agreement_rows`` of the acceptance file, and the evaluation netlist carries the extracted wiring.
+     - Step 3: unit tests of the study and the study in CI after ``signoff run``.
+   * - R9
+     - The narrow_pulldown fault cannot always be planted, because the kit has no model under 0.42 um.
+     - medium
+     - The engine searches the pull-down width that fails the read row; under 0.42 um the fault stays a listed miss.
+     - Step 2: a unit test of the width search and the narrow_pulldown fault. The design point refuses any width under 0.42 um now, in ``tests/test_design.py``.
+   * - R10
+     - The first sizing budget bought only two or three generations of differential evolution over seven variables.
+     - medium
+     - Lengths are held at 0.5 um, the capacitor has its own search, and the evolution runs over three widths with deferred updating.
+     - Step 3: ``make size`` logs evaluations, generations and wall time, and a second seed reaches the same area.
