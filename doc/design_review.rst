@@ -21,7 +21,7 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
      - A capm inset by 0.42 um is clean in a lone cell but breaks capm.2b (1.2 um between mirrored bottom plates) and capm.11 (1.34 um from capm to other met3) in every array.
      - high
      - The geometry function keeps the capm 0.74 um from every edge and the QB met3 landing 1.34 um from the capm, and refuses a capm that does not fit. The layout generator and the first cut both take the capm from it.
-     - ``tests/test_geometry.py``, with insets of 0.735 and 0.745 um and landing gaps of 1.335 and 1.345 um (Step 1); drc of kr_miller in ``signoff run``. The deck's verdict on a two-cell layout at 0.735 um was not run; drc of kr_miller_4x4 comes with Step 4.
+     - ``tests/test_geometry.py``, with insets of 0.735 and 0.745 um and landing gaps of 1.335 and 1.345 um (Step 1); drc of kr_miller in ``signoff run``. Once, in a scratch folder outside CI, a mirrored 4x4 of the committed cell was clean in the KLayout deck and Magic's full rules, and the same array with the capm moved 5 nm toward an edge failed capm.2b and capm.11. drc of kr_miller_4x4 in CI comes with Step 4.
    * - R3
      - The kit's ``sf`` section gives a fast nfet and a slow pfet for these devices, and read SNM falls with temperature, so the first corner set never held the worst read SNM, write margin or critical charge.
      - high
@@ -45,7 +45,7 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
    * - R7
      - Nothing bounded the capacitor, and a large MIM slows the write.
      - medium
-     - The engine sets the capacitor by a one-dimensional search bounded above by the lone-cell write time. The first cut takes the largest capm that the outline holds, 2.28 x 1.16 um.
+     - The engine sets the capacitor by a one-dimensional search bounded above by the lone-cell write time. The first cut takes the largest capm that the outline holds, 2.28 x 1.18 um.
      - Step 3: a sizing run started at the largest capacitor. Step 4: the write_time row on the extracted 8x8.
    * - R8
      - The agreement study held figures that the engine does not predict, and a wiring-free prediction of critical charge is about 19 % low.

@@ -10,7 +10,7 @@ from kosmorad.layout import bitcell, gds, geometry, tech
 
 @pytest.fixture(scope="module")
 def layout(tmp_path_factory):
-    shape = geometry.bitcell(0.42, 0.84, 0.42, 2.28, 1.16)
+    shape = geometry.bitcell(0.42, 0.84, 0.42, 2.28, 1.18)
     path = gds.write(bitcell.draw(shape), tmp_path_factory.mktemp("gds") / "kr_miller.gds")
     read = kdb.Layout()
     read.read(str(path))
@@ -52,12 +52,12 @@ def test_thick_oxide_and_mim_layers_are_drawn(layout):
 def test_capm_has_the_design_point_size(layout):
     _, read = layout
     (capm,) = shapes_on(read, tech.LAYERS["capm"])
-    assert (capm.box.width(), capm.box.height()) == (2280, 1160)
+    assert (capm.box.width(), capm.box.height()) == (2280, 1180)
 
 
 def test_mirrored_template_is_written_mirrored(tmp_path):
     design = Design(name="mirror", libname="kosmorad")
-    instance = tech.TEMPLATES["mos"].generate(name="m0", transform="MX", params={"w": 400, "l": 500})
+    instance = tech.TEMPLATES["nmos"].generate(name="m0", transform="MX", params={"w": 400, "l": 500})
     design.place(inst=instance, grid=tech.placement_grid(), mn=[200, 200])
     read = kdb.Layout()
     read.read(str(gds.write(design, tmp_path / "mirror.gds")))
@@ -81,7 +81,7 @@ def test_mirrored_cell_instance_keeps_its_transform(tmp_path):
 
 def test_unknown_transform_is_refused(tmp_path):
     design = Design(name="odd", libname="kosmorad")
-    instance = tech.TEMPLATES["mos"].generate(name="m0", transform="MXY", params={"w": 400, "l": 500})
+    instance = tech.TEMPLATES["nmos"].generate(name="m0", transform="MXY", params={"w": 400, "l": 500})
     design.place(inst=instance, grid=tech.placement_grid(), mn=[0, 0])
     with pytest.raises(ValueError, match="MXY"):
         gds.write(design, tmp_path / "odd.gds")

@@ -47,8 +47,26 @@ class Drawing:
         self.design.append(Pin(xy=[[x0, y0], [x1, y1]], layer=[layer, "pin"], netname=net, name=net))
 
 
+COLUMNS = ("BL", "Q", "QB", "BLB")
+
+
 def _centre(x):
     return x + rules.LICON // 2
+
+
+def routing_grid(g):
+    """Return the cell's met2 and met1 tracks.
+
+    Vertical met2 tracks lie on the BL, Q, QB and BLB contact columns and
+    horizontal met1 tracks on the VSS rail, the word line and the VDD rail.
+    """
+    bit = tech.VIA + 2 * tech.VIA_ENCLOSE
+    node = rules.VIA2 + 2 * tech.VIA2_MET2_ENCLOSE
+    vertical = [(0, bit)] + [(_centre(g.contact_x[name]), bit if name in ("BL", "BLB") else node) for name in COLUMNS]
+    word = rules.LICON + 2 * tech.MCON_ENCLOSE
+    horizontal = [(0, 0), (rules.PTAP_HEIGHT // 2, rules.PTAP_HEIGHT),
+                  (g.row_a + rules.LICON // 2, word), ((g.ntap.y0 + g.ntap.y1) // 2, rules.NTAP_HEIGHT)]
+    return tech.routing_grid(CELL, vertical, horizontal, (g.width, g.height))
 
 
 def draw(geometry):
@@ -64,9 +82,9 @@ def draw(geometry):
     add("hvi", 0, 0, width, height)
 
     # p-tap strip and VSS rail along the bottom edge
-    place("tap", 0, 0, kind="p", width=width, implant=(0, 0, 0, tech.IMPLANT_ENCLOSE))
-    add("li", 0, 0, width, 60 + rules.LICON)
-    add("met1", 0, 0, width, rules.TAP_HEIGHT)
+    place("tap", 0, 0, kind="p", width=width, height=rules.PTAP_HEIGHT, implant=(0, 0, 0, tech.IMPLANT_ENCLOSE),
+          licon_y=rules.PTAP_LICON_Y, mcon_y=rules.PTAP_MCON_Y)
+    add("li", 0, 0, width, rules.PTAP_MCON_Y + tech.MCON)
 
     # n-diffusion row, narrow at the pass gates
     bottom = g.ndiff_bottom
@@ -81,11 +99,12 @@ def draw(geometry):
     pass_top = g.row_a + rules.LICON + tech.POLY_ENCLOSE_LICON_END
     pull_top = g.pdiff_top + rules.POLY_PAST_DIFF
     for name in ("PG_L", "PG_R"):
-        place("mos", gx[name], bottom, w=g.pass_gate, l=rules.GATE_LENGTH,
+        place("nmos", gx[name], bottom, w=g.pass_gate, l=rules.GATE_LENGTH,
               poly_above=pass_top - narrow_top)
     for name in ("PD_L", "PD_R"):
-        place("mos", gx[name], bottom, w=g.pull_down, l=rules.GATE_LENGTH,
+        place("nmos", gx[name], bottom, w=g.pull_down, l=rules.GATE_LENGTH,
               poly_above=pull_top - g.ndiff_top)
+        place("pmos", gx[name], g.pdiff_bottom, w=g.pull_up, l=rules.GATE_LENGTH)
 
     # n-diffusion contacts
     for name in ("BL", "Q", "QB", "BLB"):
@@ -111,9 +130,9 @@ def draw(geometry):
 
     # n-tap strip and VDD rail along the top
     ntap = g.ntap
-    place("tap", ntap.x0, ntap.y0, kind="n", width=ntap.width)
-    add("li", 0, ntap.y0 + 60, width, ntap.y0 + 60 + rules.LICON)
-    add("met1", 0, ntap.y0, width, ntap.y1)
+    place("tap", ntap.x0, ntap.y0, kind="n", width=ntap.width, height=ntap.height)
+    ntap_licon = ntap.y0 + tech.centred(ntap.height, rules.LICON)
+    add("li", 0, ntap_licon, width, ntap_licon + rules.LICON)
 
     # wells and implants
     add("nwell", 0, g.nwell_bottom, width, height)
@@ -137,12 +156,16 @@ def draw(geometry):
         g.row_a + rules.LICON)
 
     # supply straps from the middle contacts to the taps
-    vss_top = max(r.bbox[1][1] for k, r in vss.native_elements.items() if k.startswith("licon"))
+    vss_top = int(vss.xy[1]) + max(r.bbox[1][1] for k, r in vss.native_elements.items() if k.startswith("licon"))
     add("li", cx["VSS"], 0, cx["VSS"] + rules.LICON, vss_top + tech.LI_ENCLOSE_END)
-    add("li", cx["VSS"], p_licon - tech.LI_ENCLOSE_END, cx["VSS"] + rules.LICON, ntap.y0 + 60 + rules.LICON)
+    add("li", cx["VSS"], p_licon - tech.LI_ENCLOSE_END, cx["VSS"] + rules.LICON, ntap_licon + rules.LICON)
 
-    # word line on met1 across the cell
-    add("met1", 0, g.row_a - tech.MCON_ENCLOSE, width, g.row_a + rules.LICON + tech.MCON_ENCLOSE)
+    # rails and word line on met1 tracks, bit lines on met2 tracks, edge to edge
+    tracks = routing_grid(g)
+    for row in range(1, 4):
+        drawing.design.route(grid=tracks, mn=np.array([[0, row], [len(COLUMNS) + 1, row]]))
+    for column in (1, len(COLUMNS)):
+        drawing.design.route(grid=tracks, mn=np.array([[column, 0], [column, 4]]))
     for name in ("PG_L", "PG_R"):
         x = poly_contact_x[name]
         add("mcon", x, g.row_a, x + tech.MCON, g.row_a + tech.MCON)
@@ -151,9 +174,7 @@ def draw(geometry):
     bit_half = tech.VIA // 2 + tech.VIA_ENCLOSE
     n_centre = n_licon + rules.LICON // 2
     for name in ("BL", "BLB"):
-        centre = _centre(cx[name])
-        place("via_stack", centre, n_centre, top="met2")
-        add("met2", centre - bit_half, 0, centre + bit_half, height)
+        place("via_stack", _centre(cx[name]), n_centre, top="met2")
 
     # storage nodes up to met2
     p_centre = p_licon + rules.LICON // 2
@@ -191,7 +212,7 @@ def draw(geometry):
         centre = _centre(cx[name])
         drawing.pin(name, "met2", centre - bit_half, 0, centre + bit_half, height)
     drawing.pin("WL", "met1", 0, g.row_a - tech.MCON_ENCLOSE, width, g.row_a + rules.LICON + tech.MCON_ENCLOSE)
-    drawing.pin("VSS", "met1", 0, 0, width, rules.TAP_HEIGHT)
+    drawing.pin("VSS", "met1", 0, 0, width, rules.PTAP_HEIGHT)
     drawing.pin("VDD", "met1", 0, ntap.y0, width, ntap.y1)
     drawing.pin("Q", "met2", q - node_half, g.tab_via2.y0, q + node_half, g.tab_via2.y1)
     drawing.pin("QB", "met2", qb - node_half, g.landing_via2.y0, qb + node_half, g.landing_via2.y1)

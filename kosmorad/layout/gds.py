@@ -51,13 +51,13 @@ def add_design(layout, design, cells=None):
 
     # plain rectangles
     for rect in design.rects.values():
-        top.shapes(_layer(layout, LAYERS[rect.layer[0]])).insert(_box(rect.xy))
+        top.shapes(_layer(layout, LAYERS[rect.layer[0]])).insert(_box(rect.bbox))
 
     # template instances, each shape moved by the instance transform
     for instance in design.virtual_instances.values():
         trans = _transform(instance.transform, instance.xy)
         for element in instance.native_elements.values():
-            shape = _box(element.xy).transformed(trans)
+            shape = _box(element.bbox).transformed(trans)
             top.shapes(_layer(layout, LAYERS[element.layer[0]])).insert(shape)
 
     # instances of other cells

@@ -30,7 +30,10 @@ MV_NDIFF_TO_PTAP = 370        # diff/tap.15b
 MV_DIFF_TO_TAP = 270          # diff/tap.3
 NWELL_ENCLOSE_MV = 330        # diff/tap.17 and .19
 NDIFF_TO_NWELL = 340          # diff/tap.9
-TAP_HEIGHT = 290
+NTAP_HEIGHT = 290
+PTAP_HEIGHT = 310             # holds its cuts half a spacing off the shared edge
+PTAP_LICON_Y = 85             # half of licon.2, for the mirrored cell's cuts
+PTAP_MCON_Y = 95              # half of mcon.2
 CAPM_MIN = 1000               # capm.1
 CAPM_INSET = 740              # half of 1.34 um (capm.11, Magic) plus the met3 enclosure
 CAPM_TO_MET3 = 1340           # capm.11 in Magic's rules; also 1.2 um bottom plate spacing (capm.2b)
@@ -164,7 +167,7 @@ def bitcell(pass_gate_um, pull_down_um, pull_up_um, capm_w_um, capm_l_um):
     width, gate_x, contact_x = _x_plan()
 
     # stack the rows bottom to top
-    ptap = Box(0, 0, width, TAP_HEIGHT)
+    ptap = Box(0, 0, width, PTAP_HEIGHT)
     ndiff_bottom = ptap.y1 + MV_NDIFF_TO_PTAP
     ndiff_top = ndiff_bottom + pull_down
     row_a = ndiff_top + POLY_LICON_TO_DIFF
@@ -172,14 +175,14 @@ def bitcell(pass_gate_um, pull_down_um, pull_up_um, capm_w_um, capm_l_um):
     pdiff_bottom = row_b + LICON + POLY_LICON_TO_PDIFF
 
     # grow the gap between the rows when the capacitor needs more height
-    devices_height = pdiff_bottom + pull_up + MV_DIFF_TO_TAP + TAP_HEIGHT + NWELL_ENCLOSE_MV
+    devices_height = pdiff_bottom + pull_up + MV_DIFF_TO_TAP + NTAP_HEIGHT + NWELL_ENCLOSE_MV
     capacitor_height = CAPM_INSET + capm_l + CAPM_TO_MET3 + LANDING_HEIGHT + MET3_SPACE // 2
     height = max(devices_height, capacitor_height)
     height += -height % GRID
     pdiff_bottom += height - devices_height
     pdiff_top = pdiff_bottom + pull_up
     ntap = Box(NWELL_ENCLOSE_MV, pdiff_top + MV_DIFF_TO_TAP,
-               width - NWELL_ENCLOSE_MV, pdiff_top + MV_DIFF_TO_TAP + TAP_HEIGHT)
+               width - NWELL_ENCLOSE_MV, pdiff_top + MV_DIFF_TO_TAP + NTAP_HEIGHT)
     nwell_bottom = ndiff_top + NDIFF_TO_NWELL
 
     # place the capacitor in the lower left of its legal box

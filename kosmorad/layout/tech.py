@@ -6,7 +6,7 @@ cap_mim_m3_1 that Magic's device generator drew in a scratch folder.
 """
 
 import numpy as np
-from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
+from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import NativeInstanceTemplate, UserDefinedTemplate
 
@@ -63,8 +63,6 @@ CAPM_ENCLOSE_VIA3 = 140         # capm.4
 
 # grids
 PLACEMENT_PITCH = rules.GRID
-MET1_PITCH = 340
-MET2_PITCH = 400
 
 
 def placement_grid():
@@ -74,27 +72,34 @@ def placement_grid():
     return PlacementGrid(name="placement", vgrid=x, hgrid=y)
 
 
-def _via_template(name):
-    """Return an empty native template that stands for a via on a routing grid."""
-    return NativeInstanceTemplate(libname="kosmorad", cellname=name)
+def _mapping(values):
+    return CircularMapping(elements=np.array(values, dtype=object), dtype=object)
 
 
-def routing_grid(name, vertical_layer, horizontal_layer, pitch_x, pitch_y, width_v, width_h):
-    """Return a routing grid whose tracks carry wires of the given widths."""
-    x = OneDimGrid(name=f"{name}_x", scope=[0, pitch_x], elements=[0])
-    y = OneDimGrid(name=f"{name}_y", scope=[0, pitch_y], elements=[0])
-    via = _via_template(f"{name}_via")
+def routing_grid(name, vertical, horizontal, period):
+    """Return a routing grid of a cell: vertical met2 tracks over horizontal met1 tracks.
+
+    vertical and horizontal list (centre, width) pairs in nm; the first track of
+    each sits at 0 so that the next period starts on the far edge of the cell.
+    period is the cell's (width, height).
+    """
+    x_centres, x_widths = zip(*vertical)
+    y_centres, y_widths = zip(*horizontal)
+    via = NativeInstanceTemplate(libname="kosmorad", cellname=f"{name}_via")
     return RoutingGrid(
-        name=name, vgrid=x, hgrid=y,
-        vwidth=OneDimGrid(name=f"{name}_vw", scope=[0, pitch_x], elements=[width_v]),
-        hwidth=OneDimGrid(name=f"{name}_hw", scope=[0, pitch_y], elements=[width_h]),
-        vextension=OneDimGrid(name=f"{name}_ve", scope=[0, pitch_x], elements=[0]),
-        hextension=OneDimGrid(name=f"{name}_he", scope=[0, pitch_y], elements=[0]),
-        vlayer=np.array([[vertical_layer, "drawing"]], dtype=object),
-        hlayer=np.array([[horizontal_layer, "drawing"]], dtype=object),
-        pin_vlayer=np.array([[vertical_layer, "pin"]], dtype=object),
-        pin_hlayer=np.array([[horizontal_layer, "pin"]], dtype=object),
-        viamap=OneDimGrid(name=f"{name}_via", scope=[0, pitch_x], elements=[via]),
+        name=name,
+        vgrid=OneDimGrid(name=f"{name}_x", scope=[0, period[0]], elements=list(x_centres)),
+        hgrid=OneDimGrid(name=f"{name}_y", scope=[0, period[1]], elements=list(y_centres)),
+        vwidth=CircularMapping(elements=list(x_widths)),
+        hwidth=CircularMapping(elements=list(y_widths)),
+        vextension=CircularMapping(elements=[0] * len(x_centres)),
+        hextension=CircularMapping(elements=[0] * len(y_centres)),
+        vlayer=_mapping([["met2", "drawing"]] * len(x_centres)),
+        hlayer=_mapping([["met1", "drawing"]] * len(y_centres)),
+        pin_vlayer=_mapping([["met2", "pin"]] * len(x_centres)),
+        pin_hlayer=_mapping([["met1", "pin"]] * len(y_centres)),
+        viamap=CircularMappingArray(elements=np.array([[via] * len(y_centres)] * len(x_centres), dtype=object),
+                                    dtype=object),
         primary_grid="vertical",
     )
 
@@ -134,6 +139,12 @@ def _template(name, draw):
     return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=name)
 
 
+def centred(span, size):
+    """Return the offset, on the grid, that centres size within span."""
+    offset = (span - size) // 2
+    return offset - offset % rules.GRID
+
+
 def _licon_column(x, y0, y1):
     """Return licon cuts stacked at the least pitch, centred between y0 and y1."""
     count = max(1, (y1 - y0 + LICON_SPACE) // (rules.LICON + LICON_SPACE))
@@ -147,15 +158,29 @@ def _licon_column(x, y0, y1):
     ]
 
 
-def mos(params):
+def _gate(params, implant, marker=None):
     """Draw a gate: poly over a channel of width w and length l, origin at the channel corner."""
     w, l = params["w"], params["l"]
     below = params.get("poly_below", rules.POLY_PAST_DIFF)
     above = params.get("poly_above", rules.POLY_PAST_DIFF)
-    return {
+    elements = {
         "poly": rect("poly", 0, -below, l, w + above),
         "channel": rect("diff", 0, 0, l, w),
+        "implant": rect(implant, -IMPLANT_ENCLOSE, -IMPLANT_ENCLOSE, l + IMPLANT_ENCLOSE, w + IMPLANT_ENCLOSE),
     }
+    if marker:
+        elements["marker"] = rect(marker, -HVNTM_ENCLOSE, -HVNTM_ENCLOSE, l + HVNTM_ENCLOSE, w + HVNTM_ENCLOSE)
+    return elements
+
+
+def nmos(params):
+    """Draw a thick-oxide nMOS gate with its n+ implant and hvntm."""
+    return _gate(params, "nsdm", "hvntm")
+
+
+def pmos(params):
+    """Draw a thick-oxide pMOS gate with its p+ implant; the n-well is the cell's."""
+    return _gate(params, "psdm")
 
 
 def diff_contact(params):
@@ -187,15 +212,18 @@ def poly_contact(params):
 
 
 def tap(params):
-    """Draw a tap strip of the given width: tap diffusion, implant, and licons with mcons above them."""
-    width, kind = params["width"], params["kind"]
+    """Draw a tap strip: tap diffusion, implant, and a row of licons with mcons over them.
+
+    The cuts are centred in the strip unless licon_y and mcon_y place them.
+    """
+    width, height, kind = params["width"], params["height"], params["kind"]
     implant = "psdm" if kind == "p" else "nsdm"
     enclose = params.get("implant", (IMPLANT_ENCLOSE,) * 4)
-    licon_y = (rules.TAP_HEIGHT - rules.LICON) // 2
-    licon_y -= licon_y % rules.GRID
+    licon_y = params.get("licon_y", centred(height, rules.LICON))
+    mcon_y = params.get("mcon_y", centred(height, MCON))
     elements = {
-        "tap": rect("tap", 0, 0, width, rules.TAP_HEIGHT),
-        "implant": rect(implant, -enclose[0], -enclose[1], width + enclose[2], rules.TAP_HEIGHT + enclose[3]),
+        "tap": rect("tap", 0, 0, width, height),
+        "implant": rect(implant, -enclose[0], -enclose[1], width + enclose[2], height + enclose[3]),
     }
     pitch = 2 * (rules.LICON + LICON_SPACE)
     usable = width - 2 * TAP_ENCLOSE_LICON_END
@@ -205,7 +233,7 @@ def tap(params):
     for k in range(count):
         x = start + k * pitch
         elements[f"licon{k}"] = rect("licon", x, licon_y, x + rules.LICON, licon_y + rules.LICON)
-        elements[f"mcon{k}"] = rect("mcon", x, licon_y, x + MCON, licon_y + MCON)
+        elements[f"mcon{k}"] = rect("mcon", x, mcon_y, x + MCON, mcon_y + MCON)
     return elements
 
 
@@ -260,7 +288,8 @@ def mim(params):
 
 
 TEMPLATES = {
-    "mos": _template("mos", mos),
+    "nmos": _template("nmos", nmos),
+    "pmos": _template("pmos", pmos),
     "diff_contact": _template("diff_contact", diff_contact),
     "poly_contact": _template("poly_contact", poly_contact),
     "tap": _template("tap", tap),

@@ -34,7 +34,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | VSS | met1, along the bottom edge | pull-down sources and the p-tap |
 | Q, QB | met2 | storage nodes, ports so that a bench can force them |
 
-The first cut has a 0.42 um pass gate, a 0.84 um pull-down and a 0.42 um pull-up, all 0.5 um long. The drawn cell is 3.760 um wide and 3.745 um high, 14.081 um2 a bit, with a 2.28 x 1.16 um capm (printed by `make size`; `signoff run` measured the same area at the bounding box).
+The first cut has a 0.42 um pass gate, a 0.84 um pull-down and a 0.42 um pull-up, all 0.5 um long. The drawn cell is 3.760 um wide and 3.765 um high, 14.156 um2 a bit, with a 2.28 x 1.18 um capm (printed by `make size`; `signoff run` measured the same area at the bounding box).
 
 From the bottom edge up, the cell holds a p-tap strip under the VSS rail, one n-diffusion with BL, PG_L, Q, PD_L, VSS, PD_R, QB, PG_R and BLB side by side, two rows of poly contacts for the word line and the cross-coupling, the p-diffusion under the same gate lines as the pull-downs, and an n-tap strip under the VDD rail. Mirrored about its horizontal edges, a cell shares its rails and n-well with the cells above and below. Mirrored about its vertical edges, it shares the rails and the word line, and each column keeps its own BL and BLB. The plan in the architecture put the supply rails on the vertical edges and the bit-line contacts on the horizontal ones. Here the rails run along the horizontal edges instead, over the tap strips. That lets each pull-down and pull-up share one straight gate line, so the whole cross-coupling fits on li.
 
