@@ -14,7 +14,6 @@ from .geometry import Box
 from .tech import rect
 
 CELL = "kr_miller"
-PORTS = ("BL", "BLB", "WL", "VDD", "VSS", "Q", "QB")
 
 
 class Drawing:
@@ -166,11 +165,13 @@ def draw(geometry):
         drawing.design.route(grid=tracks, mn=np.array([[0, row], [len(COLUMNS) + 1, row]]))
     for column in (1, len(COLUMNS)):
         drawing.design.route(grid=tracks, mn=np.array([[column, 0], [column, 4]]))
+
+    # word-line contacts
     for name in ("PG_L", "PG_R"):
         x = poly_contact_x[name]
         add("mcon", x, g.row_a, x + tech.MCON, g.row_a + tech.MCON)
 
-    # bit lines on met2 inside the outline
+    # bit-line contacts up to met2
     bit_half = tech.VIA // 2 + tech.VIA_ENCLOSE
     n_centre = n_licon + rules.LICON // 2
     for name in ("BL", "BLB"):
