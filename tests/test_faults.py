@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
-def test_every_fault_named_in_the_configuration_has_a_patch():
+def test_every_patch_is_a_fault_of_the_configuration():
     configuration = (ROOT / "signoff" / "miller.toml").read_text()
     for patch in PATCHES:
         assert f'patch = "tests/faults/{patch.name}"' in configuration
