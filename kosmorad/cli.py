@@ -33,8 +33,9 @@ def run_netlist(arguments):
 
 
 def cell_geometry(point):
+    lengths = (point.pass_gate.l_um, point.pull_down.l_um, point.pull_up.l_um)
     return geometry.bitcell(point.pass_gate.w_um, point.pull_down.w_um, point.pull_up.w_um,
-                            point.capacitor.w_um, point.capacitor.l_um)
+                            point.capacitor.w_um, point.capacitor.l_um, lengths)
 
 
 def run_layout(arguments):

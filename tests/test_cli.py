@@ -46,6 +46,16 @@ def test_layout_of_a_garbled_design_point_writes_nothing(tmp_path, capsys):
     assert "kr_miller.toml" in capsys.readouterr().err
 
 
+def test_layout_of_a_longer_gate_writes_nothing(tmp_path, capsys):
+    root = project(tmp_path)
+    (root / "design").mkdir()
+    text = (ROOT / "design" / "kr_miller.toml").read_text()
+    (root / "design" / "kr_miller.toml").write_text(text.replace("[pull_up]\nw_um = 0.42\nl_um = 0.5", "[pull_up]\nw_um = 0.42\nl_um = 0.6"))
+    assert cli.main(["--root", str(root), "layout"]) == 1
+    assert not (root / "build").exists()
+    assert "drawn for 0.5 um" in capsys.readouterr().err
+
+
 def test_missing_design_point_fails(tmp_path, capsys):
     root = project(tmp_path)
     assert cli.main(["--root", str(root), "netlist"]) == 1

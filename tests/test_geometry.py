@@ -90,6 +90,11 @@ def test_capm_under_the_least_side_is_refused():
         geometry.bitcell(*FIRST_CUT, 0.995, 1.0)
 
 
+def test_length_other_than_half_a_micron_is_refused():
+    with pytest.raises(GeometryError, match="drawn for 0.5 um"):
+        geometry.bitcell(*FIRST_CUT, 1.0, 1.0, lengths_um=(0.5, 0.55, 0.5))
+
+
 def test_off_grid_width_is_refused():
     with pytest.raises(GeometryError, match="grid"):
         geometry.bitcell(0.4225, 0.84, 0.42, 1.0, 1.0)

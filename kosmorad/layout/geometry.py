@@ -24,7 +24,6 @@ DIFF_PAST_GATE = 250          # poly.7
 POLY_PAST_DIFF = 130          # poly.8
 POLY_LICON_TO_DIFF = 190      # licon.14
 POLY_LICON_TO_PDIFF = 235     # licon.9 with psdm.5a
-LI_SPACE = 170                # li.3
 MV_DIFF_SPACE = 300           # diff/tap.15a
 MV_NDIFF_TO_PTAP = 370        # diff/tap.15b
 MV_DIFF_TO_TAP = 270          # diff/tap.3
@@ -42,7 +41,6 @@ VIA2 = 200
 VIA2_TO_CAPM = 140           # Magic draws via2 0.04 um larger each side, then asks 0.1 um to capm
 MET3_ENCLOSE_VIA2 = 65        # met3.4
 VIA3 = 200
-MET3_ENCLOSE_VIA3 = 60        # via3.4
 MET3_ENCLOSE_VIA3_ADJACENT = 90  # via3.5
 MET4_ENCLOSE_VIA3 = 65        # m4.3
 MET3_SPACE = 300              # met3.2
@@ -153,11 +151,14 @@ def capm_limit(width, height):
     return Box(CAPM_INSET, CAPM_INSET, width - CAPM_INSET, landing_bottom - CAPM_TO_MET3)
 
 
-def bitcell(pass_gate_um, pull_down_um, pull_up_um, capm_w_um, capm_l_um):
+def bitcell(pass_gate_um, pull_down_um, pull_up_um, capm_w_um, capm_l_um, lengths_um=(0.5, 0.5, 0.5)):
     """Return the geometry of kr_miller for the given sizes.
 
-    capm_w_um is the capacitor side along x and capm_l_um along y.
+    capm_w_um is the capacitor side along x and capm_l_um along y. The row is
+    drawn for 0.5 um gates only, so any other length is refused.
     """
+    if any(nm(length) != GATE_LENGTH for length in lengths_um):
+        raise GeometryError(f"gate lengths {lengths_um} um; the cell is drawn for {GATE_LENGTH / 1000} um only")
     pass_gate, pull_down, pull_up = nm(pass_gate_um), nm(pull_down_um), nm(pull_up_um)
     capm_w, capm_l = nm(capm_w_um), nm(capm_l_um)
     if pass_gate > pull_down:
