@@ -15,7 +15,7 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
    * - R1
      - Bit lines on the vertical edges, mirrored about them, join the BLB of neighbouring columns, so a 4x4 block has five met2 tracks for eight bit lines.
      - high
-     - BL and BLB run on met2 inside the outline, 0.145 um from the vertical edges. Only the rails, the tap strips and the word line cross the vertical edges, and the mirrored neighbour shares them.
+     - BL and BLB run on met2 inside the outline, 0.180 um from the vertical edges. Only the rails, the tap strips and the word line cross the vertical edges, and the mirrored neighbour shares them.
      - ``tests/test_geometry.py::test_every_column_keeps_its_own_bit_lines`` (Step 1). LVS of kr_miller_4x4 against eight separate bit lines and the 8x8 pattern row come with Step 4.
    * - R2
      - A capm inset by 0.42 um is clean in a lone cell but breaks capm.2b (1.2 um between mirrored bottom plates) and capm.11 (1.34 um from capm to other met3) in every array.
@@ -45,7 +45,7 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
    * - R7
      - Nothing bounded the capacitor, and a large MIM slows the write.
      - medium
-     - The engine sets the capacitor by a one-dimensional search bounded above by the lone-cell write time. The first cut takes the largest capm that the outline holds, 2.28 x 1.18 um.
+     - The engine sets the capacitor by a one-dimensional search bounded above by the lone-cell write time. The first cut takes the largest capm that the outline holds, 2.35 x 1.18 um.
      - Step 3: a sizing run started at the largest capacitor. Step 4: the write_time row on the extracted 8x8.
    * - R8
      - The agreement study held figures that the engine does not predict, and a wiring-free prediction of critical charge is about 19 % low.

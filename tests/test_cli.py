@@ -25,7 +25,7 @@ def test_size_writes_design_netlist_and_layout(tmp_path, capsys):
     root = project(tmp_path)
     assert cli.main(["--root", str(root), "size"]) == 0
     assert {"design/kr_miller.toml", "cells/kr_miller.spice", "build/gds/kr_miller.gds"} <= set(written(root))
-    assert "14.156 um2" in capsys.readouterr().out
+    assert "14.420 um2" in capsys.readouterr().out
 
 
 def test_size_with_a_kit_not_installed_writes_nothing(tmp_path, capsys):

@@ -19,22 +19,22 @@ def test_widths_follow_the_ratios(cut):
 
 
 def test_capacitor_is_the_largest_that_fits(cut):
-    assert (cut.capm_w, cut.capm_l) == (2.28, 1.18)
+    assert (cut.capm_w, cut.capm_l) == (2.35, 1.18)
 
 
 def test_coupling_capacitance_by_hand(cut):
-    # 1.78 fF/um2 on (2.28 + 0.055)(1.18 + 0.055) = 5.133 fF
-    assert cut.coupling_ff == pytest.approx(5.1330, abs=1e-4)
+    # 1.78 fF/um2 on (2.35 + 0.055)(1.18 + 0.055) = 5.287 fF
+    assert cut.coupling_ff == pytest.approx(5.2869, abs=1e-4)
 
 
 def test_critical_charge_estimate_by_hand(cut):
     # gates 2.97 fF/um2 x 0.5 um x (0.84 + 0.42) um = 1.871 fF
-    # (1.871 + 2 x 5.133) x 1.65 V = 20.03 fC
+    # (1.871 + 2 x 5.287) x 1.65 V = 20.53 fC
     # 158 uA/um x 0.42 um x 0.7 = 46.45 uA over 100 ps = 4.645 fC
     assert cut.gate_ff == pytest.approx(1.8711)
-    assert cut.node_charge_fc == pytest.approx(20.026, abs=0.01)
+    assert cut.node_charge_fc == pytest.approx(20.534, abs=0.01)
     assert cut.restore_fc == pytest.approx(4.645, abs=0.01)
-    assert cut.qcrit_fc == pytest.approx(24.67, abs=0.02)
+    assert cut.qcrit_fc == pytest.approx(25.18, abs=0.02)
 
 
 def test_snap_rounds_up_to_the_grid():

@@ -23,8 +23,8 @@ def moved_capm(shape, dx=0, dy=0, grow_x=0, grow_y=0):
 def test_outline_of_the_first_cut():
     shape = largest()
     print(f"kr_miller {shape.width} x {shape.height} nm")
-    assert (shape.width, shape.height) == (3760, 3765)
-    assert shape.area_um2 == pytest.approx(14.1564)
+    assert (shape.width, shape.height) == (3830, 3765)
+    assert shape.area_um2 == pytest.approx(14.41995)
 
 
 def test_height_follows_the_pull_down_and_pull_up():

@@ -10,7 +10,7 @@ from kosmorad.layout import bitcell, gds, geometry, tech
 
 @pytest.fixture(scope="module")
 def layout(tmp_path_factory):
-    shape = geometry.bitcell(0.42, 0.84, 0.42, 2.28, 1.18)
+    shape = geometry.bitcell(0.42, 0.84, 0.42, 2.35, 1.18)
     path = gds.write(bitcell.draw(shape), tmp_path_factory.mktemp("gds") / "kr_miller.gds")
     read = kdb.Layout()
     read.read(str(path))
@@ -52,7 +52,7 @@ def test_thick_oxide_and_mim_layers_are_drawn(layout):
 def test_capm_has_the_design_point_size(layout):
     _, read = layout
     (capm,) = shapes_on(read, tech.LAYERS["capm"])
-    assert (capm.box.width(), capm.box.height()) == (2280, 1180)
+    assert (capm.box.width(), capm.box.height()) == (2350, 1180)
 
 
 def test_mirrored_template_is_written_mirrored(tmp_path):

@@ -90,9 +90,9 @@ def draw(geometry):
     narrow_top = bottom + g.pass_gate
     step_left = gx["PG_L"] + rules.GATE_LENGTH + rules.STEP_CLEARANCE
     step_right = gx["PG_R"] - rules.STEP_CLEARANCE
-    add("diff", rules.MV_DIFF_SPACE // 2, bottom, step_left, narrow_top)
+    add("diff", rules.NDIFF_END, bottom, step_left, narrow_top)
     add("diff", step_left, bottom, step_right, g.ndiff_top)
-    add("diff", step_right, bottom, width - rules.MV_DIFF_SPACE // 2, narrow_top)
+    add("diff", step_right, bottom, width - rules.NDIFF_END, narrow_top)
 
     # gates: pass gates end at their poly contact, pull-downs run on as pull-ups
     pass_top = g.row_a + rules.LICON + tech.POLY_ENCLOSE_LICON_END
@@ -135,7 +135,7 @@ def draw(geometry):
 
     # wells and implants
     add("nwell", 0, g.nwell_bottom, width, height)
-    add("hvntm", 0, bottom - tech.HVNTM_ENCLOSE, width, g.ndiff_top + tech.HVNTM_ENCLOSE)
+    add("hvntm", 0, bottom - rules.HVNTM_ENCLOSE, width, g.ndiff_top + rules.HVNTM_ENCLOSE)
     add("nsdm", 0, bottom - tech.IMPLANT_ENCLOSE, width, g.ndiff_top + tech.IMPLANT_ENCLOSE)
     add("psdm", p_left - tech.IMPLANT_ENCLOSE, g.pdiff_bottom - tech.IMPLANT_ENCLOSE,
         p_right + tech.IMPLANT_ENCLOSE, g.pdiff_top + tech.IMPLANT_ENCLOSE)

@@ -29,6 +29,8 @@ MV_NDIFF_TO_PTAP = 370        # diff/tap.15b
 MV_DIFF_TO_TAP = 270          # diff/tap.3
 NWELL_ENCLOSE_MV = 330        # diff/tap.17 and .19
 NDIFF_TO_NWELL = 340          # diff/tap.9
+HVNTM_ENCLOSE = 185           # hvntm.3
+HVNTM_SPACE = 185             # hvntm.4 and hvntm.6a
 NTAP_HEIGHT = 290
 PTAP_HEIGHT = 310             # holds its cuts half a spacing off the shared edge
 PTAP_LICON_Y = 85             # half of licon.2, for the mirrored cell's cuts
@@ -50,6 +52,7 @@ GRID = 5
 
 # fixed x plan of the diffusion row, for L = 0.5 um
 GATE_LENGTH = 500
+NDIFF_END = max(MV_DIFF_SPACE // 2, HVNTM_ENCLOSE)   # hvntm drawn to the edge must still enclose the row
 STEP_CLEARANCE = POLY_TO_DIFF          # pass gate poly to the wider pull-down diffusion
 
 
@@ -122,7 +125,7 @@ class CellGeometry:
 
 def _x_plan():
     """Place gates and contacts along the diffusion row, left to right."""
-    left_diff = MV_DIFF_SPACE // 2
+    left_diff = NDIFF_END
     contact = {}
     gate = {}
     contact["BL"] = left_diff + DIFF_ENCLOSE_LICON
@@ -141,7 +144,7 @@ def _x_plan():
     gate["PG_R"] = centre2 - gate["PG_L"] - GATE_LENGTH
     contact["QB"] = centre2 - contact["Q"] - LICON
     contact["BLB"] = centre2 - contact["BL"] - LICON
-    width = contact["BLB"] + LICON + DIFF_ENCLOSE_LICON + MV_DIFF_SPACE // 2
+    width = contact["BLB"] + LICON + DIFF_ENCLOSE_LICON + NDIFF_END
     return width, gate, contact
 
 

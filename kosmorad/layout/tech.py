@@ -55,7 +55,6 @@ POLY_ENCLOSE_LICON = 50         # licon.8
 POLY_ENCLOSE_LICON_END = 80     # licon.8a
 NPC_ENCLOSE = 100               # npc.5
 IMPLANT_ENCLOSE = 125           # nsd.5a and psd.5a
-HVNTM_ENCLOSE = 185             # hvntm.3
 TAP_ENCLOSE_LICON_END = 120     # licon.7
 LICON_SPACE = 170               # licon.2
 MIMCC_PITCH = 400               # via3.2 at 0.2 um cuts
@@ -169,7 +168,7 @@ def _gate(params, implant, marker=None):
         "implant": rect(implant, -IMPLANT_ENCLOSE, -IMPLANT_ENCLOSE, l + IMPLANT_ENCLOSE, w + IMPLANT_ENCLOSE),
     }
     if marker:
-        elements["marker"] = rect(marker, -HVNTM_ENCLOSE, -HVNTM_ENCLOSE, l + HVNTM_ENCLOSE, w + HVNTM_ENCLOSE)
+        elements["marker"] = rect(marker, -rules.HVNTM_ENCLOSE, -rules.HVNTM_ENCLOSE, l + rules.HVNTM_ENCLOSE, w + rules.HVNTM_ENCLOSE)
     return elements
 
 

@@ -34,9 +34,9 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | VSS | met1, along the bottom edge | pull-down sources and the p-tap |
 | Q, QB | met2 | storage nodes, ports so that a bench can force them |
 
-The first cut has a 0.42 um pass gate, a 0.84 um pull-down and a 0.42 um pull-up, all 0.5 um long. The drawn cell is 3.760 um wide and 3.765 um high, 14.156 um2 a bit, with a 2.28 x 1.18 um capm (printed by `make size`; `signoff run` measured the same area at the bounding box).
+The first cut has a 0.42 um pass gate, a 0.84 um pull-down and a 0.42 um pull-up, all 0.5 um long. The drawn cell is 3.830 um wide and 3.765 um high, 14.420 um2 a bit, with a 2.35 x 1.18 um capm (printed by `make size`; `signoff run` measured the same area at the bounding box).
 
-From the bottom edge up, the cell holds a p-tap strip under the VSS rail, one n-diffusion with BL, PG_L, Q, PD_L, VSS, PD_R, QB, PG_R and BLB side by side, two rows of poly contacts for the word line and the cross-coupling, the p-diffusion under the same gate lines as the pull-downs, and an n-tap strip under the VDD rail. Mirrored about its horizontal edges, a cell shares its rails and n-well with the cells above and below. Mirrored about its vertical edges, it shares the rails and the word line, and each column keeps its own BL and BLB. The plan in the architecture put the supply rails on the vertical edges and the bit-line contacts on the horizontal ones. Here the rails run along the horizontal edges instead, over the tap strips. That lets each pull-down and pull-up share one straight gate line, so the whole cross-coupling fits on li.
+From the bottom edge up, the cell holds a p-tap strip under the VSS rail, one n-diffusion with BL, PG_L, Q, PD_L, VSS, PD_R, QB, PG_R and BLB side by side, two rows of poly contacts for the word line and the cross-coupling, the p-diffusion under the same gate lines as the pull-downs, and an n-tap strip under the VDD rail. Mirrored about its horizontal edges, a cell shares its rails and n-well with the cells above and below. Mirrored about its vertical edges, it shares the rails and the word line, and each column keeps its own BL and BLB. The plan in the architecture put the supply rails on the vertical edges and the bit-line contacts on the horizontal ones. Here the rails run along the horizontal edges instead, over the tap strips. That lets each pull-down and pull-up share one straight gate line, so the whole cross-coupling fits on li. The n-diffusion row ends 0.185 um inside the vertical edges, so the hvntm that runs edge to edge encloses it by the 0.185 um of hvntm.3, in a lone cell and at the outer columns of an array.
 
 The MIM's bottom plate on met3 is Q and its capm with met4 is QB. The capm keeps 0.74 um from every edge, and the QB met3 landing near the top edge keeps 1.34 um from it. `kosmorad.layout.geometry` computes these numbers, and both the layout generator and the first cut read them from there.
 
