@@ -5,8 +5,9 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 CONFIG := signoff/miller.toml
+CELLS := kr_miller
 
-.PHONY: setup size firstcut netlist layout build signoff test clean
+.PHONY: setup size firstcut netlist layout build implants signoff test clean
 
 # install the package and its test tools into a local venv
 setup: $(STAMP)
@@ -32,6 +33,10 @@ layout: $(STAMP)
 
 # every view that sign-off reads, from the committed design point
 build: netlist layout
+
+# tip implant check of every built layout, which neither DRC deck makes
+implants: $(STAMP)
+	@for cell in $(CELLS); do $(PYTHON) -m kosmorad.layout.implants build/gds/$$cell.gds $$cell || exit 1; done
 
 signoff: build
 	signoff run $(CONFIG)

@@ -22,7 +22,11 @@ make test    # unit tests
 | Magic, netgen, KLayout | called by `signoff` |
 | SKY130 PDK | found through `$PDK_ROOT`, with the `sky130A` kit in it |
 
+## Sign-off
+
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every figure not met yet and every part of the specification not built yet, each with its reason.
+
+Neither DRC deck checks the tip implant (hvntm) over the thick-oxide n+ diffusion, so `make implants` runs the project's own check, `kosmorad.layout.implants`, on every built layout, and CI runs it after the build with the open `tool:` row `kosmorad:tool:hvntm_enclosure` in `signoff/pending`.
 
 ## The bit cell
 
