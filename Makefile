@@ -7,7 +7,7 @@ STAMP := $(VENV)/.installed
 CONFIG := signoff/miller.toml
 CELLS := kr_miller
 
-.PHONY: setup size firstcut netlist layout build implants signoff test clean
+.PHONY: setup size firstcut netlist layout benches narrow-pulldown hold-schematic build extract implants signoff test clean
 
 # install the package and its test tools into a local venv
 setup: $(STAMP)
@@ -31,8 +31,23 @@ netlist: $(STAMP)
 layout: $(STAMP)
 	$(PYTHON) -m kosmorad layout
 
+benches: $(STAMP)
+	$(PYTHON) -m kosmorad benches
+
+# hold row on the schematic, which stands in where sign-off cannot extract a shorted cell
+hold-schematic: $(STAMP)
+	$(PYTHON) -m kosmorad schematic-row hold_snm
+
+# pull-down width for the narrow_pulldown fault, a search of a few minutes
+narrow-pulldown: $(STAMP)
+	$(PYTHON) -m kosmorad narrow-pulldown
+
 # every view that sign-off reads, from the committed design point
-build: netlist layout
+build: netlist layout benches
+
+# the extracted netlist that the bench tests characterise, as signoff writes it
+extract: netlist layout
+	signoff extract $(CONFIG) $(CELLS)
 
 # tip implant check of every built layout, which neither DRC deck makes
 implants: $(STAMP)
@@ -41,7 +56,7 @@ implants: $(STAMP)
 signoff: build
 	signoff run $(CONFIG)
 
-test: $(STAMP)
+test: $(STAMP) extract
 	$(PYTHON) -m pytest -q
 
 clean:

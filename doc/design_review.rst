@@ -26,12 +26,12 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
      - The kit's ``sf`` section gives a fast nfet and a slow pfet for these devices, and read SNM falls with temperature, so the first corner set never held the worst read SNM, write margin or critical charge.
      - high
      - The locked corners are chosen by measured skew: sf_hot at 125 °C with low R and C, fs_cold at -40 °C with high R and C. Hold SNM, write margin and critical charge run at both temperatures.
-     - ``tests/test_devices.py`` holds the Idsat order of the tt, sf and fs sections for both devices (Step 1). The read_snm, write_margin and qcrit rows come with Step 2.
+     - ``tests/test_devices.py`` holds the Idsat order of the tt, sf and fs sections for both devices (Step 1). In ``signoff run`` the hold_snm, write_margin, qcrit_q and qcrit_qb rows run at -40 and 125 °C at all five corners, and read_snm runs 40 samples at 125 °C at all five (Step 2). The worst read margin and critical charge fall at sf_hot and the worst write margin at fs_cold, as the finding foresaw.
    * - R4
      - A start state set with ``uic`` on an extracted net reaches only the named piece, so the write bench reports a false margin and the critical-charge bench flips with no charge.
      - high
      - No bench template uses ``uic``. Each bench prints its start state and gives no figure after a bad start.
-     - Step 2: a unit test that fails on ``uic`` in any rendered deck, and a copy of the write deck without its start phase that must fail.
+     - ``tests/test_benches.py`` fails on ``uic`` in any rendered or committed deck, and runs a copy of the write deck without its ``.ic`` line on the extracted cell at tt and ss_hot, where it starts with Q at 0 and gives no figure (Step 2). ``signoff run`` measures write and qcrit on the extracted cell at all five corners.
    * - R5
      - Dummy cells that hold only extracted wiring miss the pass-gate junction and gate load, so the reduced model's bit-line delay is 20 to 33 % short.
      - high
@@ -41,7 +41,7 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
      - The first corner set put the MIM high at ss_hot, the best case for critical charge.
      - medium
      - Critical charge is held at sf_hot with low R and C, and the opposite R and C crossings are in the engine's set.
-     - Step 2: the qcrit rows at sf_hot. The crossing run stays in ``signoff/pending`` as ``kosmorad:study:crossings``.
+     - The qcrit rows in ``signoff run``, whose worst figure falls at sf_hot at 125 °C (Step 2). The crossing run stays in ``signoff/pending`` as ``kosmorad:study:crossings``.
    * - R7
      - Nothing bounded the capacitor, and a large MIM slows the write.
      - medium
@@ -55,8 +55,8 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
    * - R9
      - The narrow_pulldown fault cannot always be planted, because the kit has no model under 0.42 um.
      - medium
-     - The engine searches the pull-down width that fails the read row; under 0.42 um the fault stays a listed miss.
-     - Step 2: a unit test of the width search and the narrow_pulldown fault. The design point refuses any width under 0.42 um now, in ``tests/test_design.py``.
+     - ``make narrow-pulldown`` searches the pull-down width that fails the read row at the worst read corner of the committed design point. Under 0.42 um the fault would stay a listed miss. For the committed point it found 0.61 um.
+     - ``tests/test_narrow.py`` runs the search on a case just past the limit, a case with no legal width, and a committed width that already fails. The narrow_pulldown fault is caught by spec:read_snm in ``signoff run`` (Step 2). The design point refuses any width under 0.42 um, in ``tests/test_design.py``.
    * - R10
      - The first sizing budget bought only two or three generations of differential evolution over seven variables.
      - medium

@@ -25,7 +25,18 @@ def test_size_writes_design_netlist_and_layout(tmp_path, capsys):
     root = project(tmp_path)
     assert cli.main(["--root", str(root), "size"]) == 0
     assert {"design/kr_miller.toml", "cells/kr_miller.spice", "build/gds/kr_miller.gds"} <= set(written(root))
+    assert {f"tests/cases/benches/{name}.sp" for name in ("hold", "read", "write", "qcrit", "leakage")} <= set(written(root))
     assert "14.420 um2" in capsys.readouterr().out
+
+
+def test_benches_are_rendered_into_the_build(tmp_path, capsys):
+    root = project(tmp_path)
+    (root / "design").mkdir()
+    shutil.copy(ROOT / "design" / "kr_miller.toml", root / "design")
+    assert cli.main(["--root", str(root), "benches"]) == 0
+    assert written(root) == sorted([f"build/benches/{name}.sp" for name in ("hold", "read", "write", "qcrit", "leakage")]
+                                   + ["design/kr_miller.toml", "signoff/acceptance.toml", "signoff/miller.limits.toml"])
+    assert "wrote hold, read, write, qcrit, leakage" in capsys.readouterr().out
 
 
 def test_size_with_a_kit_not_installed_writes_nothing(tmp_path, capsys):

@@ -1,0 +1,167 @@
+"""ngspice runs of the bench decks outside sign-off"""
+
+from __future__ import annotations
+
+import math
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import butterfly
+from .devices import ERROR, NGSPICE, SPICEINIT, TIMEOUT_S, SimulationError, model_library
+
+RC_LEVELS = ("low", "high")
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+BUTTERFLY_BENCHES = ("hold", "read")
+
+
+@dataclass(frozen=True)
+class Conditions:
+    """One corner of the kit at one temperature, optionally one mismatch sample"""
+
+    process: str
+    temp: float
+    vdd: float
+    res: str | None = None
+    cap: str | None = None
+    seed: int | None = None
+
+    def label(self) -> str:
+        text = f"{self.process} {self.temp:g} C {self.vdd:g} V"
+        if self.res:
+            text += f" res {self.res} cap {self.cap}"
+        if self.seed is not None:
+            text += f" seed {self.seed}"
+        return text
+
+
+def corner_lines(process: str, res: str | None = None, cap: str | None = None) -> list[str]:
+    """The lines of one section of the combined library, with absolute includes"""
+    library = model_library()
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise SimulationError(f"model library {library} cannot be read: {error}") from None
+    if (res is None) != (cap is None):
+        raise ValueError("give both res and cap, or neither")
+    for level in (res, cap):
+        if level is not None and level not in RC_LEVELS:
+            raise ValueError(f"res and cap are low or high, found {level!r}")
+
+    # Cut the section out
+    lines = text.splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines) if line.split() == [".lib", process])
+    except StopIteration:
+        raise ValueError(f"process {process!r} is not a section of {library.name}") from None
+    end = next(i for i in range(start, len(lines)) if lines[i].split()[:1] == [".endl"])
+
+    # Point includes at the kit and swap in the R and C corner
+    section = []
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".include":
+            name = words[1]
+            if res is not None:
+                name = name.replace("parameters_res_nom", f"parameters_res_{res}")
+                name = name.replace("parameters_cap_nom", f"parameters_cap_{cap}")
+                name = name.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
+            path = library.parent / name
+            if not path.is_file():
+                raise SimulationError(f"model file {path} not found")
+            section.append(f".include {path}")
+        else:
+            section.append(line.strip())
+    return section
+
+
+def deck(bench: str, netlist: Path | str, conditions: Conditions) -> str:
+    """Put a bench deck on a corner: its title, the models, the cell, then its body"""
+    title, _, body = bench.partition("\n")
+    models = corner_lines(conditions.process, conditions.res, conditions.cap)
+
+    # Switch mismatch on for a sample
+    if conditions.seed is not None:
+        models = [".param MC_MM_SWITCH=1" if line.upper() == ".PARAM MC_MM_SWITCH=0" else line for line in models]
+        models.append(f".option seed={conditions.seed}")
+
+    lines = [
+        title,
+        *models,
+        f".temp {conditions.temp:g}",
+        f".param vdd={conditions.vdd:g}",
+        f".include {Path(netlist).resolve()}",
+        body,
+    ]
+    return "\n".join(lines)
+
+
+def run(text: str, folder: Path | str) -> str:
+    """Run one deck in its own folder and return what ngspice printed"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(text)
+    try:
+        result = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=TIMEOUT_S)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SimulationError(f"ngspice did not run in {folder}: {error}") from None
+
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode} in {folder}")
+    errors = ERROR.findall(output)
+    if errors:
+        raise SimulationError(f"ngspice reported errors in {folder}:\n" + "\n".join(errors))
+    return output
+
+
+def figures(output: str) -> dict[str, float]:
+    """Every 'name = number' line; a line of that shape whose value is no number fails"""
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise SimulationError(f"unparsed figure line {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"figure {name} is {text}")
+        found[name] = value
+    return found
+
+
+def bench(name: str, text: str, netlist: Path | str, conditions: Conditions, folder: Path | str) -> dict[str, float]:
+    """Run a bench deck and add the margin of a butterfly"""
+    folder = Path(folder)
+    values = figures(run(deck(text, netlist, conditions), folder))
+    if name in BUTTERFLY_BENCHES:
+        try:
+            curve_q = butterfly.read_curve(folder / butterfly.CURVE_Q)
+            curve_qb = butterfly.read_curve(folder / butterfly.CURVE_QB)
+        except butterfly.CurveError as error:
+            raise SimulationError(str(error)) from None
+        values["snm_mv"] = butterfly.snm(curve_q, curve_qb) * 1000
+    return values
+
+
+def require(values: dict[str, float], name: str, where: str = "") -> float:
+    """One figure that a run must have printed"""
+    if name not in values:
+        raise SimulationError(f"no figure {name}{' ' + where if where else ''}")
+    return values[name]
+
+
+def run_all(jobs, workers: int):
+    """Call each job (a function of no arguments) on a pool of workers, in order"""
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        return list(pool.map(lambda job: job(), jobs))
