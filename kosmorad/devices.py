@@ -5,7 +5,6 @@ from __future__ import annotations
 import math
 import os
 import re
-import subprocess
 import tempfile
 from pathlib import Path
 
@@ -145,28 +144,11 @@ def _idsat_deck(
 
 
 def _run(deck: str) -> str:
-    with tempfile.TemporaryDirectory(prefix="kosmorad-") as folder:
-        run = Path(folder)
-        (run / ".spiceinit").write_text(SPICEINIT)
-        (run / "deck.spice").write_text(deck)
-        try:
-            result = subprocess.run(
-                [NGSPICE, "-b", "deck.spice"],
-                cwd=run,
-                capture_output=True,
-                text=True,
-                timeout=TIMEOUT_S,
-            )
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise SimulationError(f"ngspice did not run: {error}") from error
+    # Import here, the runner reads this module's kit paths
+    from .spice import run
 
-    output = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode}:\n{_tail(output)}")
-    errors = ERROR.findall(output)
-    if errors:
-        raise SimulationError("ngspice reported errors:\n" + "\n".join(errors))
-    return output
+    with tempfile.TemporaryDirectory(prefix="kosmorad-") as folder:
+        return run(deck, folder)
 
 
 def _idsat_figures(output: str, count: int) -> list[float]:

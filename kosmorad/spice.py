@@ -56,7 +56,9 @@ def corner_lines(process: str, res: str | None = None, cap: str | None = None) -
         start = next(i for i, line in enumerate(lines) if line.split() == [".lib", process])
     except StopIteration:
         raise ValueError(f"process {process!r} is not a section of {library.name}") from None
-    end = next(i for i in range(start, len(lines)) if lines[i].split()[:1] == [".endl"])
+    end = next((i for i in range(start, len(lines)) if lines[i].split()[:1] == [".endl"]), None)
+    if end is None:
+        raise SimulationError(f"section {process} of {library.name} has no .endl")
 
     # Point includes at the kit and swap in the R and C corner
     section = []
@@ -86,7 +88,10 @@ def deck(bench: str, netlist: Path | str, conditions: Conditions) -> str:
 
     # Switch mismatch on for a sample
     if conditions.seed is not None:
-        models = [".param MC_MM_SWITCH=1" if line.upper() == ".PARAM MC_MM_SWITCH=0" else line for line in models]
+        switch = ".PARAM MC_MM_SWITCH=0"
+        if switch not in (line.upper() for line in models):
+            raise SimulationError(f"section {conditions.process} sets no MC_MM_SWITCH, so a sample would have no mismatch")
+        models = [".param MC_MM_SWITCH=1" if line.upper() == switch else line for line in models]
         models.append(f".option seed={conditions.seed}")
 
     lines = [
@@ -115,7 +120,8 @@ def run(text: str, folder: Path | str) -> str:
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
     if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} in {folder}")
+        tail = "\n".join(output.strip().splitlines()[-20:])
+        raise SimulationError(f"ngspice exited with {result.returncode} in {folder}:\n{tail}")
     errors = ERROR.findall(output)
     if errors:
         raise SimulationError(f"ngspice reported errors in {folder}:\n" + "\n".join(errors))

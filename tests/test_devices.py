@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from kosmorad import devices
+from kosmorad import devices, spice
 from kosmorad.devices import NFET, PFET, SimulationError
 
 SECTIONS = ("sf", "tt", "fs")
@@ -60,19 +60,19 @@ def test_unknown_section_is_refused():
 
 
 def test_silent_run_raises(monkeypatch):
-    monkeypatch.setattr(devices, "NGSPICE", "true")
+    monkeypatch.setattr(spice, "NGSPICE", "true")
     with pytest.raises(SimulationError, match="no idsat0"):
         devices.idsat_ua(NFET, "tt")
 
 
 def test_failed_run_raises(monkeypatch):
-    monkeypatch.setattr(devices, "NGSPICE", "false")
+    monkeypatch.setattr(spice, "NGSPICE", "false")
     with pytest.raises(SimulationError, match="exited"):
         devices.idsat_ua(PFET, "tt")
 
 
 def test_missing_simulator_raises(monkeypatch):
-    monkeypatch.setattr(devices, "NGSPICE", "ngspice-not-installed")
+    monkeypatch.setattr(spice, "NGSPICE", "ngspice-not-installed")
     with pytest.raises(SimulationError, match="did not run"):
         devices.idsat_ua(PFET, "tt")
 

@@ -41,6 +41,12 @@ def test_a_sample_switches_mismatch_on():
     assert ".temp 27" in lines and ".param vdd=3.3" in lines
 
 
+def test_a_sample_without_a_mismatch_switch_fails(monkeypatch):
+    monkeypatch.setattr(spice, "corner_lines", lambda *corner: [".include /models.spice"])
+    with pytest.raises(SimulationError, match="no MC_MM_SWITCH"):
+        spice.deck("* title\n.end\n", "cells/kr_miller.spice", spice.Conditions("tt", 27, 3.3, seed=7))
+
+
 def test_figures_are_read():
     output = "start_q             =  3.300000e+00\nDoing analysis at TEMP = 27.0 and TNOM = 27.0\nmargin_mv = 1457.34\n"
     assert spice.figures(output) == {"start_q": 3.3, "margin_mv": 1457.34}
