@@ -120,7 +120,7 @@ def patch(design_text: str, width: float, corner: str, limit: float) -> str:
     else:
         raise SearchError("the design point has no w_um under [pull_down]")
 
-    path = "design/kr_miller.toml"
+    path = design.DEFAULT.as_posix()
     diff = difflib.unified_diff(lines, changed, f"a/{path}", f"b/{path}")
     return (
         f"Deliberate test bug: the kr_miller pull-down is narrowed to {width:g} um, the widest width whose read margin\n"
@@ -133,9 +133,9 @@ def patch(design_text: str, width: float, corner: str, limit: float) -> str:
 def run(root: Path, workers: int | None = None, log=print) -> float | None:
     """Find the width at the worst read corner and write the fault patch"""
     specification = spec.load(root)
-    point = design.load(root / "design" / "kr_miller.toml")
+    point = design.load(root / design.DEFAULT)
     row = specification.row(ROW)
-    text = benches.deck("read", specification, point, "design/kr_miller.toml")
+    text = benches.deck("read", specification, point, design.DEFAULT.as_posix())
     seeds = list(range(specification.acceptance.montecarlo_first_seed,
                        specification.acceptance.montecarlo_first_seed + (row.samples or 0)))
     workers = workers or os.cpu_count() or 1
@@ -144,16 +144,11 @@ def run(root: Path, workers: int | None = None, log=print) -> float | None:
         folder = Path(scratch)
 
         # Find the worst corner at the committed width
+        places = dict(spice.places(specification, row))
         margins = {}
-        places = {}
-        for name in row.corners:
-            corner = specification.corner(name)
-            for temp in row.temps or (corner.temp,):
-                conditions = spice.Conditions(corner.process, temp, corner.vdd, corner.res, corner.cap)
-                key = f"{name} at {temp:g} C"
-                margins[key] = read_margin(text, point, point.pull_down.w_um, conditions, seeds, workers, folder)
-                places[key] = conditions
-                log(f"narrow-pulldown: {key}, read margin {margins[key].value:.1f} mV over {len(seeds)} samples")
+        for key, conditions in places.items():
+            margins[key] = read_margin(text, point, point.pull_down.w_um, conditions, seeds, workers, folder)
+            log(f"narrow-pulldown: {key}, read margin {margins[key].value:.1f} mV over {len(seeds)} samples")
         corner = worst({key: margin.value for key, margin in margins.items()})
         log(f"narrow-pulldown: worst read corner {corner}")
 
@@ -165,7 +160,7 @@ def run(root: Path, workers: int | None = None, log=print) -> float | None:
     if width is None:
         log(f"narrow-pulldown: the read margin holds {row.minimum:g} mV at {MIN_WIDTH_UM} um, no legal width fails it")
         return None
-    design_text = (root / "design" / "kr_miller.toml").read_text()
+    design_text = (root / design.DEFAULT).read_text()
     (root / PATCH).write_text(patch(design_text, width, corner, row.minimum))
     log(f"narrow-pulldown: {width:g} um is the widest pull-down that fails the read row; wrote {PATCH}")
     return width

@@ -18,7 +18,7 @@ class RowError(RuntimeError):
 def check(root: Path, row_name: str, workers: int | None = None, log=print) -> list[str]:
     """Run a row's bench at each of its corners and temperatures, and return the misses"""
     specification = spec.load(root)
-    point = design.load(root / "design" / "kr_miller.toml")
+    point = design.load(root / design.DEFAULT)
     try:
         row = specification.row(row_name)
     except KeyError as error:
@@ -30,16 +30,9 @@ def check(root: Path, row_name: str, workers: int | None = None, log=print) -> l
         raise RowError(f"row {row_name} reads {row.figure}, which no bit-cell bench prints")
     if row.minimum is None or row.maximum is not None:
         raise RowError(f"row {row_name} is not a lone minimum, which is all this check judges")
-    text = benches.deck(bench, specification, point, "design/kr_miller.toml")
+    text = benches.deck(bench, specification, point, design.DEFAULT.as_posix())
 
-    # List the corner and temperature of every run
-    places = []
-    for name in row.corners:
-        corner = specification.corner(name)
-        for temp in row.temps or (corner.temp,):
-            places.append((f"{name} at {temp:g} C", spice.Conditions(corner.process, temp, corner.vdd,
-                                                                       corner.res, corner.cap)))
-
+    places = spice.places(specification, row)
     with tempfile.TemporaryDirectory(prefix="kosmorad-schematic-") as scratch:
         def job(index):
             label, conditions = places[index]

@@ -37,6 +37,16 @@ class Conditions:
         return text
 
 
+def places(specification, row) -> list[tuple[str, Conditions]]:
+    """Each corner and temperature at which a row of the specification holds, with its label"""
+    found = []
+    for name in row.corners:
+        corner = specification.corner(name)
+        for temp in row.temps or (corner.temp,):
+            found.append((f"{name} at {temp:g} C", Conditions(corner.process, temp, corner.vdd, corner.res, corner.cap)))
+    return found
+
+
 def corner_lines(process: str, res: str | None = None, cap: str | None = None) -> list[str]:
     """The lines of one section of the combined library, with absolute includes"""
     library = model_library()

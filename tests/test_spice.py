@@ -78,3 +78,14 @@ def test_a_crash_fails(tmp_path, monkeypatch):
 
 def test_workers_keep_the_order():
     assert spice.run_all([lambda n=n: n * n for n in range(10)], 4) == [n * n for n in range(10)]
+
+
+def test_a_row_holds_at_each_corner_and_temperature():
+    from kosmorad import spec
+
+    specification = spec.load()
+    labels = [label for label, _ in spice.places(specification, specification.row("hold_snm"))]
+    assert len(labels) == 10 and labels[:2] == ["tt at -40 C", "tt at 125 C"]
+    (label, conditions), = [place for place in spice.places(specification, specification.row("read_snm"))
+                            if place[0].startswith("sf_hot")]
+    assert label == "sf_hot at 125 C" and (conditions.process, conditions.res, conditions.cap) == ("sf", "low", "low")
