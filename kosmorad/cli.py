@@ -5,9 +5,11 @@ import os
 import sys
 from pathlib import Path
 
-from . import agreement, batch, benches, benchmark, design, evaluation, firstcut, montecarlo, narrow, netlist, optimiser
-from . import schematic, sizing, spec
-from .devices import KitError, SimulationError
+from . import design, netlist, spec
+from .benches import cell
+from .kit import KitError, SimulationError
+from .sizing import batch, evaluation, firstcut, montecarlo, optimiser, size
+from .studies import agreement, benchmark, narrow, schematic
 from .layout import bitcell, gds, geometry
 
 DESIGN_POINT = Path("design") / "kr_miller.toml"
@@ -42,8 +44,8 @@ def run_benches(arguments):
     specification = spec.load(root)
     point = design.load(root / DESIGN_POINT)
     folder = Path(arguments.out) if arguments.out else BENCHES
-    benches.write(specification, point, DESIGN_POINT.as_posix(), root / folder)
-    print(f"benches: wrote {', '.join(benches.NAMES)} into {folder}")
+    cell.write(specification, point, DESIGN_POINT.as_posix(), root / folder)
+    print(f"benches: wrote {', '.join(cell.NAMES)} into {folder}")
 
 
 def run_narrow(arguments):
@@ -77,8 +79,8 @@ def run_size(arguments):
     # read every input before anything is written
     root = _root(arguments)
     specification = spec.load(root)
-    outcome = sizing.run(root, seed=arguments.seed, budget=arguments.budget, workers=arguments.workers)
-    sizing.write(outcome, specification, root / DESIGN_POINT)
+    outcome = size.run(root, seed=arguments.seed, budget=arguments.budget, workers=arguments.workers)
+    size.write(outcome, specification, root / DESIGN_POINT)
     print(f"size: wrote {DESIGN_POINT}")
     _rebuild(arguments)
 
@@ -86,8 +88,8 @@ def run_size(arguments):
 def run_predict(arguments):
     root = _root(arguments)
     specification = spec.load(root)
-    outcome = sizing.replay(root, workers=arguments.workers)
-    sizing.write(outcome, specification, root / DESIGN_POINT)
+    outcome = size.replay(root, workers=arguments.workers)
+    size.write(outcome, specification, root / DESIGN_POINT)
     print(f"predict: wrote {DESIGN_POINT} again from its own sizes")
     _rebuild(arguments)
 
@@ -111,10 +113,10 @@ def run_mc(arguments):
     specification = spec.load(root)
     point = design.load(root / DESIGN_POINT)
     wiring = evaluation.load_wiring(root / evaluation.WIRING)
-    path = root / sizing.FOLDER / "netlists" / "committed.spice"
+    path = root / size.FOLDER / "netlists" / "committed.spice"
     evaluation.write(point, wiring, DESIGN_POINT.as_posix(), path)
     workers = arguments.workers or os.cpu_count() or 1
-    with batch.Pool(root / sizing.FOLDER, workers) as pool:
+    with batch.Pool(root / size.FOLDER, workers) as pool:
         spreads = montecarlo.run(specification, point, path, pool, count=arguments.samples)
     least = montecarlo.worst(spreads)
     row = specification.row(montecarlo.ROW)
@@ -125,7 +127,7 @@ def run_mc(arguments):
 
 def run_agree(arguments):
     root = _root(arguments)
-    guard = root / sizing.GUARD if arguments.guard else None
+    guard = root / size.GUARD if arguments.guard else None
     if agreement.run(root, guard_path=guard) != 0:
         raise agreement.AgreementError("a predicted figure lies outside the agreement limit")
 
@@ -177,7 +179,7 @@ def main(argv=None):
         if name == "mc":
             command.add_argument("--samples", type=int, help="samples a corner (default: the locked count)")
         if name == "agree":
-            command.add_argument("--guard", action="store_true", help=f"also write {sizing.GUARD}")
+            command.add_argument("--guard", action="store_true", help=f"also write {size.GUARD}")
     arguments = parser.parse_args(argv)
     try:
         arguments.function(arguments)

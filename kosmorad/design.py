@@ -6,8 +6,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Any
 
-from kosmorad.devices import GRID_UM, LENGTH_UM, MIN_CAPM_UM, MIN_WIDTH_UM, on_grid
-from kosmorad.spec import REPOSITORY, Table, read_toml
+from .devices import GRID_UM, LENGTH_UM, MIN_CAPM_UM, MIN_WIDTH_UM, on_grid
+from .spec import REPOSITORY, Table, read_toml
 
 DEFAULT = Path("design") / "kr_miller.toml"
 DEVICES = ("pass_gate", "pull_down", "pull_up")

@@ -3,10 +3,10 @@
 from __future__ import annotations
 
 import math
-import os
 import re
 import tempfile
-from pathlib import Path
+
+from .kit import SimulationError, model_library, run, sections
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -69,40 +69,7 @@ JUNCTION_SF = {
     PFET: {"area": (0.8081, 0.3396, 0.6587), "side": (0.1091, 0.2468, 1.0), "gate_side": (0.1613, 0.81, 3.0)},
 }
 
-PDK_FOLDER = "sky130A"
-NGSPICE = "ngspice"
-TIMEOUT_S = 300
-
-# Copy the kit's spinit settings, because ngspice reads .spiceinit from the run folder
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
-
 FIGURE = re.compile(r"^idsat(\d+)\s*=\s*(\S+)\s*$", re.MULTILINE)
-ERROR = re.compile(r"^\s*error\b.*$", re.MULTILINE | re.IGNORECASE)
-SECTION = re.compile(r"^\.lib\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
-
-
-class SimulationError(RuntimeError):
-    """An ngspice run that gave no usable figure"""
-
-
-class KitError(RuntimeError):
-    """The process kit cannot be found"""
-
-
-def pdk_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set; point it at the folder that holds sky130A")
-    return Path(root)
-
-
-def model_library() -> Path:
-    return pdk_root() / PDK_FOLDER / "libs.tech" / "combined" / "sky130.lib.spice"
-
-
-def sections() -> tuple[str, ...]:
-    """Corner sections that the combined model library defines"""
-    return tuple(SECTION.findall(model_library().read_text()))
 
 
 def on_grid(value_um: float) -> bool:
@@ -187,9 +154,6 @@ def _idsat_deck(
 
 
 def _run(deck: str) -> str:
-    # Import here, the runner reads this module's kit paths
-    from .spice import run
-
     with tempfile.TemporaryDirectory(prefix="kosmorad-") as folder:
         return run(deck, folder)
 

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Any, NoReturn
 
-from kosmorad.devices import pdk_root
+from .kit import pdk_root
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 LIMITS = Path("signoff") / "miller.limits.toml"

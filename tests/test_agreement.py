@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from kosmorad import agreement, spec
-from kosmorad.agreement import AgreementError, Gap
+from kosmorad import spec
+from kosmorad.studies import agreement
+from kosmorad.studies.agreement import AgreementError, Gap
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "agreement"

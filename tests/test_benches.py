@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from kosmorad import benches, spice
+from kosmorad.benches import cell, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "cells" / "kr_miller.spice"
@@ -19,10 +19,10 @@ FIGURES = {"hold": ["snm_mv"], "read": ["snm_mv"], "write": ["margin_mv"], "qcri
 
 
 def render(name, specification, point, **changes):
-    return benches.deck(name, specification, point, "design/kr_miller.toml", **changes)
+    return cell.deck(name, specification, point, "design/kr_miller.toml", **changes)
 
 
-@pytest.mark.parametrize("name", benches.NAMES)
+@pytest.mark.parametrize("name", cell.NAMES)
 def test_each_deck_names_its_generator_and_instantiates_the_cell(name, specification, point):
     text = render(name, specification, point)
     first = text.splitlines()[0]
@@ -44,18 +44,18 @@ def test_the_butterflies_leave_their_curves(specification, point):
         assert "wrdata butterfly_q.txt v(qb)" in text and "wrdata butterfly_qb.txt v(q)" in text
 
 
-@pytest.mark.parametrize("name", benches.NAMES)
+@pytest.mark.parametrize("name", cell.NAMES)
 def test_no_rendered_deck_uses_uic(name, specification, point):
-    assert not benches.uses_uic(render(name, specification, point))
+    assert not cell.uses_uic(render(name, specification, point))
 
 
 @pytest.mark.parametrize("path", COMMITTED, ids=lambda path: path.stem)
 def test_no_committed_deck_uses_uic(path):
-    assert not benches.uses_uic(path.read_text())
+    assert not cell.uses_uic(path.read_text())
 
 
 def test_every_bench_has_a_committed_deck():
-    assert sorted(path.stem for path in COMMITTED) == sorted(benches.NAMES)
+    assert sorted(path.stem for path in COMMITTED) == sorted(cell.NAMES)
 
 
 @pytest.mark.parametrize("line, found", [
@@ -66,7 +66,7 @@ def test_every_bench_has_a_committed_deck():
     ("tran 1p 3n ; uic only in a comment", False),
 ])
 def test_the_uic_check(line, found):
-    assert benches.uses_uic(f"* title\n{line}\n.end\n") is found
+    assert cell.uses_uic(f"* title\n{line}\n.end\n") is found
 
 
 def test_an_unknown_bench_or_value_is_refused(specification, point):

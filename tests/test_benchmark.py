@@ -2,7 +2,7 @@
 
 import pytest
 
-from kosmorad import benchmark
+from kosmorad.studies import benchmark
 
 
 def test_the_report_names_its_run_and_gives_the_ratio(tmp_path):

@@ -2,7 +2,7 @@
 
 import pytest
 
-from kosmorad import butterfly
+from kosmorad.benches import butterfly
 
 VDD = 3.3
 

@@ -4,7 +4,9 @@ import re
 import shutil
 from pathlib import Path
 
-from kosmorad import agreement, cli, design, optimiser, sizing
+from kosmorad import cli, design
+from kosmorad.sizing import optimiser, size
+from kosmorad.studies import agreement
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -29,12 +31,12 @@ def test_size_writes_design_netlist_layout_and_benches(tmp_path, capsys, monkeyp
     shutil.copy(ROOT / "design" / "kr_miller.toml", root / "design")
     committed = design.load(ROOT / "design" / "kr_miller.toml")
     predicted = agreement.predicted(ROOT / "design" / "kr_miller.toml")
-    outcome = sizing.Outcome(
+    outcome = size.Outcome(
         committed, 13.5, {row: {f"{corner} {temp:g}": value for (corner, temp), value in places.items()}
                           for row, places in predicted.items()},
         40, 0.4, optimiser.Candidate(0.42, 0.76, 0.42), (1.62, 1.1), {row: 15.0 for row in predicted},
         "the 15 % agreement limit")
-    monkeypatch.setattr(sizing, "run", lambda root, **settings: outcome)
+    monkeypatch.setattr(size, "run", lambda root, **settings: outcome)
     assert cli.main(["--root", str(root), "size"]) == 0
     assert {"design/kr_miller.toml", "cells/kr_miller.spice", "build/gds/kr_miller.gds"} <= set(written(root))
     assert {f"tests/cases/benches/{name}.sp" for name in ("hold", "read", "write", "qcrit", "leakage")} <= set(written(root))

@@ -4,8 +4,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from kosmorad import devices, spice
-from kosmorad.devices import NFET, PFET, SimulationError
+from kosmorad import devices, kit
+from kosmorad.devices import NFET, PFET
+from kosmorad.kit import SimulationError
 
 SECTIONS = ("sf", "tt", "fs")
 
@@ -25,7 +26,7 @@ def idsat():
 
 
 def test_model_library_is_in_the_kit():
-    library = devices.model_library()
+    library = kit.model_library()
     assert library.parts[-4:] == ("sky130A", "libs.tech", "combined", "sky130.lib.spice")
     assert library.is_file()
 
@@ -51,7 +52,7 @@ def test_idsat_within_five_percent(idsat, device, section):
 
 
 def test_sections_are_read_from_the_library():
-    assert set(SECTIONS) <= set(devices.sections())
+    assert set(SECTIONS) <= set(kit.sections())
 
 
 def test_unknown_section_is_refused():
@@ -60,19 +61,19 @@ def test_unknown_section_is_refused():
 
 
 def test_silent_run_raises(monkeypatch):
-    monkeypatch.setattr(spice, "NGSPICE", "true")
+    monkeypatch.setattr(kit, "NGSPICE", "true")
     with pytest.raises(SimulationError, match="no idsat0"):
         devices.idsat_ua(NFET, "tt")
 
 
 def test_failed_run_raises(monkeypatch):
-    monkeypatch.setattr(spice, "NGSPICE", "false")
+    monkeypatch.setattr(kit, "NGSPICE", "false")
     with pytest.raises(SimulationError, match="exited"):
         devices.idsat_ua(PFET, "tt")
 
 
 def test_missing_simulator_raises(monkeypatch):
-    monkeypatch.setattr(spice, "NGSPICE", "ngspice-not-installed")
+    monkeypatch.setattr(kit, "NGSPICE", "ngspice-not-installed")
     with pytest.raises(SimulationError, match="did not run"):
         devices.idsat_ua(PFET, "tt")
 

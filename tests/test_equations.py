@@ -5,7 +5,9 @@ import math
 
 import pytest
 
-from kosmorad import capacitor, devices, equations, spice
+from kosmorad import devices
+from kosmorad.benches import spice
+from kosmorad.sizing import capacitor, equations
 from kosmorad.devices import NFET, PFET, SF_HOT
 from kosmorad.layout import geometry
 

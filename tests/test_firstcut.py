@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from kosmorad import design, equations, firstcut, spec
+from kosmorad import design, spec
+from kosmorad.sizing import equations, firstcut
 
 ROOT = Path(__file__).resolve().parents[1]
 

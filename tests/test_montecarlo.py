@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from kosmorad import batch, design, evaluation, montecarlo
-from kosmorad.devices import SimulationError
+from kosmorad import design
+from kosmorad.sizing import batch, evaluation, montecarlo
+from kosmorad.kit import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -2,8 +2,8 @@
 
 import pytest
 
-from kosmorad import narrow
-from kosmorad.narrow import Estimate
+from kosmorad.studies import narrow
+from kosmorad.studies.narrow import Estimate
 
 LIMIT = 200.0
 

@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from kosmorad import optimiser, spec
-from kosmorad.optimiser import Candidate, Evaluation, Limits
+from kosmorad import spec
+from kosmorad.sizing import optimiser
+from kosmorad.sizing.optimiser import Candidate, Evaluation, Limits
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = Limits(hold_mv=690, read_mv=230, write_mv=460, qcrit_fc=28.75, flip_ns=1.2)
@@ -179,18 +180,19 @@ def test_the_finalists_are_the_smallest_then_the_widest_margin():
 
 def test_the_capacitor_search_from_the_largest_comes_back_within_the_write_time(tmp_path):
     # The search tries the largest capm of the list first, then narrows to the least that holds the strike
-    from kosmorad import batch, design, evaluation, sizing
+    from kosmorad import design
+    from kosmorad.sizing import batch, capacitor, evaluation, size
 
     specification = spec.load(ROOT)
     point = design.load(ROOT / "design" / "kr_miller.toml")
     wiring = evaluation.load_wiring(ROOT / "design" / "wiring.toml")
-    limits = Limits.from_spec(specification, sizing.load_guard(ROOT, specification)[0])
+    limits = Limits.from_spec(specification, size.load_guard(ROOT, specification)[0])
     candidate = Candidate(point.pass_gate.w_um, point.pull_down.w_um, point.pull_up.w_um)
     drop = {corner.name: 0.0 for corner in specification.corners}
     with batch.Pool(tmp_path, 4) as pool:
         engine = optimiser.Engine(specification, point, wiring, pool, tmp_path, limits, drop, candidate, log=print)
         result = engine.evaluate(candidate)
-        largest = optimiser.capacitor.sequence(candidate.pass_gate, candidate.pull_down, candidate.pull_up)[-1]
+        largest = capacitor.sequence(candidate.pass_gate, candidate.pull_down, candidate.pull_up)[-1]
         slow = batch.decks(specification, crossings=False, benches_run=("flip",))
         flip_deck = next(deck for deck in slow if deck.name == "ss_hot")
         flip_deck = batch.Deck(flip_deck.name, flip_deck.conditions,
@@ -208,7 +210,8 @@ def test_an_evaluation_that_breaks_releases_its_twin(tmp_path):
     # Two threads ask for the same candidate; the first one's run raises, and the second must not wait forever
     import threading
     import time
-    from kosmorad import batch, design, evaluation
+    from kosmorad import design
+    from kosmorad.sizing import batch, evaluation
 
     specification = spec.load(ROOT)
     point = design.load(ROOT / "design" / "kr_miller.toml")

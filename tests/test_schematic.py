@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from kosmorad import schematic, spice
-from kosmorad.devices import SimulationError
+from kosmorad.benches import spice
+from kosmorad.studies import schematic
+from kosmorad.kit import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 

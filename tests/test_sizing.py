@@ -4,7 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from kosmorad import agreement, design, optimiser, sizing
+from kosmorad import design
+from kosmorad.sizing import optimiser, size
+from kosmorad.studies import agreement
 from kosmorad.layout import geometry
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,19 +18,19 @@ STEP_ONE_AREA_UM2 = 14.41995
 def _root_with_guard(tmp_path, text):
     (tmp_path / "design").mkdir()
     if text is not None:
-        (tmp_path / sizing.GUARD).write_text(text)
+        (tmp_path / size.GUARD).write_text(text)
     return tmp_path
 
 
 def test_without_an_agreement_run_the_guard_is_the_agreement_limit(specification, tmp_path):
-    guard, source = sizing.load_guard(_root_with_guard(tmp_path, None), specification)
+    guard, source = size.load_guard(_root_with_guard(tmp_path, None), specification)
     assert guard == {name: 15.0 for name in specification.acceptance.agreement_rows}
     assert source == "the 15 % agreement limit"
 
 
 def test_the_guard_file_is_read(specification, tmp_path):
     text = "hold_snm = 3\nread_snm = 2.5\nwrite_margin = 2\nqcrit_q = 4\nqcrit_qb = 4.5\n"
-    guard, source = sizing.load_guard(_root_with_guard(tmp_path, text), specification)
+    guard, source = size.load_guard(_root_with_guard(tmp_path, text), specification)
     assert guard == {"hold_snm": 3, "read_snm": 2.5, "write_margin": 2, "qcrit_q": 4, "qcrit_qb": 4.5}
     assert source == "design/guard_band.toml"
 
@@ -41,7 +43,7 @@ def test_the_guard_file_is_read(specification, tmp_path):
 ])
 def test_a_garbled_guard_file_fails(specification, tmp_path, text, problem):
     with pytest.raises(optimiser.SizingError, match=problem):
-        sizing.load_guard(_root_with_guard(tmp_path, text), specification)
+        size.load_guard(_root_with_guard(tmp_path, text), specification)
 
 
 def _places(specification, name):
@@ -54,9 +56,9 @@ def test_the_written_point_reads_back_with_every_place(specification, tmp_path):
                  for name in specification.acceptance.agreement_rows}
     sized = design.DesignPoint("kr_miller", design.Device(0.42, 0.5), design.Device(0.66, 0.5), design.Device(0.42, 0.5),
                                design.Capacitor(1.2, 1.0))
-    outcome = sizing.Outcome(sized, 13.7306, predicted, 40, 0.41, optimiser.Candidate(0.42, 0.76, 0.42), (1.0, 1.2),
+    outcome = size.Outcome(sized, 13.7306, predicted, 40, 0.41, optimiser.Candidate(0.42, 0.76, 0.42), (1.0, 1.2),
                              {name: 15.0 for name in predicted}, "the 15 % agreement limit")
-    path = sizing.write(outcome, specification, tmp_path / "kr_miller.toml")
+    path = size.write(outcome, specification, tmp_path / "kr_miller.toml")
 
     point = design.load(path)
     assert (point.pass_gate.w_um, point.pull_down.w_um, point.pull_up.w_um) == (0.42, 0.66, 0.42)

@@ -2,8 +2,9 @@
 
 import pytest
 
-from kosmorad import spice
-from kosmorad.devices import SimulationError
+from kosmorad import kit
+from kosmorad.benches import spice
+from kosmorad.kit import SimulationError
 
 TT = spice.Conditions("tt", 27, 3.3)
 
@@ -71,7 +72,7 @@ def test_an_ngspice_error_fails(tmp_path):
 
 
 def test_a_crash_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "NGSPICE", "false")
+    monkeypatch.setattr(kit, "NGSPICE", "false")
     with pytest.raises(SimulationError, match="exited with 1"):
         spice.run("* any\n.end\n", tmp_path)
 

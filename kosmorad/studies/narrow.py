@@ -11,8 +11,9 @@ import tempfile
 from pathlib import Path
 from typing import Callable, NamedTuple
 
-from . import benches, design, netlist, spec, spice
-from .devices import GRID_UM, MIN_WIDTH_UM
+from .. import design, netlist, spec
+from ..benches import cell, spice
+from ..devices import GRID_UM, MIN_WIDTH_UM
 
 ROW = "read_snm"
 FIGURE = "snm_mv"
@@ -135,7 +136,7 @@ def run(root: Path, workers: int | None = None, log=print) -> float | None:
     specification = spec.load(root)
     point = design.load(root / design.DEFAULT)
     row = specification.row(ROW)
-    text = benches.deck("read", specification, point, design.DEFAULT.as_posix())
+    text = cell.deck("read", specification, point, design.DEFAULT.as_posix())
     seeds = list(range(specification.acceptance.montecarlo_first_seed,
                        specification.acceptance.montecarlo_first_seed + (row.samples or 0)))
     workers = workers or os.cpu_count() or 1

@@ -5,7 +5,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from . import render
+from .. import render
 
 NAMES = ("hold", "read", "write", "qcrit", "leakage")
 SUFFIX = ".sp"

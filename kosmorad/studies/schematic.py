@@ -6,7 +6,8 @@ import os
 import tempfile
 from pathlib import Path
 
-from . import benches, design, spec, spice
+from .. import design, spec
+from ..benches import cell, spice
 
 NETLIST = Path("cells") / "kr_miller.spice"
 
@@ -26,11 +27,11 @@ def check(root: Path, row_name: str, workers: int | None = None, log=print) -> l
     if row.samples:
         raise RowError(f"row {row_name} is a Monte Carlo row, which this check does not run")
     bench, _, figure = row.figure.partition(".")
-    if bench not in benches.NAMES:
+    if bench not in cell.NAMES:
         raise RowError(f"row {row_name} reads {row.figure}, which no bit-cell bench prints")
     if row.minimum is None or row.maximum is not None:
         raise RowError(f"row {row_name} is not a lone minimum, which is all this check judges")
-    text = benches.deck(bench, specification, point, design.DEFAULT.as_posix())
+    text = cell.deck(bench, specification, point, design.DEFAULT.as_posix())
 
     places = spice.places(specification, row)
     with tempfile.TemporaryDirectory(prefix="kosmorad-schematic-") as scratch:

@@ -4,13 +4,12 @@ from __future__ import annotations
 
 import math
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import butterfly
-from .devices import ERROR, NGSPICE, SPICEINIT, TIMEOUT_S, SimulationError, model_library
+from ..kit import SimulationError, model_library, run
 
 RC_LEVELS = ("low", "high")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
@@ -113,29 +112,6 @@ def deck(bench: str, netlist: Path | str, conditions: Conditions) -> str:
         body,
     ]
     return "\n".join(lines)
-
-
-def run(text: str, folder: Path | str) -> str:
-    """Run one deck in its own folder and return what ngspice printed"""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(text)
-    try:
-        result = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT_S)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SimulationError(f"ngspice did not run in {folder}: {error}") from None
-
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-    if result.returncode != 0:
-        tail = "\n".join(output.strip().splitlines()[-20:])
-        raise SimulationError(f"ngspice exited with {result.returncode} in {folder}:\n{tail}")
-    errors = ERROR.findall(output)
-    if errors:
-        raise SimulationError(f"ngspice reported errors in {folder}:\n" + "\n".join(errors))
-    return output
 
 
 def figures(output: str) -> dict[str, float]:

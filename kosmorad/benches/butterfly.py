@@ -117,7 +117,7 @@ def snm(curve_q: list[tuple[float, float]], curve_qb: list[tuple[float, float]])
 def main(argv: list[str] | None = None) -> int:
     arguments = sys.argv[1:] if argv is None else argv
     if len(arguments) not in (1, 2):
-        print("usage: python3 -m kosmorad.butterfly BENCH [FOLDER]", file=sys.stderr)
+        print("usage: python3 -m kosmorad.benches.butterfly BENCH [FOLDER]", file=sys.stderr)
         return 2
     bench = arguments[0]
     folder = Path(arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR", "."))

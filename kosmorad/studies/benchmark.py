@@ -9,7 +9,9 @@ import time
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import batch, benches, design, evaluation, spec, spice
+from .. import design, spec
+from ..benches import cell, spice
+from ..sizing import batch, evaluation
 
 REPORT = Path("doc") / "benchmark.md"
 FOLDER = Path("build") / "benchmark"
@@ -74,7 +76,7 @@ def run(root: Path, log=print) -> dict:
                                           deck.conditions.cap)
             values = {}
             for name in BENCHES:
-                text = benches.deck(name, specification, point, "kosmorad benchmark")
+                text = cell.deck(name, specification, point, "kosmorad benchmark")
                 found = spice.bench(name, text, netlist, conditions, folder / "single")
                 values.update({f"{name}.{figure}": value for figure, value in found.items()})
                 runs += 1

@@ -8,9 +8,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import batch, design, evaluation, firstcut, montecarlo, optimiser, render, spec
-from .layout import geometry
-from .devices import SimulationError
+from .. import design, render, spec
+from ..kit import SimulationError
+from ..layout import geometry
+from . import batch, evaluation, firstcut, montecarlo, optimiser
 
 GUARD = Path("design") / "guard_band.toml"
 FOLDER = Path("build") / "size"

@@ -11,9 +11,11 @@ from pathlib import Path
 import numpy
 from scipy.optimize import differential_evolution
 
-from . import batch, capacitor, design, evaluation
-from .devices import GRID_UM, LENGTH_UM, MIN_WIDTH_UM, SimulationError
-from .layout import geometry
+from .. import design
+from ..devices import GRID_UM, LENGTH_UM, MIN_WIDTH_UM
+from ..kit import SimulationError
+from ..layout import geometry
+from . import batch, capacitor, evaluation
 
 DEVICES = ("pass_gate", "pull_down", "pull_up")
 BOUNDS_UM = {"pass_gate": (MIN_WIDTH_UM, 1.0), "pull_down": (MIN_WIDTH_UM, 1.6), "pull_up": (MIN_WIDTH_UM, 1.0)}

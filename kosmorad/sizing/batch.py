@@ -8,8 +8,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import benches, render, spice
-from .devices import SimulationError
+from .. import render
+from ..benches import cell, spice
+from ..kit import SimulationError
 
 BENCHES = ("hold", "read", "write", "qcrit", "leakage", "flip")
 
@@ -104,21 +105,21 @@ def levels(specification) -> dict[str, dict[str, float]]:
         "base": base,
         "hold": base,
         "read": {**base, "wl_level": 1},
-        "write": {**base, "bl_level": 0, "wl_rise": 1, "wl_start": benches.SETTLE_NS * 1e-9,
-                  "wl_edge": benches.RAMP_NS * 1e-9},
+        "write": {**base, "bl_level": 0, "wl_rise": 1, "wl_start": cell.SETTLE_NS * 1e-9,
+                  "wl_edge": cell.RAMP_NS * 1e-9},
         "flip": {**base, "bl_level": 0, "wl_rise": 1, "wl_start": FLIP_START_NS * 1e-9, "wl_edge": edge},
     }
 
 
 def text(specification, point, source: str, deck: Deck, check_fc: float | None = None, **changes) -> str:
     """Render one sizing deck; check_fc turns the critical-charge search into one strike of that charge"""
-    values = benches.context(specification, point, source)
+    values = cell.context(specification, point, source)
     values.update(
         deck_name=deck.name, places=deck.places, levels=levels(specification), check_fc=check_fc,
         flip_start_ns=FLIP_START_NS, flip_stop_ns=FLIP_STOP_NS, flip_step_ps=FLIP_STEP_PS,
     )
     values.update(changes)
-    return benches.tidy(render.template("sizing.sp.j2").render(**values))
+    return cell.tidy(render.template("sizing.sp.j2").render(**values))
 
 
 def parse(output: str, deck: Deck, folder: Path, check: bool) -> dict[str, dict[str, float]]:

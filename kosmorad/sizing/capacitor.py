@@ -2,8 +2,8 @@
 
 from __future__ import annotations
 
-from .devices import GRID_UM, MIM_CORNERS, MIN_CAPM_UM
-from .layout import geometry
+from ..devices import GRID_UM, MIM_CORNERS, MIN_CAPM_UM
+from ..layout import geometry
 
 # Tallest capm that the sizing engine tries, um; a larger MIM writes too slowly
 LONGEST_UM = 3.0

@@ -9,8 +9,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import design, spec
-from .spec import Specification, Table, read_text, read_toml
+from .. import design, spec
+from ..spec import Specification, Table, read_text, read_toml
 
 SIGNOFF = Path("build") / "signoff" / "miller"
 VALUES = Path("spec") / "values.csv"

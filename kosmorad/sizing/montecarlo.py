@@ -8,8 +8,9 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import batch, benches, spice
-from .devices import SimulationError
+from ..benches import cell, spice
+from ..kit import SimulationError
+from . import batch
 
 ROW = "read_snm"
 FIGURE = "snm_mv"
@@ -47,10 +48,10 @@ def seeds(specification, count: int | None = None) -> list[int]:
 
 
 def run(specification, point, netlist: Path | str, pool: batch.Pool, count: int | None = None,
-        step_v: float = benches.SWEEP_STEP_V, log=print) -> dict[str, Spread]:
+        step_v: float = cell.SWEEP_STEP_V, log=print) -> dict[str, Spread]:
     """Read margin of every corner of the read row over the fixed seeds, one deck a sample"""
     row = specification.row(ROW)
-    text = benches.deck("read", specification, point, "kosmorad mc", step_v=step_v)
+    text = cell.deck("read", specification, point, "kosmorad mc", step_v=step_v)
     drawn = seeds(specification, count)
 
     def sample(folder, conditions):

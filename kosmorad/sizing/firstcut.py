@@ -2,7 +2,8 @@
 
 from pathlib import Path
 
-from . import devices, equations, render
+from .. import devices, render
+from . import equations
 
 # Keep firstcut.snap, other modules call it
 snap = equations.snap

@@ -5,9 +5,10 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-from . import capacitor, devices, evaluation
-from .devices import NFET, PFET
-from .layout import geometry
+from .. import devices
+from ..devices import NFET, PFET
+from ..layout import geometry
+from . import capacitor, evaluation
 
 READ_CORNER = "sf_hot"
 WRITE_CORNER = "fs_cold"

@@ -6,9 +6,9 @@ import math
 from dataclasses import dataclass, fields
 from pathlib import Path
 
-from . import devices, render
-from .layout import geometry as rules
-from .spec import Table, read_text, read_toml
+from .. import devices, render
+from ..layout import geometry as rules
+from ..spec import Table, read_text, read_toml
 
 EXTRACTION = Path("build") / "extracted" / "kr_miller.spice"
 WIRING = Path("design") / "wiring.toml"

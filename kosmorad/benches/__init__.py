@@ -1,0 +1,1 @@
+"""Bit-cell benches"""
