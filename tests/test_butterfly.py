@@ -1,15 +1,18 @@
 """Butterfly margin tests"""
 
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
 import pytest
 
-from kosmorad.benches import butterfly
+from kosmorad.benches import butterfly, cell, spice
 
 VDD = 3.3
 
 
-def sloped(threshold_low, threshold_high):
-    """A falling curve, vdd below the first threshold and 0 above the second"""
-    return [(0.0, VDD), (threshold_low, VDD), (threshold_high, 0.0), (VDD, 0.0)]
+def sloped(threshold_low, threshold_high, low=0.0):
+    """A falling curve, vdd below the first threshold and the low level above the second"""
+    return [(0.0, VDD), (threshold_low, VDD), (threshold_high, low), (VDD, low)]
 
 
 def step(threshold):
@@ -98,3 +101,80 @@ def test_garbled_file_fails(tmp_path, capsys, text, problem):
     (tmp_path / butterfly.CURVE_QB).write_text(text)
     assert butterfly.main(["hold", str(tmp_path)]) == 1
     assert problem in capsys.readouterr().err
+
+
+def test_a_pair_that_crosses_once_gives_zero():
+    # Each half falls only to 2.05 V, as in a read that pulls the low node up past the other's
+    # trip: the curves cross once, at 2.05 V on the diagonal, and both gaps stay open to the ends
+    curve = sloped(1.0, 2.0, low=2.05)
+    assert butterfly.lobes(curve, curve) == (0.0, 0.0)
+    assert butterfly.snm(curve, curve) == 0.0
+
+
+def test_a_pair_just_bistable_keeps_its_small_lobes():
+    # Worked by hand with the low level at 1.95 V: the curves cross at (1.95, 2.0175), at 1.9787 V
+    # on the diagonal and at (2.0175, 1.95). On the line x - y = -0.05 through the corner (1.95, 2.0)
+    # of one curve the other lies at (1.95745, 2.00745), so the side is (3.96489 - 3.95) / 2
+    curve = sloped(1.0, 2.0, low=1.95)
+    q_high, qb_high = butterfly.lobes(curve, curve)
+    assert q_high == pytest.approx(0.0074468, abs=1e-6)
+    assert qb_high == pytest.approx(0.0074468, abs=1e-6)
+
+
+def test_a_pair_that_meets_only_at_a_corner_gives_zero():
+    # The curve with QB forced falls only to 2.05 V, so the only crossing is the corner (3.3, 0):
+    # the cell holds Q high alone and neither gap closes
+    assert butterfly.lobes(sloped(1.0, 2.0), sloped(1.0, 2.0, low=2.05)) == (0.0, 0.0)
+    assert butterfly.lobes(sloped(1.0, 2.0, low=2.05), sloped(1.0, 2.0)) == (0.0, 0.0)
+
+
+def stopped_short(short_v):
+    """The hand curves of a quarter of vdd, with the QB-forced sweep stopped short_v under the rail"""
+    curve_qb = sloped(VDD / 4, 3 * VDD / 4)[:-1] + [(VDD - short_v, 0.0)]
+    return sloped(VDD / 4, 3 * VDD / 4), curve_qb
+
+
+@pytest.mark.parametrize("short_v, closed", [(0.45e-3, True), (0.55e-3, False)])
+def test_curves_that_stop_short_of_their_corner_meet_within_a_millivolt(short_v, closed):
+    # Stopped short by s at the corner (0, vdd), the curves end 2 s apart: 0.9 mV meets, 1.1 mV is open
+    curve_q, curve_qb = stopped_short(short_v)
+    q_high, qb_high = butterfly.lobes(curve_q, curve_qb)
+    assert q_high == pytest.approx(VDD / 4, abs=1e-9)
+    assert qb_high == (pytest.approx(VDD / 4, abs=1e-3) if closed else 0.0)
+
+    # Swap the halves: the same gap then stands at the corner (vdd, 0)
+    q_high, qb_high = butterfly.lobes(curve_qb, curve_q)
+    assert q_high == (pytest.approx(VDD / 4, abs=1e-3) if closed else 0.0)
+    assert qb_high == pytest.approx(VDD / 4, abs=1e-9)
+
+
+def test_the_extracted_cell_closes_its_widest_gaps(specification, point, extracted, tmp_path):
+    # Hold and read at every corner and temperature of the hold row: each lobe is the widest gap
+    # of its side over the whole span, so the closure rule moves no margin of the committed cell
+    jobs = [(name, label, conditions) for name in spice.BUTTERFLY_BENCHES
+            for label, conditions in spice.places(specification, specification.row("hold_snm"))]
+
+    def run(index):
+        name, label, conditions = jobs[index]
+        folder = tmp_path / f"run{index}"
+        spice.bench(name, cell.deck(name, specification, point, "test"), extracted, conditions, folder)
+        curve_q = butterfly.read_curve(folder / butterfly.CURVE_Q)
+        curve_qb = butterfly.read_curve(folder / butterfly.CURVE_QB)
+        return name, label, butterfly.lobes(curve_q, curve_qb), widest_gaps(curve_q, curve_qb)
+
+    with ThreadPoolExecutor(max_workers=4) as workers:
+        results = list(workers.map(run, range(len(jobs))))
+    for name, label, lobes, gaps in results:
+        print(f"{name} at {label}: lobes {lobes[0] * 1000:.1f} and {lobes[1] * 1000:.1f} mV")
+        assert lobes == pytest.approx(gaps, abs=1e-9), f"{name} at {label}"
+        assert min(lobes) > 0.2
+
+
+def widest_gaps(curve_q, curve_qb):
+    """The widest gap of each side over the whole common span, closed or not"""
+    a = butterfly._rotated(curve_q, "a")
+    b = butterfly._rotated([(q, qb) for qb, q in curve_qb], "b")
+    low, high = max(a[0][0], b[0][0]), min(a[-1][0], b[-1][0])
+    breakpoints = sorted({low, high} | {u for u, _ in a + b if low < u < high})
+    differences = [butterfly._along(a, u) - butterfly._along(b, u) for u in breakpoints]
+    return max(0.0, -min(differences) / 2), max(0.0, max(differences) / 2)

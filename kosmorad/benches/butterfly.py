@@ -16,6 +16,11 @@ COLLAPSED_V = 1e-3
 # Numerical noise that a sweep may show against its direction
 NOISE_V = 1e-6
 
+# Curves this close at an end of their common span meet there. A stable point
+# sits within a sweep step of the rail, and the sampled curves may stop short
+# of it by some 0.03 mV (hold and read of the extracted kr_miller).
+MEET_V = 1e-3
+
 
 class CurveError(ValueError):
     """A transfer curve that is missing, empty, garbled or not a butterfly half"""
@@ -85,7 +90,9 @@ def lobes(curve_q: list[tuple[float, float]], curve_qb: list[tuple[float, float]
 
     curve_q holds (Q forced, QB read) and curve_qb holds (QB forced, Q read).
     Along each line x - y = u the two curves are one square diagonal apart,
-    so the side is half the difference of x + y.
+    so the side is half the difference of x + y. A lobe counts only where the
+    curves close it, between two crossings; a gap that stays open to an end
+    of the span, as in a cell that the read or the hold upsets, gives 0.
     """
     # Put both halves on the axes (x = Q, y = QB) and rotate by 45 degrees
     a = _rotated([(q, qb) for q, qb in curve_q], "curve with Q forced")
@@ -101,12 +108,38 @@ def lobes(curve_q: list[tuple[float, float]], curve_qb: list[tuple[float, float]
     if high <= low:
         return 0.0, 0.0
     breakpoints = sorted({low, high} | {u for u, _ in a + b if low < u < high})
-    q_high = qb_high = 0.0
-    for u in breakpoints:
-        difference = _along(a, u) - _along(b, u)
-        q_high = max(q_high, -difference / 2)
-        qb_high = max(qb_high, difference / 2)
-    return q_high, qb_high
+    differences = [_along(a, u) - _along(b, u) for u in breakpoints]
+    return _closed_lobes(differences)
+
+
+def _closed_lobes(differences: list[float]) -> tuple[float, float]:
+    """Widest closed lobe on each side, from the difference of x + y at each breakpoint
+
+    The difference is linear between breakpoints, so the curves cross where
+    it is zero or changes sign, and a lobe's widest point is a breakpoint.
+    An end of the span closes a lobe only where the curves meet there.
+    """
+    last = len(differences) - 1
+    widest = {-1: 0.0, 1: 0.0}
+    index = 0
+    while index <= last:
+        sign = _sign(differences[index])
+        end = index
+        while end < last and _sign(differences[end + 1]) == sign:
+            end += 1
+
+        # Keep a run of one sign that crossings or meetings close at both ends
+        open_at_start = index == 0 and abs(differences[0]) > MEET_V
+        open_at_end = end == last and abs(differences[last]) > MEET_V
+        if sign != 0 and not open_at_start and not open_at_end:
+            side = max(abs(difference) for difference in differences[index:end + 1]) / 2
+            widest[sign] = max(widest[sign], side)
+        index = end + 1
+    return widest[-1], widest[1]
+
+
+def _sign(value: float) -> int:
+    return (value > 0) - (value < 0)
 
 
 def snm(curve_q: list[tuple[float, float]], curve_qb: list[tuple[float, float]]) -> float:
