@@ -1,6 +1,7 @@
 """Sizing engine: constraints, capacitor search, stop rule and evolution on a model objective"""
 
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -103,15 +104,27 @@ def test_the_run_stops_after_three_generations_without_progress():
     assert [progress.step(best) for best in (20, 20, 20, 19, 19, 19, 19)] == [False] * 6 + [True]
 
 
-def _model(candidates):
-    """A model cell: area from the pull-down and pull-up, read needs pull-down >= 1.5 pass gate"""
-    results = []
-    for candidate in candidates:
-        area = 3.83 * (2.505 + candidate.pull_down + candidate.pull_up)
-        ratio = candidate.pull_down / candidate.pass_gate
-        short = {} if ratio >= 1.5 else {"read": 1.5 - ratio}
-        results.append(Evaluation(candidate, capm=(1.0, 1.0), area_um2=area, shortfalls=short))
-    return results
+def test_no_generation_counts_toward_the_stop_while_nothing_is_feasible():
+    progress = optimiser.Progress()
+    assert [progress.step(math.inf) for _ in range(10)] == [False] * 10
+    assert [progress.step(best) for best in (18, 18, 18)] == [False, False, False]
+    assert progress.step(18) is True
+
+
+def model_cell(ratio):
+    """A model cell: area from the pull-down and pull-up, read needs the pull-down at ratio times the pass gate"""
+    def evaluate(candidates):
+        results = []
+        for candidate in candidates:
+            area = 3.83 * (2.505 + candidate.pull_down + candidate.pull_up)
+            reached = candidate.pull_down / candidate.pass_gate
+            short = {} if reached >= ratio else {"read sf_hot 125 C 3.0 V": (ratio - reached) / ratio}
+            results.append(Evaluation(candidate, capm=(1.0, 1.0), area_um2=area, shortfalls=short))
+        return results
+    return evaluate
+
+
+_model = model_cell(1.5)
 
 
 # pass gate 0.42, pull-down 0.63, pull-up 0.42: 3.83 x 3.555
@@ -138,6 +151,50 @@ def test_the_evolution_alone_stops_on_the_stall_rule():
     assert len(history) < 29
     assert history[-1] == history[-1 - optimiser.STALL_GENERATIONS]
     assert search.asked == 30 * (len(history) + 1)
+
+
+@pytest.mark.parametrize("seed", [1, 2])
+def test_a_narrow_feasible_corner_is_found(seed):
+    # A ratio of 3.8 is met only at a 0.42 um pass gate and the widest pull-down, 1.6 um (3.81);
+    # the old stop rule gave up after 120 evaluations, 0.002 short of it
+    found = optimiser.search(model_cell(3.8), START, seed=seed, budget=900, log=lambda line: None)
+    print(f"seed {seed}: {found.asked} evaluations, {found.progress.generation} generations")
+    assert found.best.feasible
+    assert found.best.candidate == Candidate(0.42, 1.6, 0.42)
+
+
+def test_a_search_with_nothing_feasible_runs_on_and_names_the_nearest():
+    # A ratio of 5 is out of reach: the nearest is 1.6 / 0.42 = 3.81, short by 23.8 %. The
+    # evolution runs until its population has converged there, never stopped by the stall rule
+    lines = []
+    with pytest.raises(optimiser.SizingError) as caught:
+        optimiser.search(model_cell(5.0), START, seed=1, budget=900, log=lines.append)
+    message = str(caught.value)
+    print(message)
+    assert re.fullmatch(r"no feasible candidate in \d+ evaluations; the nearest, pass gate 0.420, pull-down 1.600, "
+                        r"pull-up \d.\d{3} um, misses read sf_hot 125 C 3.0 V short by 23.8%", message)
+    assert int(message.split()[4]) > 4 * 30
+    assert not any("has not moved" in line for line in lines)
+    assert "nothing to refine" in lines[-1]
+
+
+@pytest.mark.parametrize("shortfalls, says", [
+    ({"capacitor": 1.0}, "misses no drawable capm holds the guarded critical charge"),
+    ({"qcrit q sf_hot 125 C 3.0 V": 1.0}, "misses qcrit q sf_hot 125 C 3.0 V flips"),
+    ({"read tt": 0.01, "hold tt": 0.02}, "misses hold tt short by 2.0%, read tt short by 1.0%"),
+    ({"hold tt": 0.02, "read tt": 0.01}, "misses hold tt short by 2.0%, read tt short by 1.0%"),
+    ({f"hold p{index}": 0.01 * index for index in range(1, 6)}, "hold p3 short by 3.0%, 2 more"),
+])
+def test_the_nearest_candidate_is_named_with_its_worst_misses(shortfalls, says):
+    text = optimiser.nearest(Evaluation(START, capm=(1.0, 1.0), area_um2=13.0, shortfalls=shortfalls))
+    assert text.startswith(f"the nearest, {START.label()}")
+    assert says in text
+
+
+def test_a_nearest_candidate_whose_run_failed_says_so():
+    text = optimiser.nearest(Evaluation(START, error="ngspice exited with -11"))
+    assert text == f"every evaluation failed, the nearest, {START.label()}, with: ngspice exited with -11"
+    assert optimiser.nearest(None) == "no candidate was evaluated"
 
 
 def test_the_budget_ends_the_pattern_search():

@@ -323,12 +323,16 @@ class Progress:
     history: list[float] = field(default_factory=list)
 
     def step(self, best: float) -> bool:
-        """Record a generation's best area; True when it has not moved for long enough to stop"""
+        """Record a generation's best area; True when it has not moved for long enough to stop
+
+        A generation counts toward the stop only once some candidate is
+        feasible, because until then the best area is infinite and never moves.
+        """
         self.generation += 1
         if best < self.best - 1e-9:
             self.best = best
             self.unchanged = 0
-        else:
+        elif math.isfinite(self.best):
             self.unchanged += 1
         self.history.append(best)
         return self.unchanged >= STALL_GENERATIONS
@@ -390,8 +394,11 @@ class Search:
 
         def after_generation(intermediate_result):
             stop = self.progress.step(self._best_area())
-            self.log(f"size: generation {self.progress.generation}, evaluations {self.asked}, "
-                     f"best area {self._best_area():.4f} um2 at {self.best.candidate.label()}")
+            if self.best.feasible:
+                found = f"best area {self._best_area():.4f} um2 at {self.best.candidate.label()}"
+            else:
+                found = f"nothing feasible yet, nearest {self.best.candidate.label()}"
+            self.log(f"size: generation {self.progress.generation}, evaluations {self.asked}, {found}")
             if stop:
                 self.log(f"size: the best area has not moved for {STALL_GENERATIONS} generations, stopping the evolution")
             return stop
@@ -427,11 +434,37 @@ class Search:
 
 def search(evaluate_many, start: Candidate, seed: int = SEED, budget: int = BUDGET,
            population: int = POPULATION, log=print) -> Search:
-    """Evolve from the start, refine the best, and return the search with its best and counts"""
+    """Evolve from the start, refine the best, and return the search with its best and counts
+
+    A search that spends its budget without a feasible candidate ends with
+    a SizingError that names the nearest one.
+    """
     run = Search(evaluate_many, budget, log)
     run.evolve(start, seed, population)
     run.refine()
+    if run.best is None or not run.best.feasible:
+        raise SizingError(f"no feasible candidate in {run.asked} evaluations; {nearest(run.best)}")
     return run
+
+
+def nearest(result: Evaluation | None, shown: int = 3) -> str:
+    """The nearest candidate and what it misses, worst first"""
+    if result is None:
+        return "no candidate was evaluated"
+    if result.error is not None:
+        return f"every evaluation failed, the nearest, {result.candidate.label()}, with: {result.error}"
+    misses = []
+    for key, value in sorted(result.shortfalls.items(), key=lambda item: (-item[1], item[0]))[:shown]:
+        if key == "capacitor":
+            misses.append("no drawable capm holds the guarded critical charge")
+        elif key.startswith("qcrit "):
+            misses.append(f"{key} flips")
+        else:
+            misses.append(f"{key} short by {value:.1%}")
+    more = len(result.shortfalls) - len(misses)
+    if more > 0:
+        misses.append(f"{more} more")
+    return f"the nearest, {result.candidate.label()}, misses {', '.join(misses)}"
 
 
 def least_headroom(result: Evaluation, limits: Limits, drop: dict[str, float], reference: Candidate) -> float:
