@@ -12,7 +12,7 @@ from kosmorad.sizing.optimiser import Candidate, Evaluation, Limits
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = Limits(hold_mv=690, read_mv=230, write_mv=460, qcrit_fc=28.75, flip_ns=1.2)
-DROP = {"sf_hot": 30.0, "tt": 15.0}
+DROP = {("sf_hot", 125): 30.0, ("tt", 125): 15.0}
 START = Candidate(0.42, 0.84, 0.42)
 
 
@@ -50,6 +50,44 @@ def test_the_read_margin_takes_off_the_scaled_drop():
     assert optimiser.shortfalls(place, LIMITS, DROP, 1.0) == {"read sf_hot 125 C 3.0 V": pytest.approx(0.1 / 230)}
     assert optimiser.shortfalls(place, LIMITS, DROP, 0.5) == {}
     assert optimiser.headrooms(place, LIMITS, DROP, 0.5)["read sf_hot 125 C 3.0 V"] == pytest.approx(14.9 / 230)
+
+
+@pytest.mark.parametrize("label, place", [
+    ("sf_hot 125 C 3.0 V", ("sf_hot", 125)),
+    ("fs_cold -40 C 3.6 V", ("fs_cold", -40)),
+    ("sf_hot rc high 125 C 3.3 V", ("sf_hot", 125)),
+])
+def test_a_place_label_gives_its_corner_and_temperature(label, place):
+    assert optimiser.place_of(label) == place
+
+
+@pytest.mark.parametrize("label", ["sf_hot", "sf_hot hot C 3.0 V", "sf_hot 125 C"])
+def test_a_garbled_place_label_fails(label):
+    with pytest.raises(optimiser.SizingError, match="unreadable place"):
+        optimiser.place_of(label)
+
+
+@pytest.mark.parametrize("drop", [
+    {("sf_hot", -40): 12.0, ("sf_hot", 125): 30.0, ("tt", 125): 50.0},
+    {("tt", 125): 50.0, ("sf_hot", 125): 30.0, ("sf_hot", -40): 12.0},
+])
+def test_the_read_drop_is_taken_at_its_corner_and_temperature(drop):
+    assert optimiser.drop_at(drop, "sf_hot", -40) == 12.0
+    assert optimiser.drop_at(drop, "sf_hot", 125) == 30.0
+
+    # A temperature that the Monte Carlo did not run takes its corner's largest drop, in either order
+    assert optimiser.drop_at(drop, "sf_hot", 27) == 30.0
+    with pytest.raises(optimiser.SizingError, match="no read drop at fs_cold"):
+        optimiser.drop_at(drop, "fs_cold", 125)
+
+
+def test_a_read_at_minus_40_takes_the_cold_drop():
+    # 230 mV guarded: 250 less a 12 mV cold drop leaves 238 mV, less the 30 mV hot drop 220 mV
+    figures = {"sf_hot -40 C 3.3 V": {"read.snm_mv": 250.0}, "sf_hot 125 C 3.3 V": {"read.snm_mv": 250.0}}
+    drop = {("sf_hot", -40): 12.0, ("sf_hot", 125): 30.0}
+    found = optimiser.headrooms(figures, LIMITS, drop, 1.0)
+    assert found["read sf_hot -40 C 3.3 V"] == pytest.approx(8 / 230)
+    assert found["read sf_hot 125 C 3.3 V"] == pytest.approx(-10 / 230)
 
 
 def test_a_failed_run_is_never_a_pass_or_a_zero():
@@ -245,7 +283,7 @@ def test_the_capacitor_search_from_the_largest_comes_back_within_the_write_time(
     wiring = evaluation.load_wiring(ROOT / "design" / "wiring.toml")
     limits = Limits.from_spec(specification, size.load_guard(ROOT, specification)[0])
     candidate = Candidate(point.pass_gate.w_um, point.pull_down.w_um, point.pull_up.w_um)
-    drop = {corner.name: 0.0 for corner in specification.corners}
+    drop = {(corner.name, 125): 0.0 for corner in specification.corners}
     with batch.Pool(tmp_path, 4) as pool:
         engine = optimiser.Engine(specification, point, wiring, pool, tmp_path, limits, drop, candidate, log=print)
         result = engine.evaluate(candidate)

@@ -48,8 +48,11 @@ def seeds(specification, count: int | None = None) -> list[int]:
 
 
 def run(specification, point, netlist: Path | str, pool: batch.Pool, count: int | None = None,
-        step_v: float = cell.SWEEP_STEP_V, log=print) -> dict[str, Spread]:
-    """Read margin of every corner of the read row over the fixed seeds, one deck a sample"""
+        step_v: float = cell.SWEEP_STEP_V, log=print) -> dict[tuple[str, float], Spread]:
+    """Read margin at every corner and temperature of the read row over the fixed seeds, one deck a sample
+
+    The spreads are keyed by corner and temperature.
+    """
     row = specification.row(ROW)
     text = cell.deck("read", specification, point, "kosmorad mc", step_v=step_v)
     drawn = seeds(specification, count)
@@ -70,14 +73,14 @@ def run(specification, point, netlist: Path | str, pool: batch.Pool, count: int 
         spread = Spread(corner, conditions.temp, values)
         if not all(math.isfinite(value) for value in values):
             raise SimulationError(f"a read margin at {label} is not a number")
-        spreads[corner] = spread
+        spreads[(corner, conditions.temp)] = spread
         log(f"mc: {label}, {len(values)} samples, mean {spread.mean:.1f} mV, sigma {spread.sigma:.1f} mV, "
             f"mean less 3 sigma {spread.margin:.1f} mV")
     return spreads
 
 
-def worst(spreads: dict[str, Spread]) -> Spread:
-    """The corner with the least mean less three sigma"""
+def worst(spreads: dict[tuple[str, float], Spread]) -> Spread:
+    """The corner and temperature with the least mean less three sigma"""
     if not spreads:
         raise SimulationError("no corner to compare")
     return min(spreads.values(), key=lambda spread: spread.margin)

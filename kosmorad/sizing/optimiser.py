@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import math
+import re
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -47,6 +48,9 @@ WORD_LINE_MARGIN_NS = 0.3
 
 # Place of the capacitor search, the worst for critical charge (architecture, Sizing engine)
 QCRIT_CORNER = "sf_hot"
+
+# A place label: the corner, any R and C crossing, the temperature and the supply
+PLACE = re.compile(r"^(\S+)(?: rc \w+)? (-?\d+(?:\.\d+)?) C \d+(?:\.\d+)? V$")
 
 
 class SizingError(RuntimeError):
@@ -143,21 +147,44 @@ def read_drop_scale(candidate: Candidate, reference: Candidate) -> float:
     return math.sqrt(spread(candidate) / spread(reference))
 
 
-def headrooms(figures: dict[str, dict[str, float]], limits: Limits, drop: dict[str, float],
+def place_of(label: str) -> tuple[str, float]:
+    """Corner and temperature of a place label such as 'sf_hot rc high 125 C 3.3 V'"""
+    match = PLACE.match(label)
+    if not match:
+        raise SizingError(f"unreadable place {label!r}")
+    return match.group(1), float(match.group(2))
+
+
+def drop_at(drop: dict[tuple[str, float], float], corner: str, temp: float) -> float:
+    """The read drop at a corner and temperature
+
+    A temperature that the Monte Carlo did not run takes the largest drop of
+    its corner.
+    """
+    if (corner, temp) in drop:
+        return drop[(corner, temp)]
+    found = [value for (name, _), value in drop.items() if name == corner]
+    if not found:
+        raise SizingError(f"no read drop at {corner}")
+    return max(found)
+
+
+def headrooms(figures: dict[str, dict[str, float]], limits: Limits, drop: dict[tuple[str, float], float],
               scale: float) -> dict[str, float]:
     """Headroom of every constraint at every place, as a fraction of its guarded limit, negative when missed
 
-    The read margin is the nominal one less the corner's drop to the mean less
-    3 sigma, scaled. A critical-charge check gives no headroom, only 1 when the
-    cell held and -1 when it flipped.
+    The read margin is the nominal one less the drop to the mean less 3 sigma
+    at its corner and temperature, scaled. A critical-charge check gives no
+    headroom, only 1 when the cell held and -1 when it flipped.
     """
     found = {}
     for label, values in figures.items():
-        corner = label.split()[0]
         if "hold.snm_mv" in values:
             found[f"hold {label}"] = values["hold.snm_mv"] / limits.hold_mv - 1
         if "read.snm_mv" in values:
-            found[f"read {label}"] = (values["read.snm_mv"] - drop[corner] * scale) / limits.read_mv - 1
+            corner, temp = place_of(label)
+            lost = drop_at(drop, corner, temp) * scale
+            found[f"read {label}"] = (values["read.snm_mv"] - lost) / limits.read_mv - 1
         if "write.margin_mv" in values:
             found[f"write {label}"] = values["write.margin_mv"] / limits.write_mv - 1
         for node in ("q", "qb"):
@@ -169,7 +196,7 @@ def headrooms(figures: dict[str, dict[str, float]], limits: Limits, drop: dict[s
     return found
 
 
-def shortfalls(figures: dict[str, dict[str, float]], limits: Limits, drop: dict[str, float],
+def shortfalls(figures: dict[str, dict[str, float]], limits: Limits, drop: dict[tuple[str, float], float],
                scale: float) -> dict[str, float]:
     """Each missed constraint and by how much"""
     return {key: -value for key, value in headrooms(figures, limits, drop, scale).items() if value < 0}
@@ -199,7 +226,7 @@ class Engine:
     """Evaluates candidates on the evaluation netlist over every corner and crossing"""
 
     def __init__(self, specification, point, wiring, pool: batch.Pool, folder: Path, limits: Limits,
-                 drop: dict[str, float], reference: Candidate, crossings: bool = True, log=print):
+                 drop: dict[tuple[str, float], float], reference: Candidate, crossings: bool = True, log=print):
         self.specification = specification
         self.point = point
         self.wiring = wiring
@@ -467,7 +494,8 @@ def nearest(result: Evaluation | None, shown: int = 3) -> str:
     return f"the nearest, {result.candidate.label()}, misses {', '.join(misses)}"
 
 
-def least_headroom(result: Evaluation, limits: Limits, drop: dict[str, float], reference: Candidate) -> float:
+def least_headroom(result: Evaluation, limits: Limits, drop: dict[tuple[str, float], float],
+                   reference: Candidate) -> float:
     """The tightest constraint of a candidate, leaving out the critical-charge checks"""
     scale = read_drop_scale(result.candidate, reference)
     found = headrooms(result.figures, limits, drop, scale)

@@ -61,7 +61,8 @@ def start_point(specification) -> tuple[optimiser.Candidate, tuple[float, float]
 
 
 def predict(specification, point, wiring, pool: batch.Pool, folder: Path,
-            spreads: dict[str, montecarlo.Spread] | None = None, log=print) -> tuple[dict, int, float]:
+            spreads: dict[tuple[str, float], montecarlo.Spread] | None = None,
+            log=print) -> tuple[dict, int, float]:
     """Every bit-cell figure of a point at the table's places, with the full critical-charge search
 
     The read margin is the Monte Carlo's mean less 3 sigma, run here unless
@@ -96,15 +97,15 @@ def predict(specification, point, wiring, pool: batch.Pool, folder: Path,
     return predicted, samples, flip_ns
 
 
-def read_drop(specification, point, netlist: Path, pool: batch.Pool, log=print) -> dict[str, float]:
-    """Drop of the read margin from its nominal figure to the Monte Carlo's mean less 3 sigma, at each corner
+def read_drop(specification, point, netlist: Path, pool: batch.Pool, log=print) -> dict[tuple[str, float], float]:
+    """Drop of the read margin from its nominal figure to the Monte Carlo's mean less 3 sigma
 
     The drop holds the spread and the fall of the mean, since the margin is
-    the smaller of two lobes that mismatch moves apart.
+    the smaller of two lobes that mismatch moves apart. It is keyed by corner
+    and temperature, as the Monte Carlo is.
     """
     spreads = montecarlo.run(specification, point, netlist, pool, step_v=optimiser.SEARCH_STEP_V,
                              log=lambda text: log(f"size: start point {text}"))
-    row = specification.row(montecarlo.ROW)
     nominal = specification.acceptance.vdd_nominal_v
     decks = batch.decks(specification, crossings=False, benches_run=("read",))
     futures = []
@@ -115,11 +116,17 @@ def read_drop(specification, point, netlist: Path, pool: batch.Pool, log=print) 
     drop = {}
     for deck, future in futures:
         figures = future.result()
-        spread = spreads[deck.name]
-        place = next(place for place in deck.places if place.temp in row.temps and place.vdd == nominal)
-        drop[deck.name] = figures[place.label]["read.snm_mv"] - spread.margin
-        log(f"size: start point read margin at {place.label}, nominal {figures[place.label]['read.snm_mv']:.1f} mV, "
-            f"drop to the mean less 3 sigma {drop[deck.name]:.1f} mV")
+        for place in deck.places:
+            key = (deck.name, place.temp)
+            if key not in spreads or place.vdd != nominal:
+                continue
+            nominal_mv = figures[place.label]["read.snm_mv"]
+            drop[key] = nominal_mv - spreads[key].margin
+            log(f"size: start point read margin at {place.label}, nominal {nominal_mv:.1f} mV, "
+                f"drop to the mean less 3 sigma {drop[key]:.1f} mV")
+    missing = [f"{corner} at {temp:g} C" for corner, temp in sorted(set(spreads) - set(drop))]
+    if missing:
+        raise SimulationError(f"no nominal read run beside the Monte Carlo at {', '.join(missing)}")
     return drop
 
 
