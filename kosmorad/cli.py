@@ -24,6 +24,13 @@ def _root(arguments):
     return Path(arguments.root)
 
 
+def flush_lines():
+    """Send each printed line at once, also when the output goes to a file or a pipe"""
+    for stream in (sys.stdout, sys.stderr):
+        if hasattr(stream, "reconfigure"):
+            stream.reconfigure(line_buffering=True)
+
+
 def run_firstcut(arguments):
     root = _root(arguments)
     specification = spec.load(root)
@@ -161,6 +168,7 @@ COMMANDS = {
 
 
 def main(argv=None):
+    flush_lines()
     parser = argparse.ArgumentParser(prog="kosmorad", description=__doc__)
     parser.add_argument("--root", default=".", help="project folder (default: the current folder)")
     commands = parser.add_subparsers(dest="command", required=True)

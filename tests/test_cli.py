@@ -1,7 +1,10 @@
 """Command line tests"""
 
+import os
 import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 from kosmorad import cli, design
@@ -96,3 +99,33 @@ def test_missing_design_point_fails(tmp_path, capsys):
     root = project(tmp_path)
     assert cli.main(["--root", str(root), "netlist"]) == 1
     assert "kr_miller.toml" in capsys.readouterr().err
+
+
+
+# A child that prints one progress line and dies before Python would flush a buffer
+CHILD = """
+import os, signal
+from kosmorad import cli
+{call}
+print("size: generation 1")
+os.kill(os.getpid(), signal.SIGKILL)
+"""
+
+
+def printed_before_a_kill(tmp_path, call):
+    # Drop PYTHONUNBUFFERED, which some shells set, to see Python's default buffering
+    environment = {name: value for name, value in os.environ.items() if name != "PYTHONUNBUFFERED"}
+    out = tmp_path / "out.txt"
+    with out.open("w") as stream:
+        subprocess.run([sys.executable, "-c", CHILD.format(call=call)], cwd=ROOT, stdout=stream, env=environment,
+                       check=False)
+    return out.read_text()
+
+
+def test_a_progress_line_reaches_a_file_at_once(tmp_path):
+    assert printed_before_a_kill(tmp_path, "cli.flush_lines()") == "size: generation 1\n"
+
+
+def test_without_the_flush_the_line_is_lost(tmp_path):
+    # Show that the case above can fail, since a file is block-buffered by default
+    assert printed_before_a_kill(tmp_path, "pass") == ""
