@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows the findings R1 to R10 of the design review of the kosmorad plan. Each row gives the failing case that the review worked, its severity, what the project does about it, and the test or run that now covers it. A finding whose test comes with a later step names that step. The steps are the project's issues: Step 1 draws kr_miller, Step 2 writes the bit-cell benches, Step 3 the sizing engine, and Step 4 the arrays.
+This table follows the findings R1 to R10 of the design review of the kosmorad plan, and R11, R15, R16 and R17 of its second round, after the sizing engine landed. Each row gives the failing case that the review worked, its severity, what the project does about it, and the test or run that now covers it. A finding whose test comes with a later step names that step. The steps are the project's issues: Step 1 draws kr_miller, Step 2 writes the bit-cell benches, Step 3 the sizing engine, and Step 4 the arrays.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
    * - R6
      - The first corner set put the MIM high at ss_hot, the best case for critical charge.
      - medium
-     - Critical charge is held at sf_hot with low R and C, and the opposite R and C crossings are in the engine's set.
+     - Critical charge is held at sf_hot with low R and C, and the opposite R and C crossings are in the engine's set. A crossing moves the MIM only, as R17 says.
      - The qcrit rows in ``signoff run``, whose worst figure falls at sf_hot at 125 °C (Step 2). The crossing run stays in ``signoff/pending`` as ``kosmorad:study:crossings``.
    * - R7
      - Nothing bounded the capacitor, and a large MIM slows the write.
@@ -60,5 +60,25 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
    * - R10
      - The first sizing budget bought only two or three generations of differential evolution over seven variables.
      - medium
-     - Lengths are held at 0.5 um, the capacitor has its own search, and the evolution runs over three widths with a population of 30 and deferred updating. It stops when the best area has not moved for three generations, and a pattern search on the 5 nm grid then refines the best.
+     - Lengths are held at 0.5 um, the capacitor has its own search, and the evolution runs over three widths with a population of 30 and deferred updating. It stops when the best area has not moved for three generations, counting only generations after the first feasible candidate (R16), and a pattern search on the 5 nm grid then refines the best.
      - ``tests/test_optimiser.py`` runs the search on a model cell with two seeds, both of which reach its optimum, and holds the stop rule and the budget. ``make size`` logs evaluations, generations, best area and wall time. The report Sizing runs of kr_miller gives the runs of both seeds on the committed inputs, which reached 13.731 um2 each in 730 s and 522 s (Step 3).
+   * - R11
+     - The butterfly script took the widest gap on each side of the diagonal without asking that the lobe be closed, so a pair of read curves that crosses once, a cell that the read upsets, still gave two positive lobes and passed the read row.
+     - high
+     - A lobe counts only as a run of one sign between two crossings of the curves. A span end closes a run only where the curves meet there within 1 mV, so a pair with one crossing gives 0 mV on its open side. The sizing decks take the margin from the same function.
+     - ``tests/test_butterfly.py``: ``test_a_pair_that_crosses_once_gives_zero``, ``test_a_pair_just_bistable_keeps_its_small_lobes`` with its margin worked by hand, ``test_a_pair_that_meets_only_at_a_corner_gives_zero`` in both orders, ``test_curves_that_stop_short_of_their_corner_meet_within_a_millivolt`` on either side of the limit, and ``test_the_extracted_cell_closes_its_widest_gaps``, which holds the hold and read margins of the extracted kr_miller at the ten places of each equal to the old widest gaps, also with a tenth of the 1 mV meeting limit. The read row of kr_base and kr_ppass comes with those cells.
+   * - R15
+     - The Monte Carlo kept one spread a corner, so a read row at two temperatures lost the spread of the first one.
+     - medium
+     - The spreads and the read drops of the sizing engine are keyed by corner and temperature, and each read place takes the drop of its own temperature. The other parts of R15 (the rows of the cell that the table names, the write-time bound only where that row exists, stretch rows measured and never guarded) come with kr_base, which stays in ``signoff/pending`` as ``kosmorad:next:base_cell``.
+     - ``tests/test_montecarlo.py::test_each_temperature_of_a_corner_keeps_its_own_spread`` with a read row at -40 and 125 °C, once with the colder spread worse and once with the hotter. ``tests/test_optimiser.py::test_a_read_at_minus_40_takes_the_cold_drop`` and ``test_the_read_drop_is_taken_at_its_corner_and_temperature`` in both orders.
+   * - R16
+     - The stop rule was fed the best feasible area, which is infinite until a candidate is feasible, so three generations with none stopped the evolution, and the run then blamed the Monte Carlo, which never ran.
+     - medium
+     - No generation counts toward the stop rule while nothing is feasible. A run that ends with nothing feasible fails with "no feasible candidate", naming the nearest candidate and its three worst misses.
+     - ``tests/test_optimiser.py``: ``test_no_generation_counts_toward_the_stop_while_nothing_is_feasible``, ``test_a_narrow_feasible_corner_is_found``, which finds the ratio-3.8 model cell at 0.42/1.6/0.42 um with seeds 1 and 2, and ``test_a_search_with_nothing_feasible_runs_on_and_names_the_nearest``, an impossible ratio of 5 that fails with the nearest candidate 23.8 % short.
+   * - R17
+     - The plan and the README said that the R and C crossings move the MIM and the wiring. The kit's R and C files move the MIM, while the lumped wiring of the engine and the extracted wiring of ``signoff`` keep their nominal values.
+     - medium
+     - The README and R6 say that a crossing moves only the MIM. The crossings study will run the critical charge with the wiring capacitance scaled by 0.85 and 1.15.
+     - The crossings study, which stays in ``signoff/pending`` as ``kosmorad:study:crossings``.

@@ -148,7 +148,7 @@ def test_curves_that_stop_short_of_their_corner_meet_within_a_millivolt(short_v,
     assert qb_high == pytest.approx(VDD / 4, abs=1e-9)
 
 
-def test_the_extracted_cell_closes_its_widest_gaps(specification, point, extracted, tmp_path):
+def test_the_extracted_cell_closes_its_widest_gaps(specification, point, extracted, tmp_path, monkeypatch):
     # Hold and read at every corner and temperature of the hold row: each lobe is the widest gap
     # of its side over the whole span, so the closure rule moves no margin of the committed cell
     jobs = [(name, label, conditions) for name in spice.BUTTERFLY_BENCHES
@@ -158,16 +158,21 @@ def test_the_extracted_cell_closes_its_widest_gaps(specification, point, extract
         name, label, conditions = jobs[index]
         folder = tmp_path / f"run{index}"
         spice.bench(name, cell.deck(name, specification, point, "test"), extracted, conditions, folder)
-        curve_q = butterfly.read_curve(folder / butterfly.CURVE_Q)
-        curve_qb = butterfly.read_curve(folder / butterfly.CURVE_QB)
-        return name, label, butterfly.lobes(curve_q, curve_qb), widest_gaps(curve_q, curve_qb)
+        return name, label, butterfly.read_curve(folder / butterfly.CURVE_Q), butterfly.read_curve(folder / butterfly.CURVE_QB)
 
     with ThreadPoolExecutor(max_workers=4) as workers:
         results = list(workers.map(run, range(len(jobs))))
-    for name, label, lobes, gaps in results:
+    for name, label, curve_q, curve_qb in results:
+        lobes = butterfly.lobes(curve_q, curve_qb)
         print(f"{name} at {label}: lobes {lobes[0] * 1000:.1f} and {lobes[1] * 1000:.1f} mV")
-        assert lobes == pytest.approx(gaps, abs=1e-9), f"{name} at {label}"
+        assert lobes == pytest.approx(widest_gaps(curve_q, curve_qb), abs=1e-9), f"{name} at {label}"
         assert min(lobes) > 0.2
+
+    # Tighten the meeting limit tenfold: a lobe closed at a span end keeps it well inside the limit
+    monkeypatch.setattr(butterfly, "MEET_V", butterfly.MEET_V / 10)
+    for name, label, curve_q, curve_qb in results:
+        assert butterfly.lobes(curve_q, curve_qb) == pytest.approx(widest_gaps(curve_q, curve_qb), abs=1e-9), \
+            f"{name} at {label} with a meeting limit of 0.1 mV"
 
 
 def widest_gaps(curve_q, curve_qb):

@@ -86,7 +86,7 @@ def decks(specification, crossings: bool = True, benches_run: tuple[str, ...] = 
         conditions = spice.Conditions(corner.process, places[0].temp, nominal, corner.res, corner.cap)
         found.append(Deck(corner.name, conditions, tuple(places)))
 
-        # Cross the MIM and wiring with the devices
+        # Cross the MIM with the devices; the lumped wiring keeps its value
         if crossings and corner.name in CROSSED_RC:
             level = CROSSED_RC[corner.name]
             crossed = spice.Conditions(corner.process, corner.temp, nominal, level, level)

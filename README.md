@@ -27,7 +27,7 @@ make test    # unit tests, after signoff extract has written the extracted cell 
 | Tool | Use |
 |---|---|
 | `signoff` | the project's sign-off: DRC in the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, extraction, and the specification rows |
-| ngspice | the benches, run by `signoff` for sign-off and by `kosmorad.spice` for the sizing engine, the tests, the stand-in check and the searches |
+| ngspice | the benches, run by `signoff` for sign-off and by `kosmorad.benches.spice` for the sizing engine, the tests, the stand-in check and the searches |
 | Magic, netgen, KLayout | called by `signoff` |
 | SKY130 PDK | found through `$PDK_ROOT`, with the `sky130A` kit in it |
 
@@ -59,19 +59,19 @@ The MIM's bottom plate on met3 is Q and its capm with met4 is QB. The capm keeps
 
 ### First cut
 
-`kosmorad.equations` gives the first cut from hand equations at the worst corner of each row. The read disturb sets the beta ratio, the write trip sets the largest pull-up ratio, and the critical charge is the node capacitance (gates, junctions, wiring and twice the coupling capacitor) times half the supply plus the pull-up's restoring charge. The pass gate and the pull-up take the kit's least width, 0.42 um, and the capacitor is the least drawable one whose estimate meets the critical charge with the agreement limit as a guard. `design/firstcut.toml` holds the cut with its arithmetic, a 0.76 um pull-down and a 1.62 x 1.1 um capm.
+`kosmorad.sizing.equations` gives the first cut from hand equations at the worst corner of each row. The read disturb sets the beta ratio, the write trip sets the largest pull-up ratio, and the critical charge is the node capacitance (gates, junctions, wiring and twice the coupling capacitor) times half the supply plus the pull-up's restoring charge. The pass gate and the pull-up take the kit's least width, 0.42 um, and the capacitor is the least drawable one whose estimate meets the critical charge with the agreement limit as a guard. `design/firstcut.toml` holds the cut with its arithmetic, a 0.76 um pull-down and a 1.62 x 1.1 um capm.
 
 ### Evaluation netlist
 
-The engine simulates an evaluation netlist that `kosmorad.evaluation` writes for each candidate. It is the schematic with the drain and source areas and perimeters of the layout's geometry, split on shared diffusion as Magic splits them, and with the wiring of the last extraction lumped into one capacitor from each of Q, QB, BL, BLB and WL to VSS and one between Q and QB. The wiring comes from `design/wiring.toml`, which `make wiring` writes from `signoff extract`, so that a fresh clone sizes without an extraction. The LVS schematic in `cells/` carries none of this.
+The engine simulates an evaluation netlist that `kosmorad.sizing.evaluation` writes for each candidate. It is the schematic with the drain and source areas and perimeters of the layout's geometry, split on shared diffusion as Magic splits them, and with the wiring of the last extraction lumped into one capacitor from each of Q, QB, BL, BLB and WL to VSS and one between Q and QB. The wiring comes from `design/wiring.toml`, which `make wiring` writes from `signoff extract`, so that a fresh clone sizes without an extraction. The LVS schematic in `cells/` carries none of this.
 
 ### Sizing decks
 
-`kosmorad.batch` writes one deck for each candidate and section of the model library. The deck loads the section once and runs every bit-cell bench at each place in one control block, setting the supply by parameter and the temperature by option. The five corners each run at -40 and 125 °C and at 3.0, 3.3 and 3.6 V, and sf_hot and fs_cold each run once more with the MIM and wiring at the opposite R and C corner. The bench decks and the sizing deck share one fixture and one set of control steps (`kosmorad/templates/benches/cell.sp.j2` and `controls.sp.j2`), so the same bench gives the same figure in either. Each ngspice process runs with one thread in its worker's own folder, one worker a core. A figure that is missing or unparsed, or a run that crashed, fails the whole evaluation, which then counts as the worst candidate.
+`kosmorad.sizing.batch` writes one deck for each candidate and section of the model library. The deck loads the section once and runs every bit-cell bench at each place in one control block, setting the supply by parameter and the temperature by option. The five corners each run at -40 and 125 °C and at 3.0, 3.3 and 3.6 V, and sf_hot and fs_cold each run once more with the kit's R and C files at the opposite corner. Those files move only the MIM. The lumped wiring keeps its value from `design/wiring.toml`, as the extracted wiring keeps its value in `signoff`, so a crossing does not move the wiring. The bench decks and the sizing deck share one fixture and one set of control steps (`kosmorad/templates/benches/cell.sp.j2` and `controls.sp.j2`), so the same bench gives the same figure in either. Each ngspice process runs with one thread in its worker's own folder, one worker a core. A figure that is missing or unparsed, or a run that crashed, fails the whole evaluation, which then counts as the worst candidate.
 
 ### Search
 
-The search varies the three widths on the 5 nm grid with all lengths at 0.5 um. scipy's differential evolution starts from the first cut with a population of 30 drawn within 30 % of it, a fixed seed and deferred updating, so that each generation's 30 candidates run at once. The evolution stops when the best area has not moved for three generations, then a pattern search tries single-width steps of 40, 20, 10 and 5 nm from the best. Both stop when the budget of 900 evaluations is spent.
+The search varies the three widths on the 5 nm grid with all lengths at 0.5 um. scipy's differential evolution starts from the first cut with a population of 30 drawn within 30 % of it, a fixed seed and deferred updating, so that each generation's 30 candidates run at once. The evolution stops when the best area has not moved for three generations. A generation counts toward that only once some candidate is feasible, because the best area is infinite until then. scipy also ends the evolution when every member of the population has the same objective. A pattern search then tries single-width steps of 40, 20, 10 and 5 nm from the best. Both stop when the budget of 900 evaluations is spent. A run that ends with no feasible candidate fails with "no feasible candidate", naming the nearest candidate and its three worst misses, and never goes on to the Monte Carlo.
 
 For each candidate, a one-dimensional search first sets the capacitor. The drawable capms are listed from the smallest, first at the tallest side that the devices' outline holds and growing along x, then growing in height, which makes the cell taller. A bisection over that list, which tries the largest first, finds the least capm whose cell holds a strike of the guarded critical charge at both nodes at sf, 125 °C, low R and C and 3.0 V. The candidate then runs every sizing deck with that capm.
 
@@ -80,7 +80,7 @@ The objective is the drawn area from the geometry function. A candidate that mis
 | Constraint | Holds |
 |---|---|
 | hold, write | the figure is at least the row's limit raised by its guard band |
-| read | the nominal figure less the drop to the Monte Carlo's mean less 3 sigma, measured at the first cut and scaled with the pull-down and pass-gate widths, is at least the guarded limit |
+| read | the nominal figure less the drop to the Monte Carlo's mean less 3 sigma at the same corner and temperature, measured at the first cut and scaled with the pull-down and pass-gate widths, is at least the guarded limit |
 | critical charge | the cell holds one strike of the guarded limit at Q and at QB |
 | lone-cell write time | at most 1.2 ns at ss_hot, which leaves 0.3 ns of the 1.5 ns row for the 8x8 word line |
 
@@ -88,7 +88,7 @@ The guard band of each row is its worst gap in the last agreement run, rounded u
 
 ### Monte Carlo and the predicted figures
 
-The three smallest candidates that met every constraint are the finalists, the widest headroom first among equal areas. Each runs 40 fixed-seed samples of the read margin at each corner at 125 °C, from the locked first seed, and the first whose mean less 3 sigma meets the guarded read limit is chosen. Its figures are then predicted on the evaluation netlist at every corner and temperature of the table, with the full critical-charge search, and written into `design/kr_miller.toml`.
+The three smallest candidates that met every constraint are the finalists, the widest headroom first among equal areas. Each runs 40 fixed-seed samples of the read margin at each corner and temperature of the read row, which the table sets at 125 °C, from the locked first seed, and the first whose mean less 3 sigma meets the guarded read limit is chosen. Its figures are then predicted on the evaluation netlist at every corner and temperature of the table, with the full critical-charge search, and written into `design/kr_miller.toml`.
 
 `kosmorad agree` reads the per-corner values that `signoff run` leaves in `build/signoff/miller/spec/values.csv` and the verdicts in its `report.json`, and holds each predicted figure of the rows in `agreement_rows` to the 15 % agreement limit. CI runs it after `signoff run`.
 
@@ -118,7 +118,7 @@ The bench decks are Jinja2 templates in `kosmorad/templates/benches/`. `make ben
 | qcrit | a double-exponential current (5 ps rise, 50 ps fall) drawn from the node storing 1, its charge doubled from 5 fC until the cell flips, then bisected to 0.1 fC | `qcrit.q_fc` and `qcrit.qb_fc`, the least charge that left the cell flipped 3 ns after the strike |
 | leakage | WL at 0, BL and BLB at vdd, each stored state | `leakage.cell_pa`, the current from VDD, BL and BLB in the worse state |
 
-The post script `kosmorad.butterfly` turns the two transfer curves of hold and read into the margin. It rotates both curves by 45 degrees and takes, along each line of slope one, half the difference of x + y between the curves, which is the side of the square whose diagonal spans the lobe.
+The post script `kosmorad.benches.butterfly` turns the two transfer curves of hold and read into the margin. It rotates both curves by 45 degrees and takes, along each line of slope one, half the difference of x + y between the curves, which is the side of the square whose diagonal spans the lobe. A lobe counts only where the curves close it, as a run of one sign between two crossings. An end of the common span closes a run only where the curves meet there within 1 mV (`MEET_V`). On the extracted cell every margin stays the same with a tenth of that limit, at the ten places of hold and the ten of read, which a test holds. So a pair that crosses once, which is a cell that the read or the hold upsets, gives 0 mV on its open side.
 
 No deck uses `uic`, because a start state set that way reaches only the named piece of an extracted net. The fixture sets the state with `.ic` without `uic` for a transient and with `.nodeset` for an operating point. Each bench prints its start state and gives no figure when the cell did not start there. Without its `.ic` and `.nodeset` lines, the write deck starts with Q at 0 on the extracted cell at tt and ss_hot and gives no figure, which a test holds.
 
@@ -126,7 +126,7 @@ The leakage bench has no row, so `signoff run` does not run it. `signoff sim sig
 
 ### Checks of the benches
 
-`kosmorad.spice` runs a bench deck with ngspice outside `signoff`. It loads one section of the combined model library by including the files that the section names, swaps in the R and C corner, and sets the mismatch switch and a fixed seed for a sample. `tests/test_benches.py` uses it on the netlist of `signoff extract` at tt to hold each bench against a second simulation.
+`kosmorad.benches.spice` runs a bench deck with ngspice outside `signoff`. It loads one section of the combined model library by including the files that the section names, swaps in the R and C corner, and sets the mismatch switch and a fixed seed for a sample. `tests/test_benches.py` uses it on the netlist of `signoff extract` at tt to hold each bench against a second simulation.
 
 | Bench | Second simulation | Agreement at tt |
 |---|---|---|
@@ -150,11 +150,21 @@ Every package that the specification names is served by the package registry: la
 
 | Path | Holds |
 |---|---|
-| `kosmorad/` | the package: specification reader, device facts, design point, equations and first cut, netlist, evaluation netlist, layout, bench and sizing decks, butterfly margin, ngspice runner, optimiser, Monte Carlo, sizing run, agreement study, benchmark, pull-down search and the schematic row check |
+| `kosmorad/` | the package, in the rooms below |
 | `design/` | the committed design point, its first cut, the wiring of the last extraction and the guard bands of the last agreement run |
 | `cells/` | schematic netlists, generated and committed |
 | `signoff/` | the sign-off configuration, the locked copies and the pending list |
 | `tests/` | unit tests, with the rendered bench decks and the second-simulation decks in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the design review table, the sizing report and the benchmark |
 
-The locked files come from `../shared/lock/` through `rsync -rl --exclude pending ../shared/lock/ .`, run by hand.
+The package keeps what every stage reads at its top and groups the rest by stage.
+
+| Room | Holds |
+|---|---|
+| `kosmorad/` | the command line, the specification reader, the design point, the device facts, the kit's paths with the ngspice runner, the schematic netlist, and the Jinja2 templates of the benches and the sizing decks |
+| `kosmorad/sizing/` | the hand equations, the first cut, the evaluation netlist, the batch decks and their worker pool, the optimiser, the Monte Carlo, the drawable capacitors and the sizing run |
+| `kosmorad/benches/` | the bench decks, the bench runner and the butterfly margin |
+| `kosmorad/layout/` | the laygo2 technology, the geometry function, the bit-cell generator, the GDS writer and the implant check |
+| `kosmorad/studies/` | the agreement study, the benchmark, the pull-down search and the schematic row check |
+
+The locked files come from `../shared/lock/` through `rsync -rl --exclude pending ../shared/lock/ .`, run by hand. They hold the acceptance file and the limits of the three strategies, `miller`, `base` and `ppass`. Only `signoff/miller.toml` reads its table yet, and the rows of kr_base and kr_ppass stay in `signoff/pending`.

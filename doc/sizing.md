@@ -4,7 +4,7 @@ This report gives the sizing runs that led to the committed design point of kr_m
 
 ## Runs
 
-Each run started from the first cut (0.42, 0.76 and 0.42 um with a 1.62 x 1.1 um capm) and took the wiring and the guard bands that the run before it left. Runs 1 to 3 ran `make size` on the working tree that became commit b72702a. Run 4 ran `kosmorad size --seed 2` on a clean clone of b72702a, and run 5 ran `make size` on a clean clone of 10a431d with an empty HOME.
+Each run started from the first cut (0.42, 0.76 and 0.42 um with a 1.62 x 1.1 um capm) and took the wiring and the guard bands that the run before it left. Runs 1 to 3 ran `make size` on the working tree that became commit b72702a. Run 4 ran `kosmorad size --seed 2` on a clean clone of b72702a, and run 5 ran `make size` on a clean clone of 10a431d with an empty HOME. Run 6 ran `make size` on commit 0a5d79d, after the butterfly counted only closed lobes, the stop rule waited for a feasible candidate and the Monte Carlo was keyed by corner and temperature.
 
 | Run | Seed | Guard bands | Wiring of | Evaluations | Generations | Wall time | Widths (um) | capm (um) | Area (um2) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -13,10 +13,11 @@ Each run started from the first cut (0.42, 0.76 and 0.42 um with a 1.62 x 1.1 um
 | 3 | 1 | run 1's agreement | run 2's cell | 295 | 9 | 730 s | 0.42, 0.655, 0.42 | 1.0 x 1.0 | 13.731 |
 | 4 | 2 | run 1's agreement | run 2's cell | 222 | 6 | 522 s | 0.42, 0.655, 0.425 | 1.0 x 1.0 | 13.731 |
 | 5 | 1 | run 1's agreement | run 2's cell | 295 | 9 | 665 s | 0.42, 0.655, 0.42 | 1.0 x 1.0 | 13.731 |
+| 6 | 1 | run 1's agreement | run 2's cell | 295 | 9 | 644 s | 0.42, 0.655, 0.42 | 1.0 x 1.0 | 13.731 |
 
 The widths are those of the pass gate, the pull-down and the pull-up. Evaluations count distinct candidates, and the wall time covers the whole run with the Monte Carlo of the finalists. Every run ended well inside the 900-evaluation budget and the 20-minute budget.
 
-Run 3 repeats run 2 with the wiring of run 2's own cell, and it wrote the same design point, which is the one committed. Run 5 wrote every committed file again unchanged. `make predict` writes the same file again from the committed sizes. Run 4 reached the same area with the second seed, with the pull-up one grid step wider at the same height. The cell is then as short as the least capm allows, so the pull-down and pull-up have room to trade without a change of area.
+Run 3 repeats run 2 with the wiring of run 2's own cell, and it wrote the same design point, which is the one committed. Runs 5 and 6 wrote every committed file again unchanged, so the repairs of run 6 moved neither the search nor the design point. `make predict` writes the same file again from the committed sizes. Run 4 reached the same area with the second seed, with the pull-up one grid step wider at the same height. The cell is then as short as the least capm allows, so the pull-down and pull-up have room to trade without a change of area.
 
 ## Guard bands
 
