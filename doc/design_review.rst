@@ -71,7 +71,7 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
      - The Monte Carlo kept one spread a corner, so a read row at two temperatures lost the spread of the first one.
      - medium
      - The spreads and the read drops of the sizing engine are keyed by corner and temperature, and each read place takes the drop of its own temperature. The other parts of R15 (the rows of the cell that the table names, the write-time bound only where that row exists, stretch rows measured and never guarded) come with kr_base, which stays in ``signoff/pending`` as ``kosmorad:next:base_cell``.
-     - ``tests/test_montecarlo.py::test_each_temperature_of_a_corner_keeps_its_own_spread`` with a read row at -40 and 125 °C, once with the colder spread worse and once with the hotter. ``tests/test_optimiser.py::test_a_read_at_minus_40_takes_the_cold_drop`` and ``test_the_read_drop_is_taken_at_its_corner_and_temperature`` in both orders.
+     - ``tests/test_montecarlo.py::test_each_temperature_of_a_corner_keeps_its_own_spread`` with a read row at -40 and 125 °C, once with the colder spread worse and once with the hotter. ``tests/test_optimiser.py::test_a_read_at_minus_40_takes_the_cold_drop`` and ``test_each_place_takes_the_drop_of_its_corner_and_temperature`` in both orders, which also holds that a crossing takes the drop of its corner.
    * - R16
      - The stop rule was fed the best feasible area, which is infinite until a candidate is feasible, so three generations with none stopped the evolution, and the run then blamed the Monte Carlo, which never ran.
      - medium

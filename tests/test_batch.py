@@ -44,6 +44,8 @@ def test_the_crossed_decks_swap_r_and_c(specification):
     crossed = _deck(specification, "sf_hot_rc_high")
     assert (crossed.conditions.process, crossed.conditions.res, crossed.conditions.cap) == ("sf", "high", "high")
     assert [(place.temp, place.vdd) for place in crossed.places] == [(125, 3.3)]
+    assert [(place.corner, place.rc, place.label) for place in crossed.places] == [
+        ("sf_hot", "high", "sf_hot rc high 125 C 3.3 V")]
     assert _deck(specification, "fs_cold_rc_low").conditions.res == "low"
 
 

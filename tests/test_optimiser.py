@@ -7,12 +7,12 @@ from pathlib import Path
 import pytest
 
 from kosmorad import spec
-from kosmorad.sizing import optimiser
+from kosmorad.sizing import batch, optimiser
 from kosmorad.sizing.optimiser import Candidate, Evaluation, Limits
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = Limits(hold_mv=690, read_mv=230, write_mv=460, qcrit_fc=28.75, flip_ns=1.2)
-DROP = {("sf_hot", 125): 30.0, ("tt", 125): 15.0}
+DROP = {"sf_hot 125 C 3.0 V": 30.0, "tt 125 C 3.3 V": 15.0}
 START = Candidate(0.42, 0.84, 0.42)
 
 
@@ -52,40 +52,43 @@ def test_the_read_margin_takes_off_the_scaled_drop():
     assert optimiser.headrooms(place, LIMITS, DROP, 0.5)["read sf_hot 125 C 3.0 V"] == pytest.approx(14.9 / 230)
 
 
-@pytest.mark.parametrize("label, place", [
-    ("sf_hot 125 C 3.0 V", ("sf_hot", 125)),
-    ("fs_cold -40 C 3.6 V", ("fs_cold", -40)),
-    ("sf_hot rc high 125 C 3.3 V", ("sf_hot", 125)),
-])
-def test_a_place_label_gives_its_corner_and_temperature(label, place):
-    assert optimiser.place_of(label) == place
+def place_drops(specification, drop):
+    return optimiser.read_drops(batch.decks(specification), drop)
 
 
-@pytest.mark.parametrize("label", ["sf_hot", "sf_hot hot C 3.0 V", "sf_hot 125 C"])
-def test_a_garbled_place_label_fails(label):
-    with pytest.raises(optimiser.SizingError, match="unreadable place"):
-        optimiser.place_of(label)
+OTHER_CORNERS = {(corner, 125): 40.0 for corner in ("ss_hot", "ff_cold", "fs_cold")}
 
 
 @pytest.mark.parametrize("drop", [
-    {("sf_hot", -40): 12.0, ("sf_hot", 125): 30.0, ("tt", 125): 50.0},
-    {("tt", 125): 50.0, ("sf_hot", 125): 30.0, ("sf_hot", -40): 12.0},
+    {("sf_hot", -40): 12.0, ("sf_hot", 125): 30.0, ("tt", 27): 60.0, ("tt", 125): 50.0, **OTHER_CORNERS},
+    {**OTHER_CORNERS, ("tt", 125): 50.0, ("tt", 27): 60.0, ("sf_hot", 125): 30.0, ("sf_hot", -40): 12.0},
 ])
-def test_the_read_drop_is_taken_at_its_corner_and_temperature(drop):
-    assert optimiser.drop_at(drop, "sf_hot", -40) == 12.0
-    assert optimiser.drop_at(drop, "sf_hot", 125) == 30.0
+def test_each_place_takes_the_drop_of_its_corner_and_temperature(specification, drop):
+    drops = place_drops(specification, drop)
+    assert drops["sf_hot -40 C 3 V"] == 12.0
+    assert drops["sf_hot 125 C 3.6 V"] == 30.0
+    assert drops["sf_hot rc high 125 C 3.3 V"] == 30.0
+    assert drops["tt 125 C 3.3 V"] == 50.0
 
     # A temperature that the Monte Carlo did not run takes its corner's largest drop, in either order
-    assert optimiser.drop_at(drop, "sf_hot", 27) == 30.0
+    assert drops["tt -40 C 3.3 V"] == 60.0
+    assert len(drops) == sum(len(deck.places) for deck in batch.decks(specification))
+
+
+def test_a_corner_without_a_read_drop_fails(specification):
+    drop = {(corner, 125): 30.0 for corner in ("tt", "ss_hot", "ff_cold", "sf_hot")}
     with pytest.raises(optimiser.SizingError, match="no read drop at fs_cold"):
-        optimiser.drop_at(drop, "fs_cold", 125)
+        place_drops(specification, drop)
+    with pytest.raises(optimiser.SizingError, match="no read drop at tt 27 C 3.3 V"):
+        optimiser.headrooms({"tt 27 C 3.3 V": {"read.snm_mv": 300.0}}, LIMITS, DROP, 1.0)
 
 
-def test_a_read_at_minus_40_takes_the_cold_drop():
+def test_a_read_at_minus_40_takes_the_cold_drop(specification):
     # 230 mV guarded: 250 less a 12 mV cold drop leaves 238 mV, less the 30 mV hot drop 220 mV
     figures = {"sf_hot -40 C 3.3 V": {"read.snm_mv": 250.0}, "sf_hot 125 C 3.3 V": {"read.snm_mv": 250.0}}
-    drop = {("sf_hot", -40): 12.0, ("sf_hot", 125): 30.0}
-    found = optimiser.headrooms(figures, LIMITS, drop, 1.0)
+    drop = {(corner.name, 125): 0.0 for corner in specification.corners} | {("sf_hot", -40): 12.0,
+                                                                           ("sf_hot", 125): 30.0}
+    found = optimiser.headrooms(figures, LIMITS, place_drops(specification, drop), 1.0)
     assert found["read sf_hot -40 C 3.3 V"] == pytest.approx(8 / 230)
     assert found["read sf_hot 125 C 3.3 V"] == pytest.approx(-10 / 230)
 
@@ -312,7 +315,8 @@ def test_an_evaluation_that_breaks_releases_its_twin(tmp_path):
     point = design.load(ROOT / "design" / "kr_miller.toml")
     wiring = evaluation.load_wiring(ROOT / "design" / "wiring.toml")
     with batch.Pool(tmp_path, 1) as pool:
-        engine = optimiser.Engine(specification, point, wiring, pool, tmp_path, LIMITS, DROP, START)
+        drop = {(corner.name, 125): 0.0 for corner in specification.corners}
+        engine = optimiser.Engine(specification, point, wiring, pool, tmp_path, LIMITS, drop, START)
 
         def broken(candidate):
             time.sleep(0.2)

@@ -17,8 +17,8 @@ COLLAPSED_V = 1e-3
 NOISE_V = 1e-6
 
 # Curves this close at an end of their common span meet there. A stable point
-# sits within a sweep step of the rail, and the sampled curves may stop short
-# of it by some 0.03 mV (hold and read of the extracted kr_miller).
+# sits within a sweep step of the rail, so the sampled curves may stop just
+# short of it; the extracted kr_miller's lobes close within a tenth of this.
 MEET_V = 1e-3
 
 

@@ -41,10 +41,12 @@ class Place:
     temp: float
     vdd: float
     benches: tuple[str, ...]
+    rc: str = ""
 
     @property
     def label(self) -> str:
-        return f"{self.corner} {self.temp:g} C {self.vdd:g} V"
+        crossing = f" rc {self.rc}" if self.rc else ""
+        return f"{self.corner}{crossing} {self.temp:g} C {self.vdd:g} V"
 
 
 @dataclass(frozen=True)
@@ -91,7 +93,7 @@ def decks(specification, crossings: bool = True, benches_run: tuple[str, ...] = 
             level = CROSSED_RC[corner.name]
             crossed = spice.Conditions(corner.process, corner.temp, nominal, level, level)
             run = tuple(name for name in benches_run if name != "flip")
-            place = Place(f"{corner.name} rc {level}", corner.temp, nominal, run)
+            place = Place(corner.name, corner.temp, nominal, run, level)
             found.append(Deck(f"{corner.name}_rc_{level}", crossed, (place,)))
     return found
 

@@ -49,10 +49,7 @@ def seeds(specification, count: int | None = None) -> list[int]:
 
 def run(specification, point, netlist: Path | str, pool: batch.Pool, count: int | None = None,
         step_v: float = cell.SWEEP_STEP_V, log=print) -> dict[tuple[str, float], Spread]:
-    """Read margin at every corner and temperature of the read row over the fixed seeds, one deck a sample
-
-    The spreads are keyed by corner and temperature.
-    """
+    """Read margin at every corner and temperature of the read row over the fixed seeds, one deck a sample"""
     row = specification.row(ROW)
     text = cell.deck("read", specification, point, "kosmorad mc", step_v=step_v)
     drawn = seeds(specification, count)

@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import math
-import re
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -48,9 +47,6 @@ WORD_LINE_MARGIN_NS = 0.3
 
 # Place of the capacitor search, the worst for critical charge (architecture, Sizing engine)
 QCRIT_CORNER = "sf_hot"
-
-# A place label: the corner, any R and C crossing, the temperature and the supply
-PLACE = re.compile(r"^(\S+)(?: rc \w+)? (-?\d+(?:\.\d+)?) C \d+(?:\.\d+)? V$")
 
 
 class SizingError(RuntimeError):
@@ -147,44 +143,42 @@ def read_drop_scale(candidate: Candidate, reference: Candidate) -> float:
     return math.sqrt(spread(candidate) / spread(reference))
 
 
-def place_of(label: str) -> tuple[str, float]:
-    """Corner and temperature of a place label such as 'sf_hot rc high 125 C 3.3 V'"""
-    match = PLACE.match(label)
-    if not match:
-        raise SizingError(f"unreadable place {label!r}")
-    return match.group(1), float(match.group(2))
+def read_drops(decks: list[batch.Deck], drop: dict[tuple[str, float], float]) -> dict[str, float]:
+    """The read drop of every place of the decks, keyed by place label
 
-
-def drop_at(drop: dict[tuple[str, float], float], corner: str, temp: float) -> float:
-    """The read drop at a corner and temperature
-
-    A temperature that the Monte Carlo did not run takes the largest drop of
-    its corner.
+    A place takes the drop of its corner and temperature, a crossing that of
+    its corner. A temperature that the Monte Carlo did not run takes the
+    largest drop of its corner.
     """
-    if (corner, temp) in drop:
-        return drop[(corner, temp)]
-    found = [value for (name, _), value in drop.items() if name == corner]
-    if not found:
-        raise SizingError(f"no read drop at {corner}")
-    return max(found)
+    found = {}
+    for deck in decks:
+        for place in deck.places:
+            if (place.corner, place.temp) in drop:
+                found[place.label] = drop[(place.corner, place.temp)]
+                continue
+            same_corner = [value for (corner, _), value in drop.items() if corner == place.corner]
+            if not same_corner:
+                raise SizingError(f"no read drop at {place.corner}")
+            found[place.label] = max(same_corner)
+    return found
 
 
-def headrooms(figures: dict[str, dict[str, float]], limits: Limits, drop: dict[tuple[str, float], float],
+def headrooms(figures: dict[str, dict[str, float]], limits: Limits, drops: dict[str, float],
               scale: float) -> dict[str, float]:
     """Headroom of every constraint at every place, as a fraction of its guarded limit, negative when missed
 
-    The read margin is the nominal one less the drop to the mean less 3 sigma
-    at its corner and temperature, scaled. A critical-charge check gives no
-    headroom, only 1 when the cell held and -1 when it flipped.
+    The read margin is the nominal one less the place's drop to the mean less
+    3 sigma, scaled. A critical-charge check gives no headroom, only 1 when
+    the cell held and -1 when it flipped.
     """
     found = {}
     for label, values in figures.items():
         if "hold.snm_mv" in values:
             found[f"hold {label}"] = values["hold.snm_mv"] / limits.hold_mv - 1
         if "read.snm_mv" in values:
-            corner, temp = place_of(label)
-            lost = drop_at(drop, corner, temp) * scale
-            found[f"read {label}"] = (values["read.snm_mv"] - lost) / limits.read_mv - 1
+            if label not in drops:
+                raise SizingError(f"no read drop at {label}")
+            found[f"read {label}"] = (values["read.snm_mv"] - drops[label] * scale) / limits.read_mv - 1
         if "write.margin_mv" in values:
             found[f"write {label}"] = values["write.margin_mv"] / limits.write_mv - 1
         for node in ("q", "qb"):
@@ -196,10 +190,10 @@ def headrooms(figures: dict[str, dict[str, float]], limits: Limits, drop: dict[t
     return found
 
 
-def shortfalls(figures: dict[str, dict[str, float]], limits: Limits, drop: dict[tuple[str, float], float],
+def shortfalls(figures: dict[str, dict[str, float]], limits: Limits, drops: dict[str, float],
                scale: float) -> dict[str, float]:
     """Each missed constraint and by how much"""
-    return {key: -value for key, value in headrooms(figures, limits, drop, scale).items() if value < 0}
+    return {key: -value for key, value in headrooms(figures, limits, drops, scale).items() if value < 0}
 
 
 def least_passing(options: list, passes) -> int | None:
@@ -233,9 +227,9 @@ class Engine:
         self.pool = pool
         self.folder = Path(folder)
         self.limits = limits
-        self.drop = drop
         self.reference = reference
         self.decks = batch.decks(specification, crossings)
+        self.drops = read_drops(self.decks, drop)
         self.log = log
         self.cache: dict[Candidate, Evaluation] = {}
         self._lock = threading.Lock()
@@ -326,7 +320,7 @@ class Engine:
             self.log(f"size: {candidate.label()}: evaluation failed, {result.error}")
             return result
         scale = read_drop_scale(candidate, self.reference)
-        result.shortfalls.update(shortfalls(result.figures, self.limits, self.drop, scale))
+        result.shortfalls.update(shortfalls(result.figures, self.limits, self.drops, scale))
         return result
 
     @staticmethod
@@ -494,11 +488,10 @@ def nearest(result: Evaluation | None, shown: int = 3) -> str:
     return f"the nearest, {result.candidate.label()}, misses {', '.join(misses)}"
 
 
-def least_headroom(result: Evaluation, limits: Limits, drop: dict[tuple[str, float], float],
-                   reference: Candidate) -> float:
+def least_headroom(result: Evaluation, limits: Limits, drops: dict[str, float], reference: Candidate) -> float:
     """The tightest constraint of a candidate, leaving out the critical-charge checks"""
     scale = read_drop_scale(result.candidate, reference)
-    found = headrooms(result.figures, limits, drop, scale)
+    found = headrooms(result.figures, limits, drops, scale)
     numbers = [value for key, value in found.items() if not key.startswith("qcrit ")]
     return min(numbers, default=-math.inf)
 

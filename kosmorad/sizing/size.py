@@ -168,7 +168,7 @@ def run(root: Path, seed: int = optimiser.SEED, budget: int = optimiser.BUDGET, 
             f"{found.progress.generation} generations and the pattern search")
 
         # Check the finalists over the Monte Carlo
-        headroom = lambda result: optimiser.least_headroom(result, limits, drop, start)
+        headroom = lambda result: optimiser.least_headroom(result, limits, engine.drops, start)
         chosen = None
         for finalist in optimiser.finalists(list(engine.cache.values()), headroom):
             trial = engine.point_for(finalist.candidate, finalist.capm)
