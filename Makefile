@@ -70,7 +70,7 @@ build: netlist layout benches
 extract: netlist layout
 	signoff extract $(CONFIG) $(CELLS)
 
-# kit rules that neither DRC deck holds, on every built layout, with the open rows of signoff/pending
+# kit rules that neither DRC deck holds and the kit's full deck, on every built layout, with the open rows of signoff/pending
 kit-rules: $(STAMP)
 	$(PYTHON) -m kosmorad.layout.kitrules $(CELLS:%=build/gds/%.gds)
 

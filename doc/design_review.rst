@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows the findings R1 to R10 of the design review of the kosmorad plan, and R11 and R14 to R17 of its second round, after the sizing engine landed. Each row gives the failing case that the review worked, its severity, what the project does about it, and the test or run that now covers it. A finding whose test comes with a later step names that step. The steps are the project's issues: Step 1 draws kr_miller, Step 2 writes the bit-cell benches, Step 3 the sizing engine, and Step 4 the arrays.
+This table follows the findings R1 to R10 of the design review of the kosmorad plan, R11 and R14 to R17 of its second round, after the sizing engine landed, and R22 and R23 of its third round, before the arrays. Each row gives the failing case that the review worked, its severity, what the project does about it, and the test or run that now covers it. A finding whose test comes with a later step names that step. The steps are the project's issues: Step 1 draws kr_miller, Step 2 writes the bit-cell benches, Step 3 the sizing engine, and Step 4 the arrays.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,13 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
      - medium
      - The README and R6 say that a crossing moves only the MIM. The crossings study will run the critical charge with the wiring capacitance scaled by 0.85 and 1.15.
      - The crossings study, which stays in ``signoff/pending`` as ``kosmorad:study:crossings``.
+   * - R22
+     - The kit's full deck takes 15 to 21 s a layout, and each of the four kit-rule faults would run it on every array again, about 5.6 min of ``signoff run``.
+     - low
+     - ``make kit-rules`` runs the full deck on each built layout once, and the kit-rule faults ``hvntm_cut``, ``hvntm_edge``, ``nwell_spacing`` and ``npc_enclosure`` run it as ``make kit-rules CELLS=kr_miller``, on the lone cell that their patches change. CI is timed on 2 cores as well as 8.
+     - The four ``[[fault]]`` entries in ``signoff/miller.toml``. In ``signoff run`` each ran the deck on kr_miller alone, in 4 to 6 s, on the clean copy and on the faulty one. The CI time on 2 cores is given in the closing note of each step that adds flows.
+   * - R23
+     - ``.ci/run`` called ``make kit-rules`` under ``set -e`` without keeping its status, so one hit ended CI before ``signoff run`` and ``signoff/pending`` was never printed.
+     - low
+     - ``.ci/run`` keeps the status of ``make kit-rules`` as it does for ``make agree`` and ``signoff run``, and prints the pending list whatever they return.
+     - ``.ci/run``, read once after the change. A clone with the ``npc_enclosure`` patch applied ran ``.ci/run`` past the failing check to the printed pending list.

@@ -1,5 +1,9 @@
 """Kit-rule check tests"""
 
+import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as kdb
@@ -7,7 +11,7 @@ import pytest
 
 from kosmorad import design
 from kosmorad.cli import DESIGN_POINT, cell_geometry
-from kosmorad.layout import bitcell, gds, kitrules, tech
+from kosmorad.layout import bitcell, fulldeck, gds, kitrules, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -215,6 +219,53 @@ def test_capm_edge_on_a_met1_edge_passes(tmp_path, plate):
     assert run(with_base(tmp_path / "a.gds", ("capm", CAPM), ("met1", plate))) == []
 
 
+# nitride poly cut around the poly contacts
+
+LICON = (4000, 4000, 4170, 4170)
+
+
+def poly_contact(enclose):
+    """Return a poly contact away from the diffusion, its npc enclosing the licon by the given sides, nm."""
+    left, bottom, right, top = enclose
+    return [("poly", (3950, 3920, 4220, 4250)), ("licon", LICON),
+            ("npc", (LICON[0] - left, LICON[1] - bottom, LICON[2] + right, LICON[3] + top))]
+
+
+def test_npc_enclosure_at_the_limit_passes(tmp_path):
+    assert run(with_base(tmp_path / "a.gds", *poly_contact((100, 100, 100, 100)))) == []
+
+
+@pytest.mark.parametrize("side", range(4), ids=["left", "bottom", "right", "top"])
+def test_npc_enclosure_just_under_the_limit_fails(tmp_path, side):
+    enclose = [100] * 4
+    enclose[side] = 95
+    found = run(with_base(tmp_path / "a.gds", *poly_contact(tuple(enclose))))
+    assert rules_of(found) == ["licon.15"]
+    assert {v.text for v in found} == {"npc enclosure of poly licon under 0.100 um"}
+
+
+def test_poly_licon_without_npc_fails(tmp_path):
+    shapes = [shape for shape in poly_contact((100,) * 4) if shape[0] != "npc"]
+    (violation,) = run(with_base(tmp_path / "a.gds", *shapes))
+    assert (violation.rule, violation.text) == ("licon.15", "poly licon outside npc")
+
+
+# gate of a poly line across the base diffusion, from x 1400 to 1900 nm
+GATE_POLY = ("poly", (1400, 800, 1900, 1700))
+
+
+@pytest.mark.parametrize("space, rules", [(90, []), (85, ["npc.4"])], ids=["limit", "short"])
+def test_npc_beside_a_gate(tmp_path, space, rules):
+    npc = ("npc", (1900 + space, 1000, 2300 + space, 1500))
+    assert rules_of(run(with_base(tmp_path / "a.gds", GATE_POLY, npc))) == rules
+
+
+def test_npc_over_a_gate_fails(tmp_path):
+    found = run(with_base(tmp_path / "a.gds", GATE_POLY, ("npc", (1700, 1000, 2100, 1500))))
+    assert "npc over a gate" in {v.text for v in found}
+    assert rules_of(found) == ["npc.4"]
+
+
 # inputs that cannot be checked
 
 
@@ -241,84 +292,119 @@ def unlisted(tmp_path):
     return path
 
 
+@pytest.fixture
+def folder(tmp_path):
+    """Return a folder for the deck copy and its reports, apart from the project's build."""
+    return tmp_path / "deck"
+
+
 def cli(*arguments):
     return kitrules.main([str(argument) for argument in arguments])
 
 
-def test_missing_file_fails(tmp_path, pending, capsys):
-    assert cli(tmp_path / "probe.gds", "--pending", pending) == 2
+def test_missing_file_fails(tmp_path, pending, folder, capsys):
+    assert cli(tmp_path / "probe.gds", "--pending", pending, "--folder", folder) == 2
     assert "there is no layout" in capsys.readouterr().err
 
 
-def test_file_without_the_cell_fails(tmp_path, pending, capsys):
+def test_file_without_the_cell_fails(tmp_path, pending, folder, capsys):
     path = probe(tmp_path / "kr_miller.gds")
-    assert cli(path, "--pending", pending) == 2
+    assert cli(path, "--pending", pending, "--folder", folder) == 2
     assert "holds no cell kr_miller" in capsys.readouterr().err
 
 
-def test_file_without_any_cell_fails(tmp_path, pending, capsys):
+def test_file_without_any_cell_fails(tmp_path, pending, folder, capsys):
     kdb.Layout().write(str(tmp_path / "probe.gds"))
-    assert cli(tmp_path / "probe.gds", "--pending", pending) == 2
+    assert cli(tmp_path / "probe.gds", "--pending", pending, "--folder", folder) == 2
     assert "holds no cell probe" in capsys.readouterr().err
 
 
-def test_garbled_file_fails(tmp_path, pending, capsys):
+def test_garbled_file_fails(tmp_path, pending, folder, capsys):
     path = tmp_path / "probe.gds"
     path.write_bytes(b"\x00\x06\x00\x02\x02\x58this is not a layout")
-    assert cli(path, "--pending", pending) == 2
+    assert cli(path, "--pending", pending, "--folder", folder) == 2
     assert "cannot be read" in capsys.readouterr().err
 
 
-def test_missing_pending_list_fails(tmp_path, capsys):
-    assert cli(probe(tmp_path / "probe.gds"), "--pending", tmp_path / "none") == 2
+def test_missing_pending_list_fails(tmp_path, folder, capsys):
+    assert cli(probe(tmp_path / "probe.gds"), "--pending", tmp_path / "none", "--folder", folder) == 2
     assert "there is no pending list" in capsys.readouterr().err
 
 
-def test_pending_row_without_a_reason_fails(tmp_path, capsys):
+def test_pending_row_without_a_reason_fails(tmp_path, folder, capsys):
     path = tmp_path / "pending"
     path.write_text("kosmorad:view:symbol   the symbols are not drawn yet\nkosmorad:rule:capm_10\n")
-    assert cli(probe(tmp_path / "probe.gds"), "--pending", path) == 2
+    assert cli(probe(tmp_path / "probe.gds"), "--pending", path, "--folder", folder) == 2
     assert "line 2 has no reason" in capsys.readouterr().err
 
 
-# open rows of the pending list
+def test_missing_kit_fails(tmp_path, unlisted, folder, monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert cli(probe(tmp_path / "probe.gds"), "--pending", unlisted, "--folder", folder) == 2
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+
+
+# open rows of the pending list, judged with a clean report of the full deck
+
+CLEAN_DECK = fulldeck.Report("probe", 0.0)
+
+
+def judge_file(path, rows_path):
+    layout, top = kitrules.load(path, "probe")
+    return kitrules.verdict(kitrules.check(layout, top), kitrules.open_rows(rows_path), [CLEAN_DECK], rows_path)
 
 
 def test_listed_rule_prints_as_open_and_passes(tmp_path, pending, capsys):
     path = with_base(tmp_path / "probe.gds", ("capm", CAPM), ("poly", (4500, 500, 4700, 700)))
-    assert cli(path, "--pending", pending) == 0
+    assert judge_file(path, pending) == 0
     out = capsys.readouterr().out
     assert "capm.10 open as kosmorad:rule:capm_10, 4 violations\n" in out
-    assert "kitrules: pass, 9 of 10 rules hold, and capm.10 open in" in out
+    assert "kitrules: pass, 11 of 12 rules hold, capm.10 open in" in out
 
 
 def test_unlisted_rule_fails(tmp_path, unlisted, capsys):
     path = with_base(tmp_path / "probe.gds", ("capm", CAPM), ("poly", (4500, 500, 4700, 700)))
-    assert cli(path, "--pending", unlisted) == 1
+    assert judge_file(path, unlisted) == 1
     out = capsys.readouterr().out
     assert "capm.10 FAIL, 4 violations\n" in out and "kitrules: FAIL, 1 broken rule not listed" in out
 
 
 def test_other_rule_fails_beside_a_listed_one(tmp_path, pending, capsys):
     shapes = [("capm", CAPM), ("poly", (4500, 500, 4700, 700)), ("nwell", (0, 1925, 3000, 2500))]
-    assert cli(with_base(tmp_path / "probe.gds", *shapes), "--pending", pending) == 1
+    assert judge_file(with_base(tmp_path / "probe.gds", *shapes), pending) == 1
     out = capsys.readouterr().out
     assert "capm.10 open as kosmorad:rule:capm_10" in out
     assert "hvdifftap.24 FAIL, 1 violation\n" in out
 
 
 def test_listed_row_of_a_rule_that_holds_fails(tmp_path, pending, capsys):
-    assert cli(probe(tmp_path / "probe.gds"), "--pending", pending) == 1
+    assert judge_file(probe(tmp_path / "probe.gds"), pending) == 1
     assert "kosmorad:rule:capm_10 is listed in" in capsys.readouterr().out
 
 
-def test_clean_cell_passes_without_rows(tmp_path, unlisted, capsys):
-    assert cli(probe(tmp_path / "probe.gds"), "--pending", unlisted) == 0
-    assert "kitrules: pass, 10 of 10 rules hold\n" in capsys.readouterr().out
+def test_open_row_does_not_open_the_deck(tmp_path, pending, capsys):
+    # the full deck knows no open rows, so its capm.10 hit fails under a listed row
+    path = with_base(tmp_path / "probe.gds", ("capm", CAPM), ("poly", (4500, 500, 4700, 700)))
+    layout, top = kitrules.load(path, "probe")
+    deck = fulldeck.Report("probe", 0.0, [fulldeck.Hit("capm.10", "probe", kdb.DBox(4.5, 0.5, 4.7, 0.7))])
+    assert kitrules.verdict(kitrules.check(layout, top), kitrules.open_rows(pending), [deck], pending) == 1
+    out = capsys.readouterr().out
+    assert "capm.10 open as kosmorad:rule:capm_10" in out
+    assert "full deck capm.10 FAIL on probe, 1 hit, first in probe at (4.500, 0.500) to (4.700, 0.700) um" in out
 
 
-def test_command_fails_on_a_violation(tmp_path, unlisted, capsys):
-    assert cli(probe(tmp_path / "probe.gds", enclose=(180, 185, 185, 185)), "--pending", unlisted) == 1
+# the whole command with the kit's full deck
+
+
+def test_clean_cell_passes_without_rows(tmp_path, unlisted, folder, capsys):
+    assert cli(probe(tmp_path / "probe.gds"), "--pending", unlisted, "--folder", folder) == 0
+    out = capsys.readouterr().out
+    assert "kitrules: running the kit's full deck sky130A.lydrc on probe\n" in out
+    assert "kitrules: pass, 12 of 12 rules hold, and the full deck breaks no foundry rule on 1 layout\n" in out
+
+
+def test_command_fails_on_a_violation(tmp_path, unlisted, folder, capsys):
+    assert cli(probe(tmp_path / "probe.gds", enclose=(180, 185, 185, 185)), "--pending", unlisted, "--folder", folder) == 1
     assert "hvntm.3 FAIL, 1 violation\n" in capsys.readouterr().out
 
 
@@ -332,11 +418,33 @@ def committed_cell(tmp_path_factory):
     return shape, path
 
 
-def test_committed_cell_is_clean(committed_cell, capsys):
+def test_committed_cell_is_clean(committed_cell, folder, capsys):
     _, path = committed_cell
     assert run(path, "kr_miller") == []
-    assert cli(path, "--pending", ROOT / "signoff" / "pending") == 0
-    assert "kitrules: pass, 10 of 10 rules hold\n" in capsys.readouterr().out
+    assert cli(path, "--pending", ROOT / "signoff" / "pending", "--folder", folder) == 0
+    out = capsys.readouterr().out
+    assert "kitrules: pass, 12 of 12 rules hold, and the full deck breaks no foundry rule on 1 layout\n" in out
+    assert "kitrules: wrong rules of the full deck, which fail nothing\n" in out
+
+
+def test_npc_enclosure_copy_fails_on_licon_15(tmp_path, folder, capsys):
+    # plant the fault in a copy of the package and draw the cell there
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "kosmorad", copy / "kosmorad", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "design", copy / "design")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / "npc_enclosure.patch")],
+                   cwd=copy, check=True)
+    subprocess.run([sys.executable, "-m", "kosmorad", "layout"], cwd=copy, check=True,
+                   env={**os.environ, "PYTHONPATH": str(copy)})
+
+    # both the own rule and the full deck find the pulled-back side
+    layout = copy / "build" / "gds" / "kr_miller.gds"
+    assert cli(layout, "--pending", ROOT / "signoff" / "pending", "--folder", folder) == 1
+    out = capsys.readouterr().out
+    box = "(1.360, 1.615) to (1.440, 1.905) um"
+    assert f"kitrules: kr_miller: licon.15 npc enclosure of poly licon under 0.100 um at {box}\n" in out
+    assert "kitrules: licon.15 FAIL, 1 violation\n" in out
+    assert f"kitrules: full deck licon.15 FAIL on kr_miller, 1 hit, first in kr_miller at {box}\n" in out
 
 
 def test_committed_cell_holds_no_edge_in_its_zone(committed_cell):
@@ -363,3 +471,9 @@ def test_block_mirrored_on_both_axes_is_clean(committed_cell, tmp_path):
         block.insert(kdb.CellInstArray(child, kdb.Trans(code, kdb.Vector(x, y))))
     layout.write(str(tmp_path / "block.gds"))
     assert run(tmp_path / "block.gds", "block") == []
+
+    # the full deck finds only its wrong rules where mirrored plates meet
+    deck = fulldeck.write_copy(tmp_path / "deck")
+    report = fulldeck.run(tmp_path / "block.gds", "block", deck, tmp_path / "deck", kitrules.DECK_SECTIONS)
+    assert report.failing() == {}
+    assert "capm.2b" in report.wrong() and set(report.wrong()) <= set(fulldeck.WRONG_RULES)

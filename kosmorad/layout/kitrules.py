@@ -1,4 +1,4 @@
-"""Kit rules of the thick-oxide bit cell that neither sign-off deck holds"""
+"""Kit rules of the thick-oxide bit cell that neither sign-off deck holds, and the kit's full deck"""
 
 import argparse
 import sys
@@ -7,6 +7,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from ..kit import KitError
+from . import fulldeck
 from .tech import LAYERS
 
 # limits of the kit, nm, kept apart from the drawn values of the geometry
@@ -14,11 +16,16 @@ HVNTM_ENCLOSE = 185           # hvntm.3
 HVNTM_SPACE = 185             # hvntm.4 and hvntm.6a
 HV_NWELL_SPACE = 430          # hvdifftap.18, .20 and .24
 HVI_MARGIN = 180              # hvdifftap.22 and .23
+NPC_ENCLOSE_LICON = 100       # licon.15
+NPC_GATE_SPACE = 90           # npc.4
 
 FLAT_GROUND = ("nwell", "diff", "tap", "poly", "li", "met1")   # capm.10
-MASKS = FLAT_GROUND + ("hvi", "hvntm", "capm")
+MASKS = FLAT_GROUND + ("hvi", "hvntm", "capm", "npc", "licon")
 RULES = ("hvntm.3", "hvntm.4", "hvntm.6a", "hvdifftap.18", "hvdifftap.20", "hvdifftap.21",
-         "hvdifftap.22", "hvdifftap.23", "hvdifftap.24", "capm.10")
+         "hvdifftap.22", "hvdifftap.23", "hvdifftap.24", "capm.10", "licon.15", "npc.4")
+
+# sections of the full deck's report that show its front-end rules ran
+DECK_SECTIONS = RULES + tuple(fulldeck.WRONG_RULES)
 
 PENDING = "signoff/pending"
 ROW = "kosmorad:rule:"
@@ -143,6 +150,20 @@ def _flat_ground(region):
             for name in FLAT_GROUND]
 
 
+def _nitride(region):
+    """Nitride poly cut around the poly contacts and clear of the gates: licon.15 and npc.4."""
+    npc = region["npc"]
+    poly_licon = region["licon"] & region["poly"]
+    gate = region["diff"] & region["poly"]
+    return [
+        ("licon.15", "poly licon outside npc", poly_licon - npc),
+        ("licon.15", f"npc enclosure of poly licon under {NPC_ENCLOSE_LICON / 1000:.3f} um",
+         npc.enclosing_check(poly_licon, NPC_ENCLOSE_LICON)),
+        ("npc.4", "npc over a gate", npc & gate),
+        ("npc.4", f"npc to gate under {NPC_GATE_SPACE / 1000:.3f} um", npc.separation_check(gate, NPC_GATE_SPACE)),
+    ]
+
+
 def check(layout, cell):
     """Return every violation of the kit rules in a cell, or raise when there is nothing to check."""
     region = masks(layout, cell)
@@ -152,7 +173,7 @@ def check(layout, cell):
 
     # run each group and turn its shapes into boxes in um
     found = []
-    for group in (_implant, _wells, _marker, _flat_ground):
+    for group in (_implant, _wells, _marker, _flat_ground, _nitride):
         for rule, text, shapes in group(region):
             found.extend(Violation(rule, text, item.bbox().to_dtype(layout.dbu)) for item in shapes.each())
     return found
@@ -173,16 +194,58 @@ def judge(found, rows):
     return counts, failing, stale
 
 
+def _plural(count, word):
+    return f"{count} {word}{'' if count == 1 else 's'}"
+
+
+def verdict(found, rows, reports, pending=PENDING):
+    """Print the verdict of the own rules and the full deck, and return the exit status."""
+
+    # own rules, each broken one open or failing
+    counts, failing, stale = judge(found, rows)
+    for rule, count in sorted(counts.items()):
+        state = "FAIL" if rule in failing else f"open as {row_of(rule)}"
+        print(f"kitrules: {rule} {state}, {_plural(count, 'violation')}")
+    for row in stale:
+        print(f"kitrules: {row} is listed in {pending}, but nothing breaks under it; remove the row")
+
+    # full deck, where every hit of a foundry rule fails
+    broken = 0
+    for report in reports:
+        for rule, hits in report.failing().items():
+            broken += 1
+            print(f"kitrules: full deck {rule} FAIL on {report.cell}, {_plural(len(hits), 'hit')}, "
+                  f"first in {hits[0].place}")
+    wrong = [(report.cell, rule, count) for report in reports for rule, count in report.wrong().items()]
+    if wrong:
+        print("kitrules: wrong rules of the full deck, which fail nothing")
+        for cell, rule, count in wrong:
+            print(f"kitrules:   {rule} on {cell}, {_plural(count, 'hit')}. {fulldeck.WRONG_RULES[rule]}")
+
+    if failing or stale or broken:
+        print(f"kitrules: FAIL, {_plural(len(failing), 'broken rule')} not listed as open, "
+              f"{_plural(len(stale), 'stale row')} and {_plural(broken, 'foundry rule')} broken in the full deck")
+        return 1
+    held = [rule for rule in RULES if rule not in counts]
+    print(f"kitrules: pass, {len(held)} of {len(RULES)} rules hold"
+          + (f", {', '.join(sorted(counts))} open in {pending}" if counts else "")
+          + f", and the full deck breaks no foundry rule on {_plural(len(reports), 'layout')}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kitrules", description=__doc__)
     parser.add_argument("layouts", nargs="+", metavar="GDS", help="layout to check, on the cell named as its file")
     parser.add_argument("--pending", default=PENDING, help=f"pending list of open rows (default {PENDING})")
+    parser.add_argument("--folder", default=str(fulldeck.FOLDER),
+                        help=f"folder of the deck copy, its reports and logs (default {fulldeck.FOLDER})")
     arguments = parser.parse_args(argv)
 
-    # read the open rows and check each layout
-    found = []
+    # read the open rows, copy the deck, then check each layout both ways
+    found, reports = [], []
     try:
         rows = open_rows(arguments.pending)
+        deck = fulldeck.write_copy(arguments.folder)
         for path in arguments.layouts:
             name = Path(path).stem
             print(f"kitrules: checking {name} in {path}")
@@ -191,25 +254,17 @@ def main(argv=None):
             for violation in violations:
                 print(f"kitrules: {name}: {violation}")
             found.extend(violations)
-    except KitRuleError as error:
+
+            print(f"kitrules: running the kit's full deck {fulldeck.DECK} on {name}")
+            report = fulldeck.run(path, name, deck, arguments.folder, DECK_SECTIONS)
+            print(f"kitrules: full deck on {name} took {report.seconds:.1f} s, "
+                  f"{_plural(sum(map(len, report.failing().values())), 'hit')} of foundry rules and "
+                  f"{_plural(sum(report.wrong().values()), 'hit')} of its wrong rules")
+            reports.append(report)
+    except (KitRuleError, fulldeck.DeckError, KitError) as error:
         print(f"kitrules: {error}", file=sys.stderr)
         return 2
-
-    # report each broken rule as open or failing
-    counts, failing, stale = judge(found, rows)
-    for rule, count in sorted(counts.items()):
-        state = "FAIL" if rule in failing else f"open as {row_of(rule)}"
-        print(f"kitrules: {rule} {state}, {count} violation{'s' if count > 1 else ''}")
-    for row in stale:
-        print(f"kitrules: {row} is listed in {arguments.pending}, but nothing breaks under it; remove the row")
-    if failing or stale:
-        print(f"kitrules: FAIL, {len(failing)} broken rule{'s' if len(failing) != 1 else ''} not listed as open "
-              f"and {len(stale)} stale row{'s' if len(stale) != 1 else ''}")
-        return 1
-    held = [rule for rule in RULES if rule not in counts]
-    print(f"kitrules: pass, {len(held)} of {len(RULES)} rules hold"
-          + (f", and {', '.join(sorted(counts))} open in {arguments.pending}" if counts else ""))
-    return 0
+    return verdict(found, rows, reports, arguments.pending)
 
 
 if __name__ == "__main__":

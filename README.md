@@ -28,14 +28,14 @@ make test    # unit tests, after signoff extract has written the extracted cell 
 |---|---|
 | `signoff` | the project's sign-off: DRC in the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, extraction, and the specification rows |
 | ngspice | the benches, run by `signoff` for sign-off and by `kosmorad.benches.spice` for the sizing engine, the tests, the stand-in check and the searches |
-| Magic, netgen, KLayout | called by `signoff` |
+| Magic, netgen, KLayout | called by `signoff`, and KLayout also by `make kit-rules` for the kit's full deck |
 | SKY130 PDK | found through `$PDK_ROOT`, with the `sky130A` kit in it |
 
 ## Sign-off
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every figure not met yet and every part of the specification not built yet, each with its reason.
 
-Some kit rules of the thick-oxide devices and the MIM are held by neither DRC deck. `make kit-rules` runs the project's own check, `kosmorad.layout.kitrules`, on every built layout, and CI runs it after the build. It flattens and merges the masks and prints each violation with its rule and its box in um.
+The specification asks for zero errors on the kit's full KLayout deck, and some of its rules are held by neither sign-off deck. `make kit-rules` therefore runs two checks on every built layout, and CI runs it after the build. First, the project's own check, `kosmorad.layout.kitrules`, flattens and merges the masks of the rules in the table below and prints each violation with its rule and its box in um. Then the same command runs the kit's full deck on the layout.
 
 | Rule | The check asks | Missing from the decks |
 |---|---|---|
@@ -44,8 +44,22 @@ Some kit rules of the thick-oxide devices and the MIM are held by neither DRC de
 | hvdifftap.18, .20, .24 | the n-well keeps 0.43 um from thick-oxide n+ diffusion and from p+ tap | Magic applies the thin-oxide 0.34 um and 0.13 um |
 | hvdifftap.21, .22, .23 | no hvi edge crosses a diffusion or tap, and hvi encloses each one inside it by 0.18 um and keeps 0.18 um from each outside it | `sky130A_mr.drc` holds only hvi.1 and .2a, and Magic passed a tap strip that ran to the edge of hvi |
 | capm.10 | no edge of nwell, diff, tap, poly, li or met1 lies inside a capm, though one on the capm's own boundary may | neither deck holds it |
+| licon.15 | npc covers every poly licon and encloses it by 0.1 um | Magic ignores npc when it reads GDS and grows its own, and `sky130A_mr.drc` holds npc only as npc.1, npc.2 and licon.6 inside areaid:core |
+| npc.4 | npc keeps 0.09 um from every gate and covers none | as licon.15 |
 
-The check reads `signoff/pending`. A broken rule whose row `kosmorad:rule:RULE` is listed there prints as open with its count and passes, and no such row is listed now. Any other broken rule fails, and so does a listed row under which nothing breaks. Because the sign-off cannot hold these rules, each group has a `tool:` row in `signoff/pending`: `kosmorad:tool:hvntm_enclosure`, `kosmorad:tool:hv_well_spacing`, `kosmorad:tool:hvi_enclosure` and `kosmorad:tool:capm_10`.
+The own check reads `signoff/pending`. A broken rule whose row `kosmorad:rule:RULE` is listed there prints as open with its count and passes, and no such row is listed now. Any other broken rule fails, and so does a listed row under which nothing breaks. Because the sign-off cannot hold these rules, each group has a `tool:` row in `signoff/pending`: `kosmorad:tool:hvntm_enclosure`, `kosmorad:tool:hv_well_spacing`, `kosmorad:tool:hvi_enclosure`, `kosmorad:tool:capm_10` and `kosmorad:tool:npc_enclosure`.
+
+The full deck is `sky130A.lydrc` from `$PDK_ROOT/sky130A/libs.tech/klayout/drc`. `kosmorad.layout.fulldeck` copies it into `build/kitrules/` with its front-end switch `FEOL` set to true, runs it with `klayout -b` on each GDS, and reads the report that it writes there. The deck knows no open rows, so every hit of a foundry rule fails with its rule, its count and the box of its first hit in um. A few rules of the deck measure the wrong layers, and their hits are printed apart under their own heading with their counts, failing nothing.
+
+| Wrong rule of the deck | What it measures | Where the right rule is held |
+|---|---|---|
+| capm.2b, capm.3, capm.11 | met2 around the capm, where the bottom plate is met3 | `sky130A_mr.drc` in `signoff`'s drc, on met3 |
+| capm.4, capm.5 | via2 inside and beside the capm, where the plate contact is via3 | `sky130A_mr.drc` in `signoff`'s drc, on via3 |
+| hvntm.3 | hvntm around the p+ diffusion in the n-well | the own check's hvntm.3, on thick-oxide n+ diffusion |
+
+A GDS that is missing, a deck that does not run or exits with an error, and a report that is missing, cannot be read, belongs to another cell or lacks a section of any rule in the two tables all fail the command. In the `make kit-rules` run on the committed cell, the own check held all 12 rules and the deck took 4.6 s and reported one capm.11 hit and nothing else.
+
+The planted faults `hvntm_cut`, `hvntm_edge`, `nwell_spacing` and `npc_enclosure` each break one of the rules above in the layout generator. Their `[[fault]]` entries run `make kit-rules CELLS=kr_miller`, so that each runs the full deck on the lone cell that its patch changes and not on every array. `npc_enclosure` pulls the npc of the poly contact on PD_L back by 20 nm on its left side, and both the own check and the deck report licon.15 at the same box.
 
 The planted fault `storage_short_both` shorts Q and QB in the schematic and the layout and should fail the hold row. `signoff` refuses to extract a cell whose ports are shorted, so the row gives no value instead of a failing one, and the fault stays open as a `tool:` row. The fault `storage_short_both_schematic` plants the same patch and runs `make hold-schematic`, which holds the hold row on the schematic netlist with the project's own runner and finds 0 mV at every corner.
 
@@ -190,7 +204,7 @@ The package keeps what every stage reads at its top and groups the rest by stage
 | `kosmorad/` | the command line, the specification reader, the design point, the device facts, the kit's paths with the ngspice runner, the schematic netlist, and the Jinja2 templates of the benches and the sizing decks |
 | `kosmorad/sizing/` | the hand equations, the first cut, the evaluation netlist, the batch decks and their worker pool, the optimiser, the Monte Carlo, the drawable capacitors and the sizing run |
 | `kosmorad/benches/` | the bench decks, the bench runner and the butterfly margin |
-| `kosmorad/layout/` | the laygo2 technology, the geometry function, the bit-cell generator, the GDS writer and the implant check |
+| `kosmorad/layout/` | the laygo2 technology, the geometry function, the bit-cell generator, the GDS writer, the kit-rule check and the run of the kit's full deck |
 | `kosmorad/studies/` | the agreement study, the benchmark, the pull-down search and the schematic row check |
 
 The locked files come from `../shared/lock/` through `rsync -rl --exclude pending ../shared/lock/ .`, run by hand. They hold the acceptance file and the limits of the three strategies, `miller`, `base` and `ppass`. Only `signoff/miller.toml` reads its table yet, and the rows of kr_base and kr_ppass stay in `signoff/pending`.
