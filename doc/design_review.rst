@@ -96,4 +96,4 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
      - ``.ci/run`` called ``make kit-rules`` under ``set -e`` without keeping its status, so one hit ended CI before ``signoff run`` and ``signoff/pending`` was never printed.
      - low
      - ``.ci/run`` keeps the status of ``make kit-rules`` as it does for ``make agree`` and ``signoff run``, and prints the pending list whatever they return.
-     - ``.ci/run``, read once after the change. A clone with the ``npc_enclosure`` patch applied ran ``.ci/run`` past the failing check to the printed pending list.
+     - ``.ci/run``, read once after the change. In a clone with the ``npc_enclosure`` patch applied, the part of ``.ci/run`` from ``make build`` on ran past the failing check through ``signoff run`` and ``make agree`` to the printed pending list, and ended with status 1.
