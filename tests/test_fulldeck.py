@@ -116,11 +116,14 @@ def test_item_without_a_shape_fails(tmp_path):
 
 
 def test_copy_turns_the_front_end_rules_on(tmp_path):
-    copy = fulldeck.write_copy(tmp_path)
-    text = copy.read_text()
-    assert re.search(r"^FEOL\s*=\s*true\b", text, re.MULTILINE)
-    assert not re.search(r"^FEOL\s*=\s*false\b", text, re.MULTILINE)
-    assert text.replace("true", "false") == fulldeck.source().read_text().replace("true", "false")
+    # only the front-end switch may differ, so BEOL and OFFGRID stay as the kit ships them
+    copy = fulldeck.write_copy(tmp_path).read_text().splitlines()
+    kit = fulldeck.source().read_text().splitlines()
+    assert len(copy) == len(kit)
+    changed = [(ours, theirs) for ours, theirs in zip(copy, kit) if ours != theirs]
+    assert len(changed) == 1
+    ours, theirs = changed[0]
+    assert re.match(r"FEOL\s*=\s*true\b", ours) and re.match(r"FEOL\s*=\s*false\b", theirs)
 
 
 @pytest.mark.parametrize("text, count", [("BEOL = true\n", 0), ("FEOL = false\nFEOL = false\n", 2)],

@@ -25,7 +25,7 @@ RULES = ("hvntm.3", "hvntm.4", "hvntm.6a", "hvdifftap.18", "hvdifftap.20", "hvdi
          "hvdifftap.22", "hvdifftap.23", "hvdifftap.24", "capm.10", "licon.15", "npc.4")
 
 # sections of the full deck's report that show its front-end rules ran
-DECK_SECTIONS = RULES + tuple(fulldeck.WRONG_RULES)
+DECK_SECTIONS = tuple(dict.fromkeys(RULES + tuple(fulldeck.WRONG_RULES)))
 
 PENDING = "signoff/pending"
 ROW = "kosmorad:rule:"
