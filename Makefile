@@ -5,7 +5,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 CONFIG := signoff/miller.toml
-CELLS := kr_miller
+CELLS := kr_miller kr_miller_4x4 kr_miller_8x8 kr_miller_16x16
 
 .PHONY: setup size predict mc agree wiring benchmark firstcut netlist layout benches narrow-pulldown hold-schematic \
 	build extract kit-rules signoff test clean

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows the findings R1 to R10 of the design review of the kosmorad plan, R11 and R14 to R17 of its second round, after the sizing engine landed, and R22 and R23 of its third round, before the arrays. Each row gives the failing case that the review worked, its severity, what the project does about it, and the test or run that now covers it. A finding whose test comes with a later step names that step. The steps are the project's issues: Step 1 draws kr_miller, Step 2 writes the bit-cell benches, Step 3 the sizing engine, and Step 4 the arrays.
+This table follows the findings R1 to R10 of the design review of the kosmorad plan, R11 and R14 to R17 of its second round, after the sizing engine landed, and R20, R22 and R23 of its third round, before the arrays. Each row gives the failing case that the review worked, its severity, what the project does about it, and the test or run that now covers it. A finding whose test comes with a later step names that step. The steps are the project's issues: Step 1 draws kr_miller, Step 2 writes the bit-cell benches, Step 3 the sizing engine, and Step 4 the arrays.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
      - Bit lines on the vertical edges, mirrored about them, join the BLB of neighbouring columns, so a 4x4 block has five met2 tracks for eight bit lines.
      - high
      - BL and BLB run on met2 inside the outline, 0.180 um from the vertical edges. Only the rails, the tap strips and the word line cross the vertical edges, and the mirrored neighbour shares them.
-     - ``tests/test_geometry.py::test_every_column_keeps_its_own_bit_lines`` (Step 1). LVS of kr_miller_4x4 against eight separate bit lines and the 8x8 pattern row come with Step 4.
+     - ``tests/test_geometry.py::test_every_column_keeps_its_own_bit_lines`` (Step 1). In ``signoff run``, lvs matches kr_miller_4x4, kr_miller_8x8 and kr_miller_16x16 against schematics with a BL and a BLB port for every column, and ``tests/test_array.py::test_bit_line_labels_lie_on_separate_columns`` finds each bit-line label on a met2 piece of its own. The planted fault ``bitline_join_layout`` bridges BLB0 and BLB1 on met2 in the 4x4 layout, and lvs fails it with "the ports BLB0 and BLB1 are shorted" (Step 4). The 8x8 pattern row comes with Step 4b.
    * - R2
      - A capm inset by 0.42 um is clean in a lone cell but breaks capm.2b (1.2 um between mirrored bottom plates) and capm.11 (1.34 um from capm to other met3) in every array.
      - high
      - The geometry function keeps the capm 0.74 um from every edge and the QB met3 landing 1.34 um from the capm, and refuses a capm that does not fit. The layout generator and the first cut both take the capm from it.
-     - ``tests/test_geometry.py``, with insets of 0.735 and 0.745 um and landing gaps of 1.335 and 1.345 um (Step 1); drc of kr_miller in ``signoff run``. Once, in a scratch folder outside CI, a mirrored 4x4 of the committed cell was clean in the KLayout deck and Magic's full rules, and the same array with the capm moved 5 nm toward an edge failed capm.2b and capm.11. drc of kr_miller_4x4 in CI comes with Step 4.
+     - ``tests/test_geometry.py``, with insets of 0.735 and 0.745 um and landing gaps of 1.335 and 1.345 um (Step 1); drc of kr_miller in ``signoff run``. Once, in a scratch folder outside CI, a mirrored 4x4 of the committed cell was clean in the KLayout deck and Magic's full rules, and the same array with the capm moved 5 nm toward an edge failed capm.2b and capm.11. In CI, ``signoff run`` holds drc of kr_miller_4x4, kr_miller_8x8 and kr_miller_16x16 in Magic's full rules and ``sky130A_mr.drc``, where capm.11 and capm.2b are held on met3, and ``make kit-rules`` runs the kit's full deck on each array (Step 4).
    * - R3
      - The kit's ``sf`` section gives a fast nfet and a slow pfet for these devices, and read SNM falls with temperature, so the first corner set never held the worst read SNM, write margin or critical charge.
      - high
@@ -87,6 +87,11 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
      - medium
      - The README and R6 say that a crossing moves only the MIM. The crossings study will run the critical charge with the wiring capacitance scaled by 0.85 and 1.15.
      - The crossings study, which stays in ``signoff/pending`` as ``kosmorad:study:crossings``.
+   * - R20
+     - Each cell keeps its own VDD rail 0.33 um inside its top edge, so a mirrored pair of rows shares only its n-well, and the pairs of rows sit in n-wells of their own. As tiled, the 4x4 has two VDD nets, the 8x8 four and the 16x16 eight, and VSS is joined only through the substrate.
+     - high
+     - Each array has a VSS spine and a VDD spine on met2 at each side, and every VDD and VSS rail runs out on met1 to the spines of its net with two via cuts or more on each crossing. The supply ports are labelled on the left spines only, so lvs can match the arrays only if the rails join the right spines as well.
+     - ``tests/test_array.py::test_every_rail_is_on_its_spine`` finds a via on both spines of its net for each of the N VDD rails and the N/2 + 1 VSS rails of each array, and ``test_no_via_on_a_spine_lies_outside_a_rail_of_its_net`` finds none elsewhere. lvs of the three arrays in ``signoff run`` with one VDD and one VSS port (Step 4). Once, in a scratch copy outside CI with the via cuts left out, lvs failed all three arrays, with the pull-ups of each pair of rows on a well net of their own and the pull-downs on the untied substrate.
    * - R22
      - The kit's full deck takes 15 to 21 s a layout, and each of the four kit-rule faults would run it on every array again, about 5.6 min of ``signoff run``.
      - low

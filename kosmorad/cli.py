@@ -10,12 +10,14 @@ from .benches import cell
 from .kit import KitError, SimulationError
 from .sizing import batch, evaluation, firstcut, montecarlo, optimiser, size
 from .studies import agreement, benchmark, narrow, schematic
-from .layout import bitcell, gds, geometry
+from .layout import array, bitcell, gds, geometry
 
 DESIGN_POINT = Path("design") / "kr_miller.toml"
 FIRSTCUT = firstcut.FIRSTCUT
-SCHEMATIC = Path("cells") / "kr_miller.spice"
-LAYOUT = Path("build") / "gds" / "kr_miller.gds"
+CELLS = Path("cells")
+SCHEMATIC = CELLS / "kr_miller.spice"
+GDS = Path("build") / "gds"
+LAYOUT = GDS / "kr_miller.gds"
 BENCHES = Path("build") / "benches"
 COMMITTED_BENCHES = Path("tests") / "cases" / "benches"
 
@@ -44,6 +46,9 @@ def run_netlist(arguments):
     point = design.load(root / DESIGN_POINT)
     netlist.write(point, DESIGN_POINT.as_posix(), root / SCHEMATIC)
     print(f"netlist: wrote {SCHEMATIC}")
+    for name in array.SIZES:
+        netlist.write_array(name, DESIGN_POINT.as_posix(), root / CELLS)
+        print(f"netlist: wrote {CELLS / name}.spice")
 
 
 def run_benches(arguments):
@@ -78,8 +83,16 @@ def run_layout(arguments):
     root = _root(arguments)
     point = design.load(root / DESIGN_POINT)
     shape = cell_geometry(point)
-    gds.write(bitcell.draw(shape), root / LAYOUT)
+    cell = bitcell.draw(shape)
+    gds.write(cell, root / LAYOUT)
     print(f"layout: wrote {LAYOUT}, {shape.width / 1000:.3f} x {shape.height / 1000:.3f} um")
+
+    # arrays, each file holding the cell it instantiates
+    for name in array.SIZES:
+        path = GDS / f"{name}.gds"
+        gds.write(array.draw(name, shape, cell), root / path, cells=(cell,))
+        outline = array.plan(shape, array.SIZES[name], bitcell.port_boxes(cell))
+        print(f"layout: wrote {path}, {outline.width / 1000:.3f} x {outline.height / 1000:.3f} um")
 
 
 def run_size(arguments):
@@ -153,8 +166,8 @@ def run_wiring(arguments):
 
 COMMANDS = {
     "firstcut": (run_firstcut, "write the first-cut design point"),
-    "netlist": (run_netlist, "write the schematic netlist from the design point"),
-    "layout": (run_layout, "draw the bit cell from the design point"),
+    "netlist": (run_netlist, "write the schematic netlists of the cell and its arrays from the design point"),
+    "layout": (run_layout, "draw the bit cell and its arrays from the design point"),
     "benches": (run_benches, "render the bit-cell bench decks"),
     "narrow-pulldown": (run_narrow, "find the pull-down width that fails the read row and write its fault patch"),
     "schematic-row": (run_schematic_row, "hold one bit-cell row on the schematic netlist"),
@@ -193,7 +206,7 @@ def main(argv=None):
         arguments.function(arguments)
     except (spec.SpecError, design.DesignError, geometry.GeometryError, KitError, SimulationError,
             narrow.SearchError, schematic.RowError, optimiser.SizingError, agreement.AgreementError,
-            evaluation.EvaluationError, benchmark.BenchmarkError) as error:
+            evaluation.EvaluationError, benchmark.BenchmarkError, array.ArrayError) as error:
         print(f"kosmorad {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,6 +3,7 @@
 from pathlib import Path
 
 from . import devices, render
+from .layout import array
 
 
 def bitcell(point, source):
@@ -14,8 +15,23 @@ def bitcell(point, source):
     )
 
 
+def cell_array(name, source):
+    """Return the subcircuit of an N x N array of kr_miller, every cell an instance of its own."""
+    size = array.SIZES[name]
+    return render.template("kr_miller_array.spice.j2").render(
+        source=source, name=name, size=size, ports=array.ports(size))
+
+
 def write(point, source, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(bitcell(point, source))
+    return path
+
+
+def write_array(name, source, folder):
+    """Write the schematic of an array into the folder as NAME.spice."""
+    path = Path(folder) / f"{name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(cell_array(name, source))
     return path

@@ -1,6 +1,6 @@
 # kosmorad
 
-kosmorad sizes, draws and signs off `kr_miller`, a radiation-tolerant 6T SRAM bit cell on the SKY130 thick-oxide devices `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at 3.3 V. The cell has nMOS pass gates and a `cap_mim_m3_1` coupling capacitor between its storage nodes Q and QB, drawn over a zone of flat ground above the pull-ups, where no edge of the front-end layers or met1 lies under it. A sizing engine finds the smallest cell that meets the table at every corner, crossing and Monte Carlo sample, and writes it into the design point `design/kr_miller.toml` with the figure that it predicts for every bit-cell row. The netlist, the layout and the bench decks are written from that design point, and the `signoff` command checks the layout after Magic R-C extraction against the locked specification in `signoff/miller.limits.toml`.
+kosmorad sizes, draws and signs off `kr_miller`, a radiation-tolerant 6T SRAM bit cell on the SKY130 thick-oxide devices `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at 3.3 V. The cell has nMOS pass gates and a `cap_mim_m3_1` coupling capacitor between its storage nodes Q and QB, drawn over a zone of flat ground above the pull-ups, where no edge of the front-end layers or met1 lies under it. A sizing engine finds the smallest cell that meets the table at every corner, crossing and Monte Carlo sample, and writes it into the design point `design/kr_miller.toml` with the figure that it predicts for every bit-cell row. The netlist, the layout and the bench decks are written from that design point, together with the mirrored 4x4 block and the 8x8 and 16x16 arrays of the cell, and the `signoff` command checks every layout after Magic R-C extraction against the locked specification in `signoff/miller.limits.toml`.
 
 ## Getting started
 
@@ -8,7 +8,7 @@ On a fresh machine, two commands do all the set-up they need (a venv in `.venv` 
 
 ```
 make size    # main job: size the cell, write the design point, then its netlist, layout and bench decks
-make test    # unit tests, after signoff extract has written the extracted cell they characterise
+make test    # unit tests, after signoff extract has written the extracted cell and arrays
 ```
 
 `make size` is the long job, and the sizing engine's Results give its run time. `make signoff` builds the netlist, the layout and the bench decks from the committed design point and runs `signoff run signoff/miller.toml`. The other targets of the sizing engine are these.
@@ -57,7 +57,7 @@ The full deck is `sky130A.lydrc` from `$PDK_ROOT/sky130A/libs.tech/klayout/drc`.
 | capm.4, capm.5 | via2 inside and beside the capm, where the plate contact is via3 | `sky130A_mr.drc` in `signoff`'s drc, on via3 |
 | hvntm.3 | hvntm around the p+ diffusion in the n-well | the own check's hvntm.3, on thick-oxide n+ diffusion |
 
-A GDS that is missing, a deck that does not run or exits with an error, and a report that is missing, cannot be read, belongs to another cell or lacks a section of any rule in the two tables all fail the command. In the `make kit-rules` run on the committed cell, the own check held all 12 rules and the deck took 4.6 s and reported one capm.11 hit and nothing else.
+A GDS that is missing, a deck that does not run or exits with an error, and a report that is missing, cannot be read, belongs to another cell or lacks a section of any rule in the two tables all fail the command. In the `make kit-rules` run on the committed cell and its three arrays, the own check held all 12 rules on each layout. The deck took 3.8 to 5.7 s a layout and reported no foundry rule. Of its wrong rules it reported one capm.11 hit on the cell, and one capm.2b and one capm.11 hit on each array.
 
 The planted faults `hvntm_cut`, `hvntm_edge`, `nwell_spacing` and `npc_enclosure` each break one of the rules above in the layout generator. Their `[[fault]]` entries run `make kit-rules CELLS=kr_miller`, so that each runs the full deck on the lone cell that its patch changes and not on every array. `npc_enclosure` pulls the npc of the poly contact on PD_L back by 20 nm on its left side, and both the own check and the deck report licon.15 at the same box.
 
@@ -94,6 +94,45 @@ The zone under the pull-downs is 0.05 um taller at any size. Each floorplan hide
 The thick-oxide mends of hvdifftap.18, .22 and .24 cost 0.16 um of height, all from the p-tap strip, since the contact rows already hold the p-diffusion 0.505 um inside the raised n-well. At the sizes chosen before them the cell grew from 13.731 to 14.324 um2.
 
 The MIM's bottom plate on met3 is Q and its capm with met4 is QB. The capm keeps 0.74 um from the vertical edges and the top edge, and the QB landing keeps 1.34 um from it. `kosmorad.layout.geometry` computes these numbers, and the layout generator, the first cut and the sizing engine all read them from there. The width of the cell does not depend on the device widths, and its height grows with the pull-down and pull-up widths and with the capm's length.
+
+## The arrays
+
+The arrays are built from kr_miller alone, each cell a laygo2 instance of its own, and every file in `build/gds/` for an array holds the cell that it instantiates. Cell (row, column) is mirrored about its vertical axis in an odd column and about its horizontal axis in an odd row, so mirrored neighbours share their word line, their rails and their bit lines as the bit cell describes. The 8x8 and 16x16 are therefore 2 x 2 and 4 x 4 copies of the 4x4 block's cells, and the cells of an N x N array take exactly N cell pitches each way. `kosmorad.layout.array` draws them, and `make layout` writes them beside the cell.
+
+| Cell | Cells | Outline | Area a bit with the spines |
+|---|---|---|---|
+| kr_miller_4x4 | 16 | 18.660 x 18.840 um | 21.97 um2 |
+| kr_miller_8x8 | 64 | 33.980 x 37.680 um | 20.01 um2 |
+| kr_miller_16x16 | 256 | 64.620 x 75.360 um | 19.02 um2 |
+
+The outlines are those that `make layout` printed, and the areas a bit are `CELL.area_um2` of `signoff run` on the working tree that became the commit adding the arrays, over the count of cells.
+
+| Port | Metal | Purpose |
+|---|---|---|
+| BL0 to BLn, BLB0 to BLBn | met2, vertical | the bit lines of each column, labelled over the cells of row 0 |
+| WL0 to WLn | met1, horizontal | the word line of each row, out to both sides of the outline |
+| VDD, VSS | met2, vertical | the supply spines, labelled at the left side |
+
+Q and QB of each cell are inner nets of the array. The schematics in `cells/` name cell (row, column) `xrROWcCOLUMN` and its storage nodes `xrROWcCOLUMN_q` and `xrROWcCOLUMN_qb`, so a bench probes a cell as `v(xdut.xr0c7.q)`.
+
+### Supplies
+
+Each cell keeps its VDD rail 0.33 um inside its top edge, so two rows mirrored about that edge share only their n-well, and each pair of rows sits in an n-well of its own. Tiled alone, the 4x4 would have two VDD nets, the 8x8 four and the 16x16 eight, with VSS joined only through the substrate. Each side of an array therefore carries two met2 spines, 0.64 um wide, VSS at the outside and VDD inside it. Every rail runs out on met1 to the spines of its net and meets each of them with two via cuts or more, and the VSS rails pass under the VDD spine without a cut. The VDD and VSS ports are labelled on the left spines only, so lvs matches an array only where the rails join the right spines too. In a scratch copy outside CI with the via cuts left out, lvs failed all three arrays, with the pull-ups of each pair of rows on a well net of their own and the pull-downs on the untied substrate.
+
+The spines keep 0.07 um from the outline, half the met2 spacing, so that two arrays may abut. The VDD spine keeps 0.18 um from the cells, so the outer bit line of an array lies 0.36 um from its spine, as each inner bit line lies from the same line of the neighbouring column. The word lines cross under both spines to the outline.
+
+### Sign-off of the arrays
+
+`signoff/miller.toml` lists the three arrays with `parasitics = "rc"`, and the Makefile's `CELLS` holds them, so `make build`, `make kit-rules` and `signoff run` cover each. In `signoff run` on the working tree that became the commit adding the arrays, drc, lvs and pex passed on all three, with these devices and wiring.
+
+| Cell | Devices matched | Wiring (`CELL.wiring_fF`) |
+|---|---|---|
+| kr_miller | 7 | 6.82 fF |
+| kr_miller_4x4 | 112 | 111.5 fF |
+| kr_miller_8x8 | 448 | 422.8 fF |
+| kr_miller_16x16 | 1792 | 1645.1 fF |
+
+The planted fault `bitline_join_layout` joins BLB0 and BLB1 of the 4x4 with a met2 bridge in the layout only, and lvs fails it with "the ports BLB0 and BLB1 are shorted".
 
 ## Sizing engine
 
@@ -182,7 +221,7 @@ The fault `narrow_pulldown` narrows the pull-down of the design point until the 
 
 ## Layout path
 
-The layout is drawn with laygo2 0.6.9. `kosmorad.layout.tech` is the project's laygo2 technology module for the thick-oxide devices, with a 5 nm placement grid, met1 and met2 routing grids, and templates for gates, diffusion and poly contacts, taps, via stacks and the MIM. `kosmorad.layout.bitcell` places the templates and draws the wires. laygo2's own GDS writers lose the database scale, write labels on layer 0 and drop instance transforms, so `kosmorad.layout.gds` walks the laygo2 design and writes it with klayout.db. The GDS goes to `build/gds/` and is never committed.
+The layout is drawn with laygo2 0.6.9. `kosmorad.layout.tech` is the project's laygo2 technology module for the thick-oxide devices, with a 5 nm placement grid, met1 and met2 routing grids, and templates for gates, diffusion and poly contacts, taps, via stacks and the MIM. `kosmorad.layout.bitcell` places the templates and draws the wires, and `kosmorad.layout.array` places the cells and draws the spines. laygo2's own GDS writers lose the database scale, write labels on layer 0 and drop instance transforms, so `kosmorad.layout.gds` walks the laygo2 design and writes it with klayout.db. The GDS goes to `build/gds/` and is never committed.
 
 Every package that the specification names is served by the package registry: laygo2, gdspy, Jinja2, numpy, scipy and pytest, with matplotlib and PyYAML because laygo2 imports them, and klayout for the GDS writer.
 
@@ -204,7 +243,7 @@ The package keeps what every stage reads at its top and groups the rest by stage
 | `kosmorad/` | the command line, the specification reader, the design point, the device facts, the kit's paths with the ngspice runner, the schematic netlist, and the Jinja2 templates of the benches and the sizing decks |
 | `kosmorad/sizing/` | the hand equations, the first cut, the evaluation netlist, the batch decks and their worker pool, the optimiser, the Monte Carlo, the drawable capacitors and the sizing run |
 | `kosmorad/benches/` | the bench decks, the bench runner and the butterfly margin |
-| `kosmorad/layout/` | the laygo2 technology, the geometry function, the bit-cell generator, the GDS writer, the kit-rule check and the run of the kit's full deck |
+| `kosmorad/layout/` | the laygo2 technology, the geometry function, the bit-cell and array generators, the GDS writer, the kit-rule check and the run of the kit's full deck |
 | `kosmorad/studies/` | the agreement study, the benchmark, the pull-down search and the schematic row check |
 
 The locked files come from `../shared/lock/` through `rsync -rl --exclude pending ../shared/lock/ .`, run by hand. They hold the acceptance file and the limits of the three strategies, `miller`, `base` and `ppass`. Only `signoff/miller.toml` reads its table yet, and the rows of kr_base and kr_ppass stay in `signoff/pending`.
