@@ -90,8 +90,8 @@ def run_layout(arguments):
     # arrays, each file holding the cell it instantiates
     for name in array.SIZES:
         path = GDS / f"{name}.gds"
-        gds.write(array.draw(name, shape, cell), root / path, cells=(cell,))
         outline = array.plan(shape, array.SIZES[name], bitcell.port_boxes(cell))
+        gds.write(array.draw(name, outline, cell), root / path, cells=(cell,))
         print(f"layout: wrote {path}, {outline.width / 1000:.3f} x {outline.height / 1000:.3f} um")
 
 

@@ -22,16 +22,17 @@ def cell_array(name, source):
         source=source, name=name, size=size, ports=array.ports(size))
 
 
-def write(point, source, path):
+def _write(text, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(bitcell(point, source))
+    path.write_text(text)
     return path
+
+
+def write(point, source, path):
+    return _write(bitcell(point, source), path)
 
 
 def write_array(name, source, folder):
     """Write the schematic of an array into the folder as NAME.spice."""
-    path = Path(folder) / f"{name}.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(cell_array(name, source))
-    return path
+    return _write(cell_array(name, source), Path(folder) / f"{name}.spice")

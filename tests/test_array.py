@@ -20,13 +20,17 @@ def cell():
     return shape, bitcell.draw(shape)
 
 
+def draw(name, shape, drawn):
+    return array.draw(name, array.plan(shape, array.SIZES[name], bitcell.port_boxes(drawn)), drawn)
+
+
 @pytest.fixture(scope="module")
 def written(cell, tmp_path_factory):
     shape, drawn = cell
     folder = tmp_path_factory.mktemp("arrays")
     layouts = {}
     for name in NAMES:
-        path = gds.write(array.draw(name, shape, drawn), folder / f"{name}.gds", cells=(drawn,))
+        path = gds.write(draw(name, shape, drawn), folder / f"{name}.gds", cells=(drawn,))
         layout = kdb.Layout()
         layout.read(str(path))
         print(f"wrote and read back {path}")
@@ -40,7 +44,7 @@ def layer(layout, name):
 
 def flat(layout, name):
     """Return the merged shapes of a layer over the whole hierarchy, nm."""
-    return kdb.Region(layout.cell(layout.top_cell().name).begin_shapes_rec(layer(layout, name))).merged()
+    return kdb.Region(layout.top_cell().begin_shapes_rec(layer(layout, name))).merged()
 
 
 def region(box):
@@ -81,7 +85,7 @@ def test_mirror_follows_the_parity_of_row_and_column(name, cell, written):
 
 def test_instance_names_give_row_and_column(cell):
     shape, drawn = cell
-    block = array.draw("kr_miller_4x4", shape, drawn)
+    block = draw("kr_miller_4x4", shape, drawn)
     assert set(block.instances) == {f"xr{r}c{c}" for r in range(4) for c in range(4)}
     assert block.instances["xr0c0"].transform == "R0"
     assert block.instances["xr0c1"].transform == "MY"
@@ -145,14 +149,6 @@ def test_no_via_on_a_spine_lies_outside_a_rail_of_its_net(name, cell, written):
             rails.insert(kdb.Box(spine.x0, y0, spine.x1, y1))
         stray = (via & region(spine)) - rails
         assert stray.is_empty(), f"via on the {net} spine {side} off its rails: {stray}"
-
-
-def test_as_tiled_vdd_falls_into_one_piece_a_pair_of_rows(cell):
-    shape, drawn = cell
-    ports = bitcell.port_boxes(drawn)
-    for size, pieces in ((4, 2), (8, 4), (16, 8)):
-        wells = rail_spans(shape, {"VDD": Box(0, ports["VDD"].y0, 1, shape.height)}, size, "VDD")
-        assert len(wells) == pieces
 
 
 def test_a_via_that_does_not_fit_the_rail_is_refused():

@@ -1,14 +1,12 @@
 """Arrays of kr_miller mirrored on both axes, with supply spines at their sides"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
-from laygo2.object.database import Design
-from laygo2.object.physical import Instance, Pin
+from laygo2.object.physical import Instance
 
 from . import bitcell, tech
 from .geometry import GRID, Box
-from .tech import rect
 
 SIZES = {"kr_miller_4x4": 4, "kr_miller_8x8": 8, "kr_miller_16x16": 16}
 
@@ -49,9 +47,16 @@ class Plan:
     def height(self):
         return self.size * self.cell_height
 
-    def origin(self, row, column):
-        """Return the lower left corner of the slot of cell (row, column)."""
-        return self.side + column * self.cell_width, row * self.cell_height
+    def point(self, x, y, row, column):
+        """Return where a point of the cell lies in the array once cell (row, column) is placed and mirrored."""
+        x = self.cell_width - x if column % 2 else x
+        y = self.cell_height - y if row % 2 else y
+        return self.side + column * self.cell_width + x, row * self.cell_height + y
+
+    def box(self, box, row, column):
+        """Return a box of the cell as it lies in the array at cell (row, column)."""
+        (x0, y0), (x1, y1) = self.point(box.x0, box.y0, row, column), self.point(box.x1, box.y1, row, column)
+        return Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
 
 def instance_name(row, column):
@@ -63,18 +68,12 @@ def mirror(row, column):
     return MIRRORS[(column % 2, row % 2)]
 
 
-def _rows_of(box, row, height):
-    """Return the y span that a cell's box takes in the given row."""
-    if row % 2:
-        return (row + 1) * height - box.y1, (row + 1) * height - box.y0
-    return row * height + box.y0, row * height + box.y1
-
-
-def _rails(ports, size, height):
+def _rails(layout, ports):
     """Return the VDD and VSS rails of the array with pieces of abutting rows merged."""
     rails = {}
     for net in ("VDD", "VSS"):
-        spans = sorted({_rows_of(ports[net], row, height) for row in range(size)})
+        boxes = (layout.box(ports[net], row, 0) for row in range(layout.size))
+        spans = sorted({(box.y0, box.y1) for box in boxes})
         merged = []
         for y0, y1 in spans:
             if merged and y0 <= merged[-1][1]:
@@ -98,7 +97,8 @@ def plan(geometry, size, ports):
         x0 = EDGE_MARGIN + position * (SPINE_WIDTH + SPINE_SPACE)
         spines[(0, net)] = Box(x0, 0, x0 + SPINE_WIDTH, height)
         spines[(1, net)] = Box(width - x0 - SPINE_WIDTH, 0, width - x0, height)
-    return Plan(size, geometry.width, geometry.height, side, spines, _rails(ports, size, geometry.height))
+    layout = Plan(size, geometry.width, geometry.height, side, spines, {})
+    return replace(layout, rails=_rails(layout, ports))
 
 
 def via_cuts(x0, x1, y0, y1):
@@ -128,39 +128,28 @@ def _fit(low, high):
     return start - start % GRID, count
 
 
-def draw(name, geometry, cell):
-    """Return the laygo2 design of an N x N array of the cell design."""
-    size = SIZES[name]
+def draw(name, layout, cell):
+    """Return the laygo2 design of the array that a plan gives, of the cell design."""
+    size = layout.size
     ports = bitcell.port_boxes(cell)
-    layout = plan(geometry, size, ports)
-    design = Design(name=name, libname="kosmorad")
-    count = 0
-
-    def add(layer, x0, y0, x1, y1):
-        nonlocal count
-        count += 1
-        design.append(rect(layer, x0, y0, x1, y1, name=f"r{count}"))
-
-    def pin(net, layer, x0, y0, x1, y1):
-        design.append(Pin(xy=[[x0, y0], [x1, y1]], layer=[layer, "pin"], netname=net, name=net))
+    drawing = bitcell.Drawing(name)
+    add, pin = drawing.add, drawing.pin
 
     # outline
     add("prBoundary", 0, 0, layout.width, layout.height)
 
-    # cells, each placed so that its mirror stays in its slot
-    unit = np.array([geometry.width, geometry.height])
+    # cells, each with its origin where the mirror puts it
+    unit = np.array([layout.cell_width, layout.cell_height])
     for row in range(size):
         for column in range(size):
-            x, y = layout.origin(row, column)
-            transform = mirror(row, column)
-            x += geometry.width if transform in ("MY", "R180") else 0
-            y += geometry.height if transform in ("MX", "R180") else 0
-            design.append(Instance(xy=np.array([x, y]), libname="kosmorad", cellname=bitcell.CELL,
-                                   transform=transform, unit_size=unit, name=instance_name(row, column)))
+            origin = np.array(layout.point(0, 0, row, column))
+            drawing.design.append(Instance(xy=origin, libname="kosmorad", cellname=bitcell.CELL,
+                                           transform=mirror(row, column), unit_size=unit,
+                                           name=instance_name(row, column)))
 
     # spines
     for box in layout.spines.values():
-        add("met2", box.x0, box.y0, box.x1, box.y1)
+        drawing.add_box("met2", box)
 
     # rails out to their spines, with vias on every crossing
     cells_left, cells_right = layout.side, layout.width - layout.side
@@ -170,28 +159,26 @@ def draw(name, geometry, cell):
         add("met1", cells_right, y0, right.x1, y1)
         for spine in (left, right):
             for cut in via_cuts(spine.x0, spine.x1, y0, y1):
-                add("via", cut.x0, cut.y0, cut.x1, cut.y1)
+                drawing.add_box("via", cut)
 
     # word lines out to both sides of the outline
     for row in range(size):
-        y0, y1 = _rows_of(ports["WL"], row, geometry.height)
-        add("met1", 0, y0, cells_left, y1)
-        add("met1", cells_right, y0, layout.width, y1)
-        pin(f"WL{row}", "met1", 0, y0, cells_left, y1)
+        line = layout.box(ports["WL"], row, 0)
+        add("met1", 0, line.y0, cells_left, line.y1)
+        add("met1", cells_right, line.y0, layout.width, line.y1)
+        pin(f"WL{row}", "met1", 0, line.y0, cells_left, line.y1)
 
     # bit lines, labelled over the cells of row 0
     for column in range(size):
-        x, _ = layout.origin(0, column)
         for net in ("BL", "BLB"):
-            box = ports[net]
-            x0, x1 = (x + geometry.width - box.x1, x + geometry.width - box.x0) if column % 2 else (x + box.x0, x + box.x1)
-            pin(f"{net}{column}", "met2", x0, 0, x1, geometry.height)
+            line = layout.box(ports[net], 0, column)
+            pin(f"{net}{column}", "met2", line.x0, line.y0, line.x1, line.y1)
 
     # supplies, labelled on the left spines only so that LVS proves the rails join the right ones
     for net in SPINES:
         box = layout.spines[(0, net)]
         pin(net, "met2", box.x0, box.y0, box.x1, box.y1)
-    return design
+    return drawing.design
 
 
 def ports(size):

@@ -57,7 +57,7 @@ The full deck is `sky130A.lydrc` from `$PDK_ROOT/sky130A/libs.tech/klayout/drc`.
 | capm.4, capm.5 | via2 inside and beside the capm, where the plate contact is via3 | `sky130A_mr.drc` in `signoff`'s drc, on via3 |
 | hvntm.3 | hvntm around the p+ diffusion in the n-well | the own check's hvntm.3, on thick-oxide n+ diffusion |
 
-A GDS that is missing, a deck that does not run or exits with an error, and a report that is missing, cannot be read, belongs to another cell or lacks a section of any rule in the two tables all fail the command. In the `make kit-rules` run on the committed cell and its three arrays, the own check held all 12 rules on each layout. The deck took 3.8 to 5.7 s a layout and reported no foundry rule. Of its wrong rules it reported one capm.11 hit on the cell, and one capm.2b and one capm.11 hit on each array.
+A GDS that is missing, a deck that does not run or exits with an error, and a report that is missing, cannot be read, belongs to another cell or lacks a section of any rule in the two tables all fail the command. In the `make kit-rules` run on the committed cell and its three arrays, the own check held all 12 rules on each layout. The deck took 3.8 to 5.7 s a layout and reported no foundry rule. Of its wrong rules it reported one capm.11 hit on the cell, and one capm.2b and one capm.11 hit on each array. The deck runs on the hierarchy and reports a hit once in the cell that holds it, so each hit on an array lies in its instance of kr_miller and is not counted again for every cell.
 
 The planted faults `hvntm_cut`, `hvntm_edge`, `nwell_spacing` and `npc_enclosure` each break one of the rules above in the layout generator. Their `[[fault]]` entries run `make kit-rules CELLS=kr_miller`, so that each runs the full deck on the lone cell that its patch changes and not on every array. `npc_enclosure` pulls the npc of the poly contact on PD_L back by 20 nm on its left side, and both the own check and the deck report licon.15 at the same box.
 
