@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows the findings R1 to R10 of the design review of the kosmorad plan, R11 and R14 to R17 of its second round, after the sizing engine landed, and R20, R22 and R23 of its third round, before the arrays. Each row gives the failing case that the review worked, its severity, what the project does about it, and the test or run that now covers it. A finding whose test comes with a later step names that step. The steps are the project's issues: Step 1 draws kr_miller, Step 2 writes the bit-cell benches, Step 3 the sizing engine, and Step 4 the arrays.
+This table follows the findings R1 to R10 of the design review of the kosmorad plan, R11 and R14 to R17 of its second round, after the sizing engine landed, and R20 to R23 and R26 of its third round, before the arrays. Each row gives the failing case that the review worked, its severity, what the project does about it, and the test or run that now covers it. A finding whose test comes with a later step names that step. The steps are the project's issues: Step 1 draws kr_miller, Step 2 writes the bit-cell benches, Step 3 the sizing engine, Step 4 the arrays, Step 4b the array benches and Step 5 the reduced model.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
      - Bit lines on the vertical edges, mirrored about them, join the BLB of neighbouring columns, so a 4x4 block has five met2 tracks for eight bit lines.
      - high
      - BL and BLB run on met2 inside the outline, 0.180 um from the vertical edges. Only the rails, the tap strips and the word line cross the vertical edges, and the mirrored neighbour shares them.
-     - ``tests/test_geometry.py::test_every_column_keeps_its_own_bit_lines`` (Step 1). In ``signoff run``, lvs matches kr_miller_4x4, kr_miller_8x8 and kr_miller_16x16 against schematics with a BL and a BLB port for every column, and ``tests/test_array.py::test_bit_line_labels_lie_on_separate_columns`` finds each bit-line label on a met2 piece of its own. The planted fault ``bitline_join_layout`` bridges BLB0 and BLB1 on met2 in the 4x4 layout, and lvs fails it with "the ports BLB0 and BLB1 are shorted" (Step 4). The 8x8 pattern row comes with Step 4b.
+     - ``tests/test_geometry.py::test_every_column_keeps_its_own_bit_lines`` (Step 1). In ``signoff run``, lvs matches kr_miller_4x4, kr_miller_8x8 and kr_miller_16x16 against schematics with a BL and a BLB port for every column, and ``tests/test_array.py::test_bit_line_labels_lie_on_separate_columns`` finds each bit-line label on a met2 piece of its own. The planted fault ``bitline_join_layout`` bridges BLB0 and BLB1 on met2 in the 4x4 layout, and lvs fails it with "the ports BLB0 and BLB1 are shorted" (Step 4). The pattern row writes and reads every column of the extracted 8x8 with the checkerboard and its inverse in ``signoff run`` (Step 4b).
    * - R2
      - A capm inset by 0.42 um is clean in a lone cell but breaks capm.2b (1.2 um between mirrored bottom plates) and capm.11 (1.34 um from capm to other met3) in every array.
      - high
@@ -30,8 +30,8 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
    * - R4
      - A start state set with ``uic`` on an extracted net reaches only the named piece, so the write bench reports a false margin and the critical-charge bench flips with no charge.
      - high
-     - No bench template uses ``uic``. Each bench prints its start state and gives no figure after a bad start.
-     - ``tests/test_benches.py`` fails on ``uic`` in any rendered or committed deck, and runs a copy of the write deck without its ``.ic`` line on the extracted cell at tt and ss_hot, where it starts with Q at 0 and gives no figure (Step 2). ``signoff run`` measures write and qcrit on the extracted cell at all five corners.
+     - No bench template uses ``uic``. Each bench prints its start state and gives no figure after a bad start. The array benches set all 64 cells of kr_miller_8x8 by ``.ic`` without ``uic``, and their read-out gives no figure when a cell did not start in the stated pattern. The write_time bench sets its far cell to the opposite value by a full write cycle before each timed write, and gives no figure when the cell does not hold that value as the word line rises.
+     - ``tests/test_benches.py`` fails on ``uic`` in any rendered or committed deck, and runs a copy of the write deck without its ``.ic`` line on the extracted cell at tt and ss_hot, where it starts with Q at 0 and gives no figure (Step 2). ``signoff run`` measures write and qcrit on the extracted cell at all five corners. ``tests/test_array_benches.py`` fails on ``uic`` in the array decks, and ``tests/test_readout.py`` gives no figure for a cell off its start state and for a far cell that did not start opposite or half way (Step 4b).
    * - R5
      - Dummy cells that hold only extracted wiring miss the pass-gate junction and gate load, so the reduced model's bit-line delay is 20 to 33 % short.
      - high
@@ -92,6 +92,11 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
      - high
      - Each array has a VSS spine and a VDD spine on met2 at each side, and every VDD and VSS rail runs out on met1 to the spines of its net with two via cuts or more on each crossing. The supply ports are labelled on the left spines only, so lvs can match the arrays only if the rails join the right spines as well.
      - ``tests/test_array.py::test_every_rail_is_on_its_spine`` finds a via on both spines of its net for each of the N VDD rails and the N/2 + 1 VSS rails of each array, and ``test_no_via_on_a_spine_lies_outside_a_rail_of_its_net`` finds none elsewhere. lvs of the three arrays in ``signoff run`` with one VDD and one VSS port (Step 4). Once, in a scratch copy outside CI with the via cuts left out, lvs failed all three arrays, with the pull-ups of each pair of rows on a well net of their own and the pull-downs on the untied substrate.
+   * - R21
+     - A cell that no bench sets starts at the balance point of its two states. An unset 8x8 draws 3.7 mA at ff_cold, and when a word line rises every unset cell of the row pulls both of its bit lines.
+     - medium
+     - The write_time and pattern benches set every cell of kr_miller_8x8 by ``.ic`` without ``uic``, to the checkerboard and to the inverse checkerboard, print Q less QB of all 64 cells before the first word line rises, and give no figure when a cell is not within 80 % of the supply of its stated state. The reduced model's part comes with Step 5.
+     - ``tests/test_array_benches.py::test_every_cell_starts_in_the_stated_pattern`` and ``tests/test_readout.py::test_a_cell_off_its_start_state_gives_no_figure``. In ``signoff run`` every run of both benches started with all 64 cells in their pattern (Step 4b).
    * - R22
      - The kit's full deck takes 15 to 21 s a layout, and each of the four kit-rule faults would run it on every array again, about 5.6 min of ``signoff run``.
      - low
@@ -102,3 +107,8 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
      - low
      - ``.ci/run`` keeps the status of ``make kit-rules`` as it does for ``make agree`` and ``signoff run``, and prints the pending list whatever they return.
      - ``.ci/run``, read once after the change. In a clone with the ``npc_enclosure`` patch applied, the part of ``.ci/run`` from ``make build`` on ran past the failing check through ``signoff run`` and ``make agree`` to the printed pending list, and ended with status 1.
+   * - R26
+     - A pattern run of the extracted 8x8 at a 10 ps step takes about 10 min a corner with the default solver, and with the dead_cell fault the pattern row runs at every corner twice, so CI would not fit 60 minutes on 2 cores.
+     - high
+     - ``signoff/miller.toml`` names ``klu`` in its ``[spice]`` options, and the project's own runs of the array decks add the same option. The array benches step at 50 ps at most, half the locked 100 ps edge.
+     - ``make step-check`` ran both array benches at 10 ps and 50 ps at ss_hot once (README, Array benches). The closing note of each step that adds flows gives the CI time on 2 cores (Step 4b).

@@ -6,10 +6,10 @@ import sys
 from pathlib import Path
 
 from . import design, netlist, spec
-from .benches import cell
+from .benches import arrays, cell, readout
 from .kit import KitError, SimulationError
 from .sizing import batch, evaluation, firstcut, montecarlo, optimiser, size
-from .studies import agreement, benchmark, narrow, schematic
+from .studies import agreement, benchmark, narrow, schematic, step
 from .layout import array, bitcell, gds, geometry
 
 DESIGN_POINT = Path("design") / "kr_miller.toml"
@@ -57,7 +57,8 @@ def run_benches(arguments):
     point = design.load(root / DESIGN_POINT)
     folder = Path(arguments.out) if arguments.out else BENCHES
     cell.write(specification, point, DESIGN_POINT.as_posix(), root / folder)
-    print(f"benches: wrote {', '.join(cell.NAMES)} into {folder}")
+    arrays.write(specification, spec.ACCEPTANCE.as_posix(), root / folder)
+    print(f"benches: wrote {', '.join(cell.NAMES + arrays.NAMES)} into {folder}")
 
 
 def run_narrow(arguments):
@@ -164,11 +165,16 @@ def run_wiring(arguments):
     evaluation.run_wiring(_root(arguments))
 
 
+def run_step_check(arguments):
+    if step.run(_root(arguments), corner=arguments.corner) != 0:
+        raise SimulationError("the array benches' time step does not hold against the fine step")
+
+
 COMMANDS = {
     "firstcut": (run_firstcut, "write the first-cut design point"),
     "netlist": (run_netlist, "write the schematic netlists of the cell and its arrays from the design point"),
     "layout": (run_layout, "draw the bit cell and its arrays from the design point"),
-    "benches": (run_benches, "render the bit-cell bench decks"),
+    "benches": (run_benches, "render the bench decks of the bit cell and of the 8x8 array"),
     "narrow-pulldown": (run_narrow, "find the pull-down width that fails the read row and write its fault patch"),
     "schematic-row": (run_schematic_row, "hold one bit-cell row on the schematic netlist"),
     "size": (run_size, "size the cell from the first cut, write the design point, then rebuild its views"),
@@ -177,6 +183,7 @@ COMMANDS = {
     "agree": (run_agree, "hold the predicted figures to those of the last signoff run"),
     "benchmark": (run_benchmark, "time the sizing decks against one deck a bench and write doc/benchmark.md"),
     "wiring": (run_wiring, "write design/wiring.toml from the last signoff extract of kr_miller"),
+    "step-check": (run_step_check, "hold the array benches' time step against a run at 10 ps, about 20 min"),
 }
 
 
@@ -194,6 +201,8 @@ def main(argv=None):
             command.add_argument("row", help="a row of the specification, such as hold_snm")
         if name in ("size", "predict", "mc"):
             command.add_argument("--workers", type=int, help="ngspice workers (default: one a core)")
+        if name == "step-check":
+            command.add_argument("--corner", default=step.CORNER, help=f"corner (default: {step.CORNER})")
         if name == "size":
             command.add_argument("--seed", type=int, default=optimiser.SEED, help="seed of the evolution")
             command.add_argument("--budget", type=int, default=optimiser.BUDGET, help="most evaluations")
@@ -206,7 +215,7 @@ def main(argv=None):
         arguments.function(arguments)
     except (spec.SpecError, design.DesignError, geometry.GeometryError, KitError, SimulationError,
             narrow.SearchError, schematic.RowError, optimiser.SizingError, agreement.AgreementError,
-            evaluation.EvaluationError, benchmark.BenchmarkError, array.ArrayError) as error:
+            evaluation.EvaluationError, benchmark.BenchmarkError, array.ArrayError, readout.ReadoutError) as error:
         print(f"kosmorad {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

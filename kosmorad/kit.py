@@ -42,7 +42,7 @@ def sections() -> tuple[str, ...]:
     return tuple(SECTION.findall(model_library().read_text()))
 
 
-def run(text: str, folder: Path | str) -> str:
+def run(text: str, folder: Path | str, timeout_s: float = TIMEOUT_S) -> str:
     """Run one deck in its own folder and return what ngspice printed"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -50,7 +50,7 @@ def run(text: str, folder: Path | str) -> str:
     (folder / "deck.sp").write_text(text)
     try:
         result = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT_S)
+                                timeout=timeout_s)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise SimulationError(f"ngspice did not run in {folder}: {error}") from None
 

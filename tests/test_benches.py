@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from kosmorad.benches import cell, spice
+from kosmorad.benches import arrays, cell, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "cells" / "kr_miller.spice"
@@ -55,7 +55,7 @@ def test_no_committed_deck_uses_uic(path):
 
 
 def test_every_bench_has_a_committed_deck():
-    assert sorted(path.stem for path in COMMITTED) == sorted(cell.NAMES)
+    assert sorted(path.stem for path in COMMITTED) == sorted(cell.NAMES + arrays.NAMES)
 
 
 @pytest.mark.parametrize("line, found", [

@@ -13,6 +13,7 @@ from kosmorad.studies import agreement
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+BENCHES = ("hold", "read", "write", "qcrit", "leakage", "write_time", "pattern")
 
 
 def project(tmp_path, limits=None):
@@ -42,7 +43,7 @@ def test_size_writes_design_netlist_layout_and_benches(tmp_path, capsys, monkeyp
     monkeypatch.setattr(size, "run", lambda root, **settings: outcome)
     assert cli.main(["--root", str(root), "size"]) == 0
     assert {"design/kr_miller.toml", "cells/kr_miller.spice", "build/gds/kr_miller.gds"} <= set(written(root))
-    assert {f"tests/cases/benches/{name}.sp" for name in ("hold", "read", "write", "qcrit", "leakage")} <= set(written(root))
+    assert {f"tests/cases/benches/{name}.sp" for name in BENCHES} <= set(written(root))
     written_point = design.load(root / "design" / "kr_miller.toml")
     assert (written_point.pull_down, written_point.capacitor) == (committed.pull_down, committed.capacitor)
     assert "um2 a bit" in capsys.readouterr().out
@@ -60,7 +61,7 @@ def test_benches_are_rendered_into_the_build(tmp_path, capsys):
     (root / "design").mkdir()
     shutil.copy(ROOT / "design" / "kr_miller.toml", root / "design")
     assert cli.main(["--root", str(root), "benches"]) == 0
-    assert written(root) == sorted([f"build/benches/{name}.sp" for name in ("hold", "read", "write", "qcrit", "leakage")]
+    assert written(root) == sorted([f"build/benches/{name}.sp" for name in BENCHES]
                                    + ["design/kr_miller.toml", "signoff/acceptance.toml", "signoff/miller.limits.toml"])
     assert "wrote hold, read, write, qcrit, leakage" in capsys.readouterr().out
 

@@ -9,11 +9,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import butterfly
-from ..kit import SimulationError, model_library, run
+from ..kit import TIMEOUT_S, SimulationError, model_library, run
 
 RC_LEVELS = ("low", "high")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 BUTTERFLY_BENCHES = ("hold", "read")
+
+# the [spice] options of signoff/miller.toml (design review R26)
+SOLVER = "klu"
 
 
 @dataclass(frozen=True)
@@ -90,7 +93,7 @@ def corner_lines(process: str, res: str | None = None, cap: str | None = None) -
     return section
 
 
-def deck(bench: str, netlist: Path | str, conditions: Conditions) -> str:
+def deck(bench: str, netlist: Path | str, conditions: Conditions, options: str = "") -> str:
     """Put a bench deck on a corner: its title, the models, the cell, then its body"""
     title, _, body = bench.partition("\n")
     models = corner_lines(conditions.process, conditions.res, conditions.cap)
@@ -109,6 +112,7 @@ def deck(bench: str, netlist: Path | str, conditions: Conditions) -> str:
         f".temp {conditions.temp:g}",
         f".param vdd={conditions.vdd:g}",
         f".include {Path(netlist).resolve()}",
+        *([f".options {options}"] if options else []),
         body,
     ]
     return "\n".join(lines)
@@ -139,6 +143,12 @@ def bench(name: str, text: str, netlist: Path | str, conditions: Conditions, fol
     if name in BUTTERFLY_BENCHES:
         values["snm_mv"] = butterfly_mv(folder)
     return values
+
+
+def run_deck(text: str, netlist: Path | str, conditions: Conditions, folder: Path | str,
+             timeout_s: float = TIMEOUT_S) -> str:
+    """Run an array bench deck with the solver that signoff/miller.toml names, and return what ngspice printed"""
+    return run(deck(text, netlist, conditions, options=SOLVER), folder, timeout_s)
 
 
 def butterfly_mv(folder: Path, prefix: str = "") -> float:

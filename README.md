@@ -21,6 +21,7 @@ make test    # unit tests, after signoff extract has written the extracted cell 
 | `make wiring` | extracts kr_miller and writes its wiring into `design/wiring.toml` |
 | `make firstcut` | writes the first cut from the hand equations into `design/firstcut.toml` |
 | `make benchmark` | times the sizing decks against one deck a bench and writes `doc/benchmark.md` |
+| `make step-check` | runs both array benches at 10 ps and at their 50 ps step at ss_hot and compares the figures, about 20 min |
 
 ## Tools
 
@@ -113,7 +114,7 @@ The outlines are those that `make layout` printed, and the areas a bit are `CELL
 | WL0 to WLn | met1, horizontal | the word line of each row, out to both sides of the outline |
 | VDD, VSS | met2, vertical | the supply spines, labelled at the left side |
 
-Q and QB of each cell are inner nets of the array. The schematics in `cells/` name cell (row, column) `xrROWcCOLUMN` and its storage nodes `xrROWcCOLUMN_q` and `xrROWcCOLUMN_qb`, so a bench probes a cell as `v(xdut.xr0c7.q)`.
+Q and QB of each cell are inner nets of the array. The schematics in `cells/` name cell (row, column) `xrROWcCOLUMN` and its storage nodes `xrROWcCOLUMN_q` and `xrROWcCOLUMN_qb`, so a bench probes a cell as `v(xdut.xr0c7_q)`. On the extracted array `signoff` takes the instance path `v(xdut.xr0c7.q)` for the same net, but ngspice knows no such node in the schematic, where Q is a port of the instance, so the array benches use the net's own name, which reads the same node in both.
 
 ### Supplies
 
@@ -218,6 +219,79 @@ The same file also checks that the critical-charge search brackets a flip before
 ### The narrow pull-down fault
 
 The fault `narrow_pulldown` narrows the pull-down of the design point until the read row fails at the worst read corner. `make narrow-pulldown` finds the width. It runs the read bench on the schematic at the five corners at 125 °C with 40 fixed-seed samples each, takes the corner with the least mean less 3 sigma, and bisects the pull-down width there on the 5 nm grid. A width counts as failing when its margin stays under 200 mV by three standard errors of that estimate, so that the 40 samples of `signoff` fail it too. The search writes `tests/faults/narrow_pulldown.patch`. On the committed design point it found sf_hot the worst read corner, at 207.0 mV on the schematic, and 0.61 um the widest failing pull-down, at 188.9 mV. `signoff run` caught the fault there at 187.3 mV on the extracted cell. Had the margin held at 0.42 um, the kit's least width, the search would have written nothing and the fault would have stayed in `signoff/pending` as a listed miss.
+
+## Array benches
+
+Two rows of the table are measured on the extracted kr_miller_8x8, not on the lone cell. `make benches` renders their decks from `kosmorad/templates/benches/` with the other benches, and from the locked cycle of `signoff/acceptance.toml` (10 ns, 100 ps word-line edges, 16 cycles a pattern), so they depend on no design point.
+
+| Bench | Start state | Cycles | Figure |
+|---|---|---|---|
+| write_time | checkerboard | row 0 written to the inverse checkerboard, then to the checkerboard and to the inverse again, each write timed | `write_time.flip_ns`, word line 0 at 50 % at its pin to Q and QB of cell xr0c7 crossing, the slower of the two timed writes |
+| pattern | inverse checkerboard | the checkerboard written a row a cycle and read back a row a cycle, then the same for its inverse | `pattern.bit_errors`, bits read wrong in the 16 reads |
+
+The checkerboard stores 0 in cell (0, 0). The pattern bench starts in the inverse of its first pattern, so every write flips every cell of its row. The word-line pins lie at the left side of the array, so xr0c7 is the far cell of row 0.
+
+### The cycle
+
+Every cycle has the same shape, with times from its start.
+
+| Time | Write | Read |
+|---|---|---|
+| 0.5 ns | the drivers take the data of the row, BL at the bit and BLB at its inverse | the drivers let go of both bit lines, which stay precharged to vdd |
+| 1.0 ns | the word line starts to rise over 100 ps | as for a write |
+| 5.9 ns | | the bench strobes BL less BLB of every column |
+| 6.0 ns | the word line starts to fall | as for a write |
+| 7.0 ns | the drivers take both bit lines back to vdd | the drivers take hold of both bit lines at vdd again |
+
+The word lines are ideal sources at the pins. Each bit line has a bench driver, a behavioural current source that pulls it toward its data through 100 ohm while the enable source is high and carries no current while it is low. The first cycle starts at 2 ns, after a start phase with every word line at 0 and both bit lines of every column at vdd.
+
+Every cell starts in the stated pattern by `.ic` without `uic` on its two storage nets (design review R21). Each deck prints Q less QB of all 64 cells 0.1 ns before the first cycle, and the write_time deck also prints the far cell 0.1 ns before each timed word line rises and 0.1 ns before its cycle ends. The decks run at a 50 ps maximum step, half the locked edge, and `signoff/miller.toml` names KLU in its `[spice]` options, so every simulation of `signoff` and the project's own runs of the array decks use that solver (R26).
+
+### Read-out
+
+The post script `kosmorad.benches.readout` reads what each deck printed and gives the figure. It runs on the system's `python3` and imports only the standard library, the specification reader and the cycle plan in `kosmorad.benches.sequence`, which the deck template also renders from.
+
+A cell counts as storing a bit when Q less QB lies beyond 80 % of the supply on that side, as in the bit-cell benches. When any cell did not start in its stated pattern, the script names each one and gives no figure. A read counts a bit as 1 when BL less BLB is at least 200 mV, as 0 when it is at most -200 mV, and as wrong otherwise, because a split under 200 mV leaves a sense amplifier no margin for its offset. For the write time, the far cell must hold the opposite value before each timed write and the written value at the end of its cycle, or there is no figure. A missing line, a line that does not parse and a value that is no finite number fail the script.
+
+The script also reads the stored bits a second way. The pattern deck prints Q less QB of every cell at the end of each pattern, and the script counts the cells off that pattern beside the bits read wrong.
+
+### Results
+
+In `signoff run` on the working tree that became the commit adding these benches, on the netlist of `signoff extract`, both rows were met.
+
+| Corner | Bits read wrong | Cells off the pattern at its end | Least split | Pattern run |
+|---|---|---|---|---|
+| tt | 0 | 0 | 2249.0 mV | 241 s |
+| ss_hot | 0 | 0 | 2267.7 mV | 248 s |
+| ff_cold | 0 | 0 | 2241.6 mV | 248 s |
+| sf_hot | 0 | 0 | 2417.0 mV | 247 s |
+| fs_cold | 0 | 0 | 2247.8 mV | 243 s |
+
+The write time at ss_hot was 0.5081 ns against the 1.5 ns limit, 0.5081 ns for Q rising and 0.5080 ns for Q falling, and the run took 28 s. The run times are wall times with eight ngspice runs sharing eight cores.
+
+The least split lies about 1 V under the full swing because of the bit lines' coupling (R19). Mirrored columns put bit lines of the same kind 0.36 um apart, and in a checkerboard the two neighbours of a column store the opposite bit. While one line of a column discharges, the floating line that should stay at vdd beside it is pulled down about 1 V, so the inner columns split by about 2.25 V and the two outer columns, whose outer line faces the VDD spine, by about 3.29 V.
+
+### Checks of the array benches
+
+`tests/test_array_benches.py` and `tests/test_readout.py` hold the decks and the read-out.
+
+| Check | Second reading | Agreement |
+|---|---|---|
+| write time | lone extracted kr_miller cells for row 0 behind a lumped word line from the 8x8's extraction, at ss_hot, `kosmorad/templates/benches/write_time_lone.sp.j2` | within 10 % |
+| bits read wrong | Q less QB of every cell at the end of each pattern | the same count at every corner of the table above |
+| time step | both decks at 10 ps, `make step-check` | bit errors equal, least split and write time within 5 % |
+
+For the lumped word line, `kosmorad.studies.wordline` solves the extracted word-line resistors from the port to the gates of the far cell's pass gates and sums the wiring capacitance of the net. WL0 of the 8x8 has 245.8 ohm to xr0c7 and 10.61 fF, and the lone cell's extraction has 230.4 ohm and 1.29 fF of its own, so the lumped line is 15.4 ohm and 0.31 fF with the eight lone cells on it. Nearly all the word line's resistance lies in each cell's own poly and contacts. In the unit test on the same netlists the array gave 0.5081 ns and the lone cells 0.5047 ns, 0.7 % apart, where a factor of 2 or a time taken from the falling word line would be far outside the 10 %.
+
+`make step-check` ran once on the netlist of `signoff extract` at ss_hot. At 10 ps both benches read 0 bits wrong with a least split of 2267.7 mV and a write time of 0.5093 ns. At the bench step of 50 ps they gave 0 bits, 2267.7 mV and 0.5081 ns, 0.24 % faster. The pattern run took 948 s at 10 ps and 245 s at 50 ps, with three other ngspice runs on the machine.
+
+### The dead_cell fault
+
+The planted fault `dead_cell` makes cell xr5c2 of the 8x8 a cell whose pass gates reach no bit line. Its layout leaves out the two via stacks from the bit-line diffusions up to met2, and its schematic puts the pass gates' bit-line terminals on nets of their own, so lvs still matches and the cell can be neither written nor read. The architecture names a cell whose pass gates take their gate from VSS, but the word line on met1 runs straight over both pass-gate poly contacts, so a tie to VSS would need a poly or li route that the cell has no room for. The fault fails the pattern row.
+
+In the `signoff run` of the results above, the fault read 2 bits wrong at each of the five corners, both at xr5c2, which kept its start value through both writes. Its column still split by 1.02 to 1.09 V, because its bit lines couple to the neighbouring columns as described above, and in a checkerboard that split points to the inverse of the cell's bit, so the dead cell read as the wrong value rather than as no split. The stored bits found one cell off, since the dead cell's start value is the inverse checkerboard's. `signoff` runs the row of a fault at one corner after another, so the fault took 225 to 461 s a corner and 1188 s for all faults together.
+
+The pattern row holds function and not read speed. Its strobe comes 4.9 ns after the word line rises, when even the slowest column has split by more than 2 V, so a cell with a weak read current would still read right. The reduced row of the next step times the bit line.
 
 ## Layout path
 
