@@ -267,9 +267,9 @@ In `signoff run` on the working tree that became the commit adding these benches
 | sf_hot | 0 | 0 | 2417.0 mV | 247 s |
 | fs_cold | 0 | 0 | 2247.8 mV | 243 s |
 
-The write time at ss_hot was 0.5081 ns against the 1.5 ns limit, 0.5081 ns for Q rising and 0.5080 ns for Q falling, and the run took 28 s. The run times are wall times with eight ngspice runs sharing eight cores.
+The write time at ss_hot was 0.5081 ns against the 1.5 ns limit, 0.5081 ns for Q rising and 0.5080 ns for Q falling, and the run took 28 s. The run times are wall times on eight cores, shared with the other runs of `signoff` and the two of `make step-check`.
 
-The least split lies about 1 V under the full swing because of the bit lines' coupling (R19). Mirrored columns put bit lines of the same kind 0.36 um apart, and in a checkerboard the two neighbours of a column store the opposite bit. While one line of a column discharges, the floating line that should stay at vdd beside it is pulled down about 1 V, so the inner columns split by about 2.25 V and the two outer columns, whose outer line faces the VDD spine, by about 3.29 V.
+The least split lies about 1 V under the full swing because of the bit lines' coupling (design review R19). Mirrored columns put bit lines of the same kind 0.36 um apart, and in a checkerboard the two neighbours of a column store the opposite bit. While one line of a column discharges, the floating line that should stay at vdd beside it is pulled down about 1 V, so the inner columns split by about 2.25 V and the two outer columns, whose outer line faces the VDD spine, by about 3.29 V.
 
 ### Checks of the array benches
 
@@ -289,7 +289,7 @@ For the lumped word line, `kosmorad.studies.wordline` solves the extracted word-
 
 The planted fault `dead_cell` makes cell xr5c2 of the 8x8 a cell whose pass gates reach no bit line. Its layout leaves out the two via stacks from the bit-line diffusions up to met2, and its schematic puts the pass gates' bit-line terminals on nets of their own, so lvs still matches and the cell can be neither written nor read. The architecture names a cell whose pass gates take their gate from VSS, but the word line on met1 runs straight over both pass-gate poly contacts, so a tie to VSS would need a poly or li route that the cell has no room for. The fault fails the pattern row.
 
-In the `signoff run` of the results above, the fault read 2 bits wrong at each of the five corners, both at xr5c2, which kept its start value through both writes. Its column still split by 1.02 to 1.09 V, because its bit lines couple to the neighbouring columns as described above, and in a checkerboard that split points to the inverse of the cell's bit, so the dead cell read as the wrong value rather than as no split. The stored bits found one cell off, since the dead cell's start value is the inverse checkerboard's. `signoff` runs the row of a fault at one corner after another, so the fault took 225 to 461 s a corner and 1188 s for all faults together.
+In the `signoff run` of the results above, the fault read 2 bits wrong at each of the five corners, both at xr5c2, which kept its start value through both writes. Its column still split by 1.02 to 1.09 V, because its bit lines couple to the neighbouring columns as described above, and in a checkerboard that split points to the inverse of the cell's bit, so the dead cell read as the wrong value rather than as no split. The stored bits found one cell off, since the dead cell's start value is the inverse checkerboard's. `signoff` runs the row of a fault at one corner after another, so the fault took 225 to 461 s a corner, and the faults check took 1188 s in all.
 
 The pattern row holds function and not read speed. Its strobe comes 4.9 ns after the word line rises, when even the slowest column has split by more than 2 V, so a cell with a weak read current would still read right. The reduced row of the next step times the bit line.
 
