@@ -206,15 +206,14 @@ def test_a_missing_extraction_fails(tmp_path):
 
 # second simulations
 
-def _run(text, netlist, conditions, folder):
-    output = spice.run_deck(text, netlist, conditions, folder)
-    return readout.parse(output, "write_time" if "write_time supply" in output else "pattern")
+def _run(bench, text, netlist, conditions, folder):
+    return readout.parse(spice.run_deck(text, netlist, conditions, folder), bench)
 
 
 def test_the_pattern_bench_reads_every_bit_of_the_schematic(specification, tmp_path):
     netlist = tmp_path / "schematic.spice"
     netlist.write_text((SCHEMATIC / "kr_miller.spice").read_text() + (SCHEMATIC / "kr_miller_8x8.spice").read_text())
-    result = _run(render("pattern", specification), netlist, TT, tmp_path / "pattern")
+    result = _run("pattern", render("pattern", specification), netlist, TT, tmp_path / "pattern")
     lines = readout.pattern(result, sequence.pattern_sequence(specification.acceptance))
     print("\n".join(lines))
     assert lines[-1] == "bit_errors = 0"
@@ -237,13 +236,13 @@ def test_the_write_time_matches_lone_cells_behind_the_lumped_word_line(specifica
           f"{lone.resistance_ohm:.1f} ohm and {own_ff:.2f} fF a lone cell, lumped {resistance:.1f} ohm {wiring:.2f} fF")
     assert resistance > 0 and wiring > 0
 
-    in_array = readout.write_time(_run(render("write_time", specification), array_netlist, SS_HOT, tmp_path / "array"),
-                                  plan)
+    array_run = _run("write_time", render("write_time", specification), array_netlist, SS_HOT, tmp_path / "array")
+    array_lines, array_times = readout.flips(array_run, plan)
     text = arrays.lone_deck(specification, "signoff/acceptance.toml", resistance, wiring)
-    alone = readout.write_time(_run(text, lone_netlist, SS_HOT, tmp_path / "lone"), plan, rows=[sequence.FAR_ROW])
-    print("\n".join(in_array + alone))
-    array_ns = float(in_array[-1].split("=")[1])
-    lone_ns = float(alone[-1].split("=")[1])
+    lone_run = _run("write_time", text, lone_netlist, SS_HOT, tmp_path / "lone")
+    lone_lines, lone_times = readout.flips(lone_run, plan, rows=[sequence.FAR_ROW])
+    print("\n".join(array_lines + lone_lines))
+    array_ns, lone_ns = max(array_times), max(lone_times)
     assert abs(array_ns - lone_ns) <= LONE_CELL_AGREEMENT * lone_ns
 
 

@@ -79,14 +79,7 @@ def parse(text: str, bench: str) -> Readout:
 
 
 def read(folder: Path | str, bench: str) -> Readout:
-    path = Path(folder) / LOG
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ReadoutError(f"{path}: run log not found") from None
-    except OSError as error:
-        raise ReadoutError(f"{path}: cannot read: {error}") from None
-    return parse(text, bench)
+    return parse(spec.read_text(Path(folder) / LOG, ReadoutError, "run log not found"), bench)
 
 
 def stored(difference: float, supply: float) -> int | None:
@@ -150,6 +143,8 @@ def count(readout: Readout, sequence: Sequence) -> Count:
     least = math.inf
     wrong = []
     reads = [cycle for cycle in sequence.cycles if cycle.kind == "read"]
+    if not reads:
+        raise ReadoutError("the sequence has no read")
     for index, cycle in enumerate(reads):
         splits = _row(readout, f"read {index}", cycle.row)
         for column, split in enumerate(splits):
@@ -159,8 +154,6 @@ def count(readout: Readout, sequence: Sequence) -> Count:
                 errors += 1
                 wrong.append(f"read {index} row {cycle.row} column {column}: expected {cycle.bits[column]}, "
                              f"split {split * 1000:+.1f} mV")
-    if not reads:
-        raise ReadoutError("the sequence has no read")
 
     # second reading: q of every cell at the end of each pattern
     stored_errors = 0
@@ -184,11 +177,11 @@ def pattern(readout: Readout, sequence: Sequence) -> list[str]:
     return lines
 
 
-def write_time(readout: Readout, sequence: Sequence, rows=range(SIZE)) -> list[str]:
-    """Lines that the write_time bench's post script prints, the worse flip last"""
+def flips(readout: Readout, sequence: Sequence, rows=range(SIZE)) -> tuple[list[str], list[float]]:
+    """Lines on the start state and each timed write, and the write times in ns"""
     lines = _start(readout, "write_time", sequence, rows)
     timed = [cycle for cycle in sequence.cycles if cycle.timed]
-    flips = []
+    found = []
     for index, cycle in enumerate(timed):
         if index not in readout.writes:
             raise ReadoutError(f"no line on timed write {index}")
@@ -205,19 +198,17 @@ def write_time(readout: Readout, sequence: Sequence, rows=range(SIZE)) -> list[s
             raise ReadoutError(f"write {index} crossed {flip:g} ns after the word line, before it rose")
         lines.append(f"write_time: write {index} to {expected}, far cell from {before:+.3f} V to {after:+.3f} V, "
                      f"flip {flip:.4f} ns")
-        flips.append(flip)
+        found.append(flip)
     extra = sorted(set(readout.writes) - set(range(len(timed))))
     if extra:
         raise ReadoutError(f"lines on timed writes {extra}, the sequence times {len(timed)}")
-    lines.append(f"flip_ns = {max(flips):.4f}")
-    return lines
+    return lines, found
 
 
-def figure(lines: list[str], name: str) -> float:
-    """The figure that a post script's lines end with"""
-    if not lines or not lines[-1].startswith(f"{name} = "):
-        raise ReadoutError(f"the read-out ends without {name}")
-    return float(lines[-1].split("=", 1)[1])
+def write_time(readout: Readout, sequence: Sequence, rows=range(SIZE)) -> list[str]:
+    """Lines that the write_time bench's post script prints, the slower write last"""
+    lines, found = flips(readout, sequence, rows)
+    return lines + [f"flip_ns = {max(found):.4f}"]
 
 
 BENCHES = {"pattern": (pattern, pattern_sequence), "write_time": (write_time, write_time_sequence)}

@@ -106,9 +106,8 @@ def diffusions(shape) -> dict[str, tuple[float, float, float, float]]:
     return found
 
 
-def _lines(path: Path) -> list[str]:
-    """Lines of a SPICE file with continuation lines joined"""
-    text = read_text(path, EvaluationError, "file not found; run `make extract` first")
+def joined_lines(text: str) -> list[str]:
+    """Lines of a SPICE text with continuation lines joined"""
     joined = []
     for line in text.splitlines():
         if line.startswith("+") and joined:
@@ -118,7 +117,12 @@ def _lines(path: Path) -> list[str]:
     return joined
 
 
-def _net(piece: str) -> str:
+def _lines(path: Path) -> list[str]:
+    return joined_lines(read_text(path, EvaluationError, "file not found; run `make extract` first"))
+
+
+def piece_net(piece: str) -> str:
+    """The net of a piece of an extracted net, NET__*"""
     return piece.split("__", 1)[0]
 
 
@@ -148,7 +152,7 @@ def wiring_from_extraction(path: Path | str) -> Wiring:
             continue
         if len(words) < 4:
             raise EvaluationError(f"{path}: capacitor line {line.strip()!r} has no value")
-        first, second = _net(words[1]), _net(words[2])
+        first, second = piece_net(words[1]), piece_net(words[2])
         try:
             farads = float(words[3])
         except ValueError:

@@ -51,9 +51,9 @@ def measure(specification, conditions, step_ps: int, folder: Path, netlist: Path
         output = spice.run_deck(text, netlist, conditions, folder / f"{step_ps}ps" / name, timeout_s)
         found[name] = readout.parse(output, name)
     acceptance = specification.acceptance
-    lines = readout.write_time(found["write_time"], sequence.write_time_sequence(acceptance))
+    _, times = readout.flips(found["write_time"], sequence.write_time_sequence(acceptance))
     counted = readout.count(found["pattern"], sequence.pattern_sequence(acceptance))
-    return Figures(counted.errors, counted.least_split_mv, readout.figure(lines, "flip_ns"))
+    return Figures(counted.errors, counted.least_split_mv, max(times))
 
 
 def run(root: Path, corner: str = CORNER, workers: int = 2) -> int:

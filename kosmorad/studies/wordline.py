@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..sizing.evaluation import joined_lines, piece_net
 from ..spec import read_text
 
 
@@ -22,10 +23,6 @@ class WordLine:
     resistance_ohm: float
     wiring_ff: float
     gates: int
-
-
-def _net(piece: str) -> str:
-    return piece.split("__", 1)[0]
 
 
 def _value(words: list[str], path: Path) -> float:
@@ -45,13 +42,7 @@ def lumped(path: Path | str, net: str, storage: tuple[str, str]) -> WordLine:
     path = Path(path)
     text = read_text(path, WordLineError, "file not found; run `make extract` first")
 
-    # join continuation lines
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = joined_lines(text)
 
     # resistors and capacitors of the net, gates of the cell's pass gates
     pieces = {net}
@@ -63,13 +54,13 @@ def lumped(path: Path | str, net: str, storage: tuple[str, str]) -> WordLine:
         if not words or words[0].startswith("*"):
             continue
         kind = words[0][0].upper()
-        if kind == "R" and len(words) >= 3 and _net(words[1]) == net == _net(words[2]):
+        if kind == "R" and len(words) >= 3 and piece_net(words[1]) == net == piece_net(words[2]):
             resistors.append((words[1], words[2], _value(words, path)))
             pieces.update(words[1:3])
-        elif kind == "C" and len(words) >= 3 and (_net(words[1]) == net) != (_net(words[2]) == net):
+        elif kind == "C" and len(words) >= 3 and (piece_net(words[1]) == net) != (piece_net(words[2]) == net):
             wiring += _value(words, path)
-        elif kind == "X" and len(words) >= 5 and _net(words[2]) == net:
-            if {_net(words[1]), _net(words[3])} & set(storage):
+        elif kind == "X" and len(words) >= 5 and piece_net(words[2]) == net:
+            if {piece_net(words[1]), piece_net(words[3])} & set(storage):
                 gates.add(words[2])
     if not resistors:
         raise WordLineError(f"{path}: no resistor on net {net}")
