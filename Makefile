@@ -7,7 +7,7 @@ STAMP := $(VENV)/.installed
 CONFIG := signoff/miller.toml
 CELLS := kr_miller kr_miller_4x4 kr_miller_8x8 kr_miller_16x16
 
-.PHONY: setup size predict mc agree wiring step-check benchmark firstcut netlist layout benches narrow-pulldown hold-schematic \
+.PHONY: setup size predict mc agree wiring step-check flip-rows benchmark firstcut netlist layout benches narrow-pulldown hold-schematic \
 	build extract kit-rules signoff test clean
 
 # install the package and its test tools into a local venv
@@ -42,6 +42,10 @@ wiring: extract
 # array benches' 50 ps step against a run at 10 ps, once, about 20 min
 step-check: extract
 	$(PYTHON) -m kosmorad step-check
+
+# row count at which an opposite bit line flips a read, at every corner and temperature, into doc/flip_rows.md
+flip-rows: extract
+	$(PYTHON) -m kosmorad flip-rows
 
 # sizing decks against one deck a bench, into doc/benchmark.md
 benchmark: $(STAMP)

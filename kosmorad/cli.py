@@ -11,6 +11,7 @@ from .kit import KitError, SimulationError
 from .sizing import batch, evaluation, firstcut, montecarlo, optimiser, size
 from .studies import agreement, benchmark, narrow, schematic, step
 from .layout import array, bitcell, gds, geometry
+from .reduced import bench as reduced_bench, flip, model as reduced_model, place as reduced_place, wiring as reduced_wiring
 
 DESIGN_POINT = Path("design") / "kr_miller.toml"
 FIRSTCUT = firstcut.FIRSTCUT
@@ -170,6 +171,23 @@ def run_step_check(arguments):
         raise SimulationError("the array benches' time step does not hold against the fine step")
 
 
+def run_reduced(arguments):
+    root = _root(arguments)
+    specification = spec.load(root)
+    where = next((found for found in reduced_place.corners(specification) if found.name.split()[0] == arguments.corner),
+                 None)
+    if where is None:
+        raise spec.SpecError(f"no corner {arguments.corner!r} in the specification")
+    folder = root / "build" / "reduced" / arguments.corner
+    netlist = root / reduced_bench.EXTRACTED / f"{reduced_bench.FULL}.spice"
+    for line in reduced_bench.report(reduced_bench.compare(root, where, netlist, folder)):
+        print(line)
+
+
+def run_flip_rows(arguments):
+    flip.write(_root(arguments), workers=arguments.workers)
+
+
 COMMANDS = {
     "firstcut": (run_firstcut, "write the first-cut design point"),
     "netlist": (run_netlist, "write the schematic netlists of the cell and its arrays from the design point"),
@@ -184,6 +202,8 @@ COMMANDS = {
     "benchmark": (run_benchmark, "time the sizing decks against one deck a bench and write doc/benchmark.md"),
     "wiring": (run_wiring, "write design/wiring.toml from the last signoff extract of kr_miller"),
     "step-check": (run_step_check, "hold the array benches' time step against a run at 10 ps, about 20 min"),
+    "reduced": (run_reduced, "read the far cell of the extracted 16x16 and of its dummy-matrix model at one corner"),
+    "flip-rows": (run_flip_rows, "find the row count at which an opposite bit line flips a read, into doc/flip_rows.md"),
 }
 
 
@@ -199,10 +219,12 @@ def main(argv=None):
             command.add_argument("--out", help=f"folder for the decks (default: {BENCHES})")
         if name == "schematic-row":
             command.add_argument("row", help="a row of the specification, such as hold_snm")
-        if name in ("size", "predict", "mc"):
+        if name in ("size", "predict", "mc", "flip-rows"):
             command.add_argument("--workers", type=int, help="ngspice workers (default: one a core)")
         if name == "step-check":
             command.add_argument("--corner", default=step.CORNER, help=f"corner (default: {step.CORNER})")
+        if name == "reduced":
+            command.add_argument("--corner", default="tt", help="corner of the specification (default: tt)")
         if name == "size":
             command.add_argument("--seed", type=int, default=optimiser.SEED, help="seed of the evolution")
             command.add_argument("--budget", type=int, default=optimiser.BUDGET, help="most evaluations")
@@ -215,7 +237,9 @@ def main(argv=None):
         arguments.function(arguments)
     except (spec.SpecError, design.DesignError, geometry.GeometryError, KitError, SimulationError,
             narrow.SearchError, schematic.RowError, optimiser.SizingError, agreement.AgreementError,
-            evaluation.EvaluationError, benchmark.BenchmarkError, array.ArrayError, readout.ReadoutError) as error:
+            evaluation.EvaluationError, benchmark.BenchmarkError, array.ArrayError, readout.ReadoutError,
+            reduced_bench.BenchError, reduced_model.ModelError, reduced_wiring.WiringError, flip.FlipError,
+            reduced_place.PlaceError) as error:
         print(f"kosmorad {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -37,37 +37,11 @@ def _value(words: list[str], path: Path) -> float:
     return value
 
 
-def lumped(path: Path | str, net: str, storage: tuple[str, str]) -> WordLine:
-    """Lump a word line of Magic's flat extraction: its port to the pass gates on a cell's two storage nets"""
-    path = Path(path)
-    text = read_text(path, WordLineError, "file not found; run `make extract` first")
-
-    lines = joined_lines(text)
-
-    # resistors and capacitors of the net, gates of the cell's pass gates
+def port_resistances(resistors, net: str, targets, path: Path | str) -> dict[str, float]:
+    """Resistance from a net's port to each target piece, by nodal analysis with the port grounded"""
     pieces = {net}
-    resistors = []
-    wiring = 0.0
-    gates = set()
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        kind = words[0][0].upper()
-        if kind == "R" and len(words) >= 3 and piece_net(words[1]) == net == piece_net(words[2]):
-            resistors.append((words[1], words[2], _value(words, path)))
-            pieces.update(words[1:3])
-        elif kind == "C" and len(words) >= 3 and (piece_net(words[1]) == net) != (piece_net(words[2]) == net):
-            wiring += _value(words, path)
-        elif kind == "X" and len(words) >= 5 and piece_net(words[2]) == net:
-            if {piece_net(words[1]), piece_net(words[3])} & set(storage):
-                gates.add(words[2])
-    if not resistors:
-        raise WordLineError(f"{path}: no resistor on net {net}")
-    if not gates:
-        raise WordLineError(f"{path}: no pass gate between {net} and {' or '.join(storage)}")
-
-    # mean resistance from the port to each gate, by nodal analysis with the port grounded
+    for first, second, _ in resistors:
+        pieces.update((first, second))
     order = sorted(pieces - {net})
     index = {piece: number for number, piece in enumerate(order)}
     matrix = np.zeros((len(order), len(order)))
@@ -80,18 +54,52 @@ def lumped(path: Path | str, net: str, storage: tuple[str, str]) -> WordLine:
                 matrix[index[a], index[a]] += conductance
                 if b in index:
                     matrix[index[a], index[b]] -= conductance
-    resistance = []
-    for gate in sorted(gates):
-        if gate == net:
-            resistance.append(0.0)
+    found = {}
+    for target in targets:
+        if target == net:
+            found[target] = 0.0
             continue
-        if gate not in index:
-            raise WordLineError(f"{path}: gate piece {gate} is joined to {net} by no resistor")
+        if target not in index:
+            raise WordLineError(f"{path}: piece {target} is joined to {net} by no resistor")
         current = np.zeros(len(order))
-        current[index[gate]] = 1.0
+        current[index[target]] = 1.0
         try:
             voltage = np.linalg.solve(matrix, current)
         except np.linalg.LinAlgError:
             raise WordLineError(f"{path}: a piece of {net} is joined to its port by no resistor") from None
-        resistance.append(float(voltage[index[gate]]))
+        found[target] = float(voltage[index[target]])
+    return found
+
+
+def lumped(path: Path | str, net: str, storage: tuple[str, str]) -> WordLine:
+    """Lump a word line of Magic's flat extraction: its port to the pass gates on a cell's two storage nets"""
+    path = Path(path)
+    text = read_text(path, WordLineError, "file not found; run `make extract` first")
+
+    lines = joined_lines(text)
+
+    # resistors and capacitors of the net, gates of the cell's pass gates
+    resistors = []
+    wiring = 0.0
+    gates = set()
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        kind = words[0][0].upper()
+        if kind == "R" and len(words) >= 3 and piece_net(words[1]) == net == piece_net(words[2]):
+            resistors.append((words[1], words[2], _value(words, path)))
+        elif kind == "C" and len(words) >= 3 and (piece_net(words[1]) == net) != (piece_net(words[2]) == net):
+            wiring += _value(words, path)
+        elif kind == "X" and len(words) >= 5 and piece_net(words[2]) == net:
+            if {piece_net(words[1]), piece_net(words[3])} & set(storage):
+                gates.add(words[2])
+    if not resistors:
+        raise WordLineError(f"{path}: no resistor on net {net}")
+    if not gates:
+        raise WordLineError(f"{path}: no pass gate between {net} and {' or '.join(storage)}")
+
+    # mean resistance from the port to each gate
+    found = port_resistances(resistors, net, gates, path)
+    resistance = [found[gate] for gate in sorted(gates)]
     return WordLine(sum(resistance) / len(resistance), wiring * 1e15, len(gates))
