@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows the findings R1 to R10 of the design review of the kosmorad plan, R11 and R14 to R17 of its second round, after the sizing engine landed, and R20 to R23 and R26 of its third round, before the arrays. Each row gives the failing case that the review worked, its severity, what the project does about it, and the test or run that now covers it. A finding whose test comes with a later step names that step. The steps are the project's issues: Step 1 draws kr_miller, Step 2 writes the bit-cell benches, Step 3 the sizing engine, Step 4 the arrays, Step 4b the array benches and Step 5 the reduced model.
+This table follows the findings R1 to R10 of the design review of the kosmorad plan, R11 and R14 to R17 of its second round, after the sizing engine landed, and R19 to R23 and R26 of its third round, before the arrays. Each row gives the failing case that the review worked, its severity, what the project does about it, and the test or run that now covers it. A finding whose test comes with a later step names that step. The steps are the project's issues: Step 1 draws kr_miller, Step 2 writes the bit-cell benches, Step 3 the sizing engine, Step 4 the arrays, Step 4b the array benches and Step 5 the reduced model.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
    * - R5
      - Dummy cells that hold only extracted wiring miss the pass-gate junction and gate load, so the reduced model's bit-line delay is 20 to 33 % short.
      - high
-     - Each dummy cell holds the extracted wiring plus the pass-gate terminal capacitance from a one-device AC run at the bias of the mode.
-     - Step 4 and the reduced-array model: a unit test against an AC run on one extracted 16x16 column, and the reduced_bl_delay row.
+     - Each dummy cell holds the extracted wiring plus the pass-gate terminal capacitance from a one-device AC run at the corner of the run and at the bit-line bias of the mode, vdd for the read delay and 0 V for the flip. The word-line dummy adds the gate capacitance of both pass gates, the mean over the word line's swing.
+     - ``tests/test_reduced.py::test_dummy_column_holds_to_the_extracted_16x16`` holds a dummy column of 16 to an AC run on BL0 and BLB7 of the extracted kr_miller_16x16 within 5 %, with the bit lines at vdd and at 0 V. ``tests/test_flip_rows.py::test_lumped_cell_flips_at_the_count_and_holds_below`` holds the flip count at sf_hot at 125 °C to a lone extracted cell with the model's column lumped on it. The reduced_bl_delay row at every corner in ``signoff run`` (Step 5).
    * - R6
      - The first corner set put the MIM high at ss_hot, the best case for critical charge.
      - medium
@@ -87,6 +87,11 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
      - medium
      - The README and R6 say that a crossing moves only the MIM. The crossings study will run the critical charge with the wiring capacitance scaled by 0.85 and 1.15.
      - The crossings study, which stays in ``signoff/pending`` as ``kosmorad:study:crossings``.
+   * - R19
+     - Mirrored columns put bit lines of the same kind 0.36 um apart. An inner bit line carries about 1.0 fF of wiring a cell, 0.40 fF of it to the neighbouring column, against 0.74 fF in the lone cell, so dummies built from the lone cell make the reduced model's read 12 to 16 % fast and its flip count too high.
+     - high
+     - ``kosmorad.reduced.wiring`` takes the dummy wiring from the extracted kr_miller_4x4, with the outer BL, the inner BL, the inner BLB and the word line apart, and the model holds the coupling as a capacitor to the neighbouring line. The far-corner cell stores the value that it reads through its inner line BLB15, in the reduced bench and in the flip study.
+     - ``tests/test_reduced.py::test_inner_lines_carry_the_coupling_of_the_array`` and ``test_model_couples_the_inner_line_to_its_neighbour``, with the dummy column test of R5 on an outer and an inner line (Step 5).
    * - R20
      - Each cell keeps its own VDD rail 0.33 um inside its top edge, so a mirrored pair of rows shares only its n-well, and the pairs of rows sit in n-wells of their own. As tiled, the 4x4 has two VDD nets, the 8x8 four and the 16x16 eight, and VSS is joined only through the substrate.
      - high
@@ -95,8 +100,8 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
    * - R21
      - A cell that no bench sets starts at the balance point of its two states. An unset 8x8 draws 3.7 mA at ff_cold, and when a word line rises every unset cell of the row pulls both of its bit lines.
      - medium
-     - The write_time and pattern benches set every cell of kr_miller_8x8 by ``.ic`` without ``uic``, to the checkerboard and to the inverse checkerboard, print Q less QB of all 64 cells before the first word line rises, and give no figure when a cell is not within 80 % of the supply of its stated state. The reduced model's part comes with Step 5.
-     - ``tests/test_array_benches.py::test_every_cell_starts_in_the_stated_pattern`` and ``tests/test_readout.py::test_a_cell_off_its_start_state_gives_no_figure``. In ``signoff run`` every run of both benches started with all 64 cells in their pattern (Step 4b).
+     - The write_time and pattern benches set every cell of kr_miller_8x8 by ``.ic`` without ``uic``, to the checkerboard and to the inverse checkerboard, print Q less QB of all 64 cells before the first word line rises, and give no figure when a cell is not within 80 % of the supply of its stated state. The reduced bench sets all 256 cells of the extracted kr_miller_16x16 and the model's four real cells in the same way and checks them before the word line rises. The model's dummy bit lines are ports that the bench precharges and releases with the real ones.
+     - ``tests/test_array_benches.py::test_every_cell_starts_in_the_stated_pattern`` and ``tests/test_readout.py::test_a_cell_off_its_start_state_gives_no_figure``. In ``signoff run`` every run of both benches started with all 64 cells in their pattern (Step 4b). ``tests/test_reduced.py::test_full_deck_sets_every_cell_without_uic`` and ``test_read_out_refuses_a_cell_off_its_start``, and in ``signoff run`` every run of the reduced bench started with all 256 cells of the full array in the checkerboard (Step 5).
    * - R22
      - The kit's full deck takes 15 to 21 s a layout, and each of the four kit-rule faults would run it on every array again, about 5.6 min of ``signoff run``.
      - low

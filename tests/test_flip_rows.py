@@ -77,7 +77,7 @@ def test_report_writes_above_the_most_rows_as_words():
     text = flip.report([count("tt at -40 C", None), count("sf_hot at 125 C", 23)], "a test run")
     assert "| tt | -40 | above 4,096 |" in text
     assert "| sf_hot | 125 | 23 |" in text
-    assert "The worst place is sf_hot at 125 C, where 23 rows flip the cell" in text
+    assert "The worst place is sf_hot at 125 °C, where 23 rows flip the cell" in text
     assert "at most 11 rows" in text
     assert "Run: a test run." in text
 

@@ -209,8 +209,11 @@ def report(counts: list[Count], run_name: str) -> str:
     if bank is None:
         lines.append(f"No place flipped the cell up to {MOST:,} rows.")
     else:
-        lines.append(f"The worst place is {least.place}, where {least.text()} rows flip the cell. A bank of at most "
-                     f"{bank:,} rows keeps a factor of two to that count.")
+        corner, _, temp = least.place.partition(" at ")
+        lines.append(f"The worst place is {corner} at {temp.replace(' C', ' °C')}, where {least.text()} rows flip the "
+                     f"cell. A bank of at most {bank:,} rows keeps a factor of two to that count. A taller bank must "
+                     "bring both bit lines back to vdd before every word line rises, so that no read starts with a "
+                     "bit line at the opposite value.")
     lines += ["", f"Run: {run_name}.", ""]
     return "\n".join(lines)
 

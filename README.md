@@ -22,6 +22,7 @@ make test    # unit tests, after signoff extract has written the extracted cell 
 | `make firstcut` | writes the first cut from the hand equations into `design/firstcut.toml` |
 | `make benchmark` | times the sizing decks against one deck a bench and writes `doc/benchmark.md` |
 | `make step-check` | runs both array benches at 10 ps and at their 50 ps step at ss_hot and compares the figures, about 20 min |
+| `make flip-rows` | finds the row count at which an opposite bit line flips a read at every corner and temperature, and writes `doc/flip_rows.md` |
 
 ## Tools
 
@@ -291,7 +292,88 @@ The planted fault `dead_cell` makes cell xr5c2 of the 8x8 a cell whose pass gate
 
 In the `signoff run` of the results above, the fault read 2 bits wrong at each of the five corners, both at xr5c2, which kept its start value through both writes. Its column still split by 1.02 to 1.09 V, because its bit lines couple to the neighbouring columns as described above, and in a checkerboard that split points to the inverse of the cell's bit, so the dead cell read as the wrong value rather than as no split. The stored bits found one cell off, since the dead cell's start value is the inverse checkerboard's. `signoff` runs the row of a fault at one corner after another, so the fault took 225 to 461 s a corner, and the faults check took 1188 s in all.
 
-The pattern row holds function and not read speed. Its strobe comes 4.9 ns after the word line rises, when even the slowest column has split by more than 2 V, so a cell with a weak read current would still read right. The reduced row of the next step times the bit line.
+The pattern row holds function and not read speed. Its strobe comes 4.9 ns after the word line rises, when even the slowest column has split by more than 2 V, so a cell with a weak read current would still read right. The reduced row times the bit line, as the next section says.
+
+## Reduced model
+
+The reduced model stands for a large array of kr_miller in a short simulation, by the dummy-matrix method of the reference study (Design of Rad-Hard SRAM Cells: A Comparative Study, Section III). `kosmorad.reduced.model` writes an R x C model from the Jinja2 template `kosmorad/templates/reduced/model.spice.j2`. The extracted kr_miller sits at the four corners, (0, 0), (0, C-1), (R-1, 0) and (R-1, C-1). Dummy cells, which hold no transistor, fill the two selected columns and the two selected rows, and each other bit line and word line is lumped into one resistor and one capacitor.
+
+| Port | Net |
+|---|---|
+| BL0 to BL(C-1), BLB0 to BLB(C-1) | every bit line, at row 0, so that a bench precharges and releases the lumped ones as the real ones |
+| WL0, WL(R-1) | the two selected word lines, at column 0 |
+| WLU | the word lines of the other rows, lumped |
+| VDD, VSS | the supplies |
+
+The generator takes 2 to 4,096 rows and an even count of 2 to 256 columns, because the columns mirror in pairs, and refuses any other count with the reason.
+
+### Dummy cells
+
+A dummy cell holds the wiring of a cell inside the extracted kr_miller_4x4, not that of the lone cell (design review R19). Mirrored columns put bit lines of the same kind 0.36 um apart, so an inner line couples to the line beside it, and `kosmorad.reduced.wiring` keeps three kinds of bit line and the word line apart.
+
+| Kind | Taken from | Wiring a cell | To the line beside it |
+|---|---|---|---|
+| outer BL, beside the supply spine | BL0 | 0.942 fF | none |
+| inner BL | BL1 | 0.967 fF | 0.397 fF to BL2 |
+| inner BLB | BLB0 | 1.007 fF | 0.397 fF to BLB1 |
+| word line | WL1 | 1.421 fF | none |
+
+The lone cell's BL, BLB and WL carry 0.739, 0.776 and 1.287 fF. Each value is the sum of the line's capacitors over the four cells of the 4x4. The resistance from the port to each pass-gate terminal comes from the extracted resistors by nodal analysis. The nearest terminal gives the branch from the line to the device, 237.4 ohm for a bit line and 230.6 ohm for the word line, almost all of it in the contacts, and the spread to the farthest gives the line's own 2.3 and 2.5 ohm a cell.
+
+Magic's extraction holds only the wiring, so each dummy also carries the pass-gate terminal capacitance of a one-device AC run at the corner of the run (R5). Two pass gates with the drawn drain and source of the extracted cell, one storing 0 and one storing 1, sit at the bit-line bias of the mode, vdd for the read delay and 0 V for the flip. The word-line dummy adds the gate capacitance of both pass gates, the mean over five gate levels from 0 V to vdd. The real cells carry their own extracted wiring, and the model adds the array's wiring less their own on each line, toward the neighbouring line where there is one.
+
+### The reduced bench
+
+The `reduced` bench in `signoff/miller.toml` is a command, `kosmorad.reduced.bench`, which `signoff` runs once at each corner with the extracted kr_miller_16x16. At that corner it measures the pass-gate terminals, writes the 16x16 model, and reads the far-corner cell xr15c15 in the full extraction and in the model, one run after the other. It prints `reduced.bl_delay_error_pct`, the difference of the two bit-line delays over the full one.
+
+| Step | Time |
+|---|---|
+| every bit line precharged to vdd through 100 ohm | from 0 ns |
+| the precharge lets go | 2.5 ns |
+| WL15 starts to rise over the locked 100 ps | 3.0 ns |
+| WL15 starts to fall | 8.0 ns |
+| the far cell is probed after the read | 8.9 ns |
+
+Every cell of the full array starts by `.ic` without `uic` in a checkerboard with 1 in the far cell, and the model's four real cells start as their places in it (R21). The far cell stores 1, so it reads through its inner line BLB15, whose neighbour BLB14 stays at vdd in both models because cell xr15c14 stores 0 (R19). Each run prints Q less QB of its cells 0.1 ns before the word line rises, and the bench gives no figure when a cell is not within 80 % of the supply of its stated state, when the split never reaches 10 % of the supply, or when the read flips the far cell. The delay runs from WL15 at 50 % at its port to BL15 less BLB15 at 10 % of the supply, at the port of row 0. Both runs step at 50 ps at most, as the other array benches do.
+
+The bench reads the dummy wiring and the lone cell from `build/extracted/`, which `make extract` writes with `signoff extract`, and refuses an extraction older than its layout. `.ci/run` therefore runs `make extract` after `make build`.
+
+`kosmorad reduced --corner NAME` runs the same comparison outside `signoff`, on the 16x16 in `build/extracted/`.
+
+### Results
+
+In `signoff run` on the working tree of the commit that added the model, on the netlists of `signoff extract`, the row was met at every corner.
+
+| Corner | Pass-gate terminal at vdd | Gate, mean over the swing | Delay, full 16x16 | Delay, model | Error | Bench run |
+|---|---|---|---|---|---|---|
+| tt | 0.2550 fF | 0.4783 fF | 0.0722 ns | 0.0700 ns | 2.979 % | 103 s |
+| ss_hot | 0.2720 fF | 0.4669 fF | 0.0963 ns | 0.0933 ns | 3.156 % | 107 s |
+| ff_cold | 0.2369 fF | 0.4901 fF | 0.0586 ns | 0.0569 ns | 2.799 % | 85 s |
+| sf_hot | 0.2252 fF | 0.4768 fF | 0.0747 ns | 0.0723 ns | 3.278 % | 79 s |
+| fs_cold | 0.2820 fF | 0.4815 fF | 0.0733 ns | 0.0713 ns | 2.755 % | 82 s |
+
+The run times are wall times on eight cores, shared with the other runs of `signoff` and with `make flip-rows`. Nearly all of each is the transient of the full extraction, and the model's own run took under a second. The delay is short against the 100 ps edge because the split of 330 mV comes while the word line is still rising. At a 10 ps step the model's delay at tt was 70.75 ps against 70.0 ps at 50 ps, so the step moves the figure by about 1 %, on both sides alike.
+
+### Flip rows
+
+`make flip-rows` finds, at each of the five corners at -40 °C and at 125 °C, the least row count at which a bit line left at 0 V flips the cell that it reads. The model has 16 columns. The far-corner cell stores 1 at QB, its inner line BLB15 is precharged to 0 V and released, every other bit line is precharged to vdd, and WL(R-1) rises once for the locked read cycle. The pass-gate terminals are taken at 0 V. The count is bisected from 2 to 4,096 rows, at most 14 runs a place, a place a worker, each in a run folder of its own under `build/flip_rows/`. A place where 4,096 rows do not flip the cell is reported as "above 4,096". A run whose far cell settles in neither state stops the study. The command writes `doc/flip_rows.md`.
+
+In the run that `doc/flip_rows.md` names, the least count lay between 23 rows at sf_hot at 125 °C and 37 rows at fs_cold, and no corner moved by more than one row between -40 °C and 125 °C, because the flip is a sharing of charge between the storage node and the bit line, faster than the pull-up can restore it. The worst place allows a bank of 11 rows with a factor of two to spare. The 64-row bank of the next release must therefore bring both bit lines back to vdd before every read. The study took about 4 minutes on three workers.
+
+### Checks of the reduced model
+
+`tests/test_reduced.py` and `tests/test_flip_rows.py` hold the model, the bench and the study.
+
+| Check | Against | Agreement |
+|---|---|---|
+| capacitance of a dummy column of 16 | an AC run on BL0, an outer line, and BLB7, an inner line, of the extracted kr_miller_16x16, every cell in the checkerboard by `.nodeset`, at tt with the bit lines at vdd and at 0 V | within 5 % |
+| the flip-row count at sf_hot at 125 °C | a lone extracted kr_miller with the capacitance of the model's far column lumped on each bit line | flips at the count, holds at the count over 1.5 |
+| wiring a cell, line and branch resistance | a two-cell column in `tests/cases/reduced/`, worked by hand | exact |
+| capacitance on the far cell's two lines in a made-up 16x16 model | a sum by hand | exact |
+
+In the unit test at tt, the dummy column gave 19.148 fF on BL0 and 20.198 fF on BLB7 with the bit lines at vdd, against 19.089 and 20.139 fF in the extracted 16x16, and 20.384 and 21.433 fF at 0 V against 20.325 and 21.374 fF, all within 0.31 %. At sf_hot at 125 °C, where the model gave the count of the study, the lone cell flipped with the 29.6 fF of that count on BLB and held with the 19.4 fF of the count over 1.5. The lumped column also flipped one row under the count, a little sooner than the model, because it holds the coupling to the neighbouring line as a capacitor to ground.
+
+The tests also hold the bisection with the least count and one above it, the worst place with unequal counts in both orders, a place that never flips, every refused count of the generator, and garbled, missing and undecided simulation output, each of which fails.
 
 ## Layout path
 
@@ -308,7 +390,7 @@ Every package that the specification names is served by the package registry: la
 | `cells/` | schematic netlists, generated and committed |
 | `signoff/` | the sign-off configuration, the locked copies and the pending list |
 | `tests/` | unit tests, with the rendered bench decks and the second-simulation decks in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the sizing report and the benchmark |
+| `doc/` | the design review table, the sizing report, the benchmark and the flip-row report |
 
 The package keeps what every stage reads at its top and groups the rest by stage.
 
@@ -318,6 +400,7 @@ The package keeps what every stage reads at its top and groups the rest by stage
 | `kosmorad/sizing/` | the hand equations, the first cut, the evaluation netlist, the batch decks and their worker pool, the optimiser, the Monte Carlo, the drawable capacitors and the sizing run |
 | `kosmorad/benches/` | the bench decks, the bench runner and the butterfly margin |
 | `kosmorad/layout/` | the laygo2 technology, the geometry function, the bit-cell and array generators, the GDS writer, the kit-rule check and the run of the kit's full deck |
-| `kosmorad/studies/` | the agreement study, the benchmark, the pull-down search and the schematic row check |
+| `kosmorad/studies/` | the agreement study, the benchmark, the pull-down search, the schematic row check, the time-step check and the lumped word line |
+| `kosmorad/reduced/` | the dummy wiring, the pass-gate terminal runs, the model generator, the reduced bench and the flip-row study |
 
 The locked files come from `../shared/lock/` through `rsync -rl --exclude pending ../shared/lock/ .`, run by hand. They hold the acceptance file and the limits of the three strategies, `miller`, `base` and `ppass`. Only `signoff/miller.toml` reads its table yet, and the rows of kr_base and kr_ppass stay in `signoff/pending`.
