@@ -38,13 +38,14 @@ class Readout:
     writes: dict[int, tuple[int, float, float, float]]
 
 
-def _number(text: str, line: str) -> float:
+def number(text: str, line: str, error: type[Exception] = ReadoutError) -> float:
+    """A finite number printed in a line, or the given error naming the line"""
     try:
         value = float(text)
     except ValueError:
-        raise ReadoutError(f"not a number {text!r} in {line.strip()!r}") from None
+        raise error(f"not a number {text!r} in {line.strip()!r}") from None
     if not math.isfinite(value):
-        raise ReadoutError(f"not a finite value {text!r} in {line.strip()!r}")
+        raise error(f"not a finite value {text!r} in {line.strip()!r}")
     return value
 
 
@@ -57,9 +58,9 @@ def parse(text: str, bench: str) -> Readout:
         if not line.startswith(f"{bench} "):
             continue
         if match := SUPPLY.match(line):
-            supply = _number(match.group(2), line)
+            supply = number(match.group(2), line)
         elif match := ROW.match(line):
-            values = tuple(_number(field, line) for field in match.group(4).split())
+            values = tuple(number(field, line) for field in match.group(4).split())
             if len(values) != SIZE:
                 raise ReadoutError(f"{len(values)} values, a row has {SIZE}: {line.strip()!r}")
             key = (match.group(2), int(match.group(3)))
@@ -68,7 +69,7 @@ def parse(text: str, bench: str) -> Readout:
             rows[key] = values
         elif match := WRITE.match(line):
             index = int(match.group(1))
-            writes[index] = (int(match.group(2)), *(_number(field, line) for field in match.groups()[2:]))
+            writes[index] = (int(match.group(2)), *(number(field, line) for field in match.groups()[2:]))
         else:
             raise ReadoutError(f"unparsed line {line.strip()!r}")
     if supply is None:

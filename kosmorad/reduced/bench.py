@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import math
 import os
 import re
 import sys
@@ -12,7 +11,7 @@ from pathlib import Path
 from .. import render, spec
 from ..benches.arrays import DRIVER_OHM
 from ..benches.cell import tidy
-from ..benches.readout import stored
+from ..benches.readout import number, stored
 from ..benches.sequence import DRIVE_NS, PRECHARGE_NS, PROBE_LEAD_NS, START_NS, WORD_LINE_FALL_NS, WORD_LINE_NS, plain
 from ..kit import KitError, SimulationError, run
 from . import model, terminal, wiring
@@ -114,13 +113,7 @@ def deck(mode: str, side: str, place: Place, rows: int, columns: int, includes: 
 
 
 def _number(text: str, line: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"not a number {text!r} in {line.strip()!r}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"not a finite value {text!r} in {line.strip()!r}")
-    return value
+    return number(text, line, BenchError)
 
 
 def parse(text: str, mode: str, side: str, rows: int, columns: int) -> Read:

@@ -4,13 +4,13 @@ from __future__ import annotations
 
 import datetime
 import os
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spec
 from ..kit import run
+from ..studies.benchmark import commit
 from . import bench, model, terminal, wiring
 from .place import Place, corners
 
@@ -164,18 +164,6 @@ def run_study(root: Path, workers: int | None = None) -> list[Count]:
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(job, places))
-
-
-def commit(root: Path) -> str:
-    """The commit that the run was made on, marked when the tree held changes"""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise FlipError(f"git cannot name the commit: {error}") from None
-    return f"{head} with uncommitted changes" if changed else head
 
 
 def report(counts: list[Count], run_name: str) -> str:

@@ -2,13 +2,13 @@
 
 from __future__ import annotations
 
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import render
 from ..benches.cell import tidy
+from ..benches.readout import number
 from ..kit import SimulationError, run
 from .place import Place
 from .wiring import LONE, WiringError, read
@@ -109,13 +109,7 @@ def parse(text: str, bias: float, vdd: float) -> Terminal:
 
 
 def _number(text: str, line: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise SimulationError(f"not a number {text!r} in {line.strip()!r}") from None
-    if not math.isfinite(value):
-        raise SimulationError(f"not a finite value {text!r} in {line.strip()!r}")
-    return value
+    return number(text, line, SimulationError)
 
 
 def measure(place: Place, gate: PassGate, bias: float, folder: Path | str) -> Terminal:

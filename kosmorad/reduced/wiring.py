@@ -7,7 +7,7 @@ from pathlib import Path
 
 from ..sizing.evaluation import joined_lines, piece_net
 from ..spec import read_text
-from ..studies.wordline import WordLineError, port_resistances
+from ..studies.wordline import WordLineError, port_resistances, value
 
 # the array that the dummies come from, and the lone cell whose wiring the real cells carry
 SOURCE = "kr_miller_4x4"
@@ -64,15 +64,7 @@ class Extraction:
 
 
 def _value(words: list[str], path: Path) -> float:
-    if len(words) < 4:
-        raise WiringError(f"{path}: {words[0]} has no value")
-    try:
-        value = float(words[3])
-    except ValueError:
-        raise WiringError(f"{path}: {words[0]} has the value {words[3]!r}, expected a plain number") from None
-    if not value >= 0 or value == float("inf"):
-        raise WiringError(f"{path}: {words[0]} has the value {words[3]!r}")
-    return value
+    return value(words, path, WiringError)
 
 
 def read(path: Path | str) -> Extraction:

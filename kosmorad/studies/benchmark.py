@@ -25,7 +25,8 @@ class BenchmarkError(RuntimeError):
     """A benchmark whose two forms disagree or did not run"""
 
 
-def _commit(root: Path) -> str:
+def commit(root: Path) -> str:
+    """The short commit of a run, marked when the tree held changes"""
     try:
         found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
                                check=True).stdout.strip()
@@ -90,7 +91,7 @@ def run(root: Path, log=print) -> dict:
     return {
         "decks": len(decks), "places": sum(len(deck.places) for deck in decks), "runs": runs,
         "sizing_s": sizing_s, "single_s": single_s, "ratio": single_s / sizing_s, "figures": compared,
-        "commit": _commit(root), "processor": _processor(), "cores": os.cpu_count(),
+        "commit": commit(root), "processor": _processor(), "cores": os.cpu_count(),
         "date": datetime.now(timezone.utc).strftime("%Y-%m-%d"),
     }
 

@@ -25,16 +25,17 @@ class WordLine:
     gates: int
 
 
-def _value(words: list[str], path: Path) -> float:
+def value(words: list[str], path: Path, error: type[Exception] = WordLineError) -> float:
+    """The value of a resistor or capacitor line, a plain number of at least zero"""
     if len(words) < 4:
-        raise WordLineError(f"{path}: {words[0]} has no value")
+        raise error(f"{path}: {words[0]} has no value")
     try:
-        value = float(words[3])
+        found = float(words[3])
     except ValueError:
-        raise WordLineError(f"{path}: {words[0]} has the value {words[3]!r}, expected a plain number") from None
-    if not math.isfinite(value) or value < 0:
-        raise WordLineError(f"{path}: {words[0]} has the value {words[3]!r}")
-    return value
+        raise error(f"{path}: {words[0]} has the value {words[3]!r}, expected a plain number") from None
+    if not math.isfinite(found) or found < 0:
+        raise error(f"{path}: {words[0]} has the value {words[3]!r}")
+    return found
 
 
 def port_resistances(resistors, net: str, targets, path: Path | str) -> dict[str, float]:
@@ -88,9 +89,9 @@ def lumped(path: Path | str, net: str, storage: tuple[str, str]) -> WordLine:
             continue
         kind = words[0][0].upper()
         if kind == "R" and len(words) >= 3 and piece_net(words[1]) == net == piece_net(words[2]):
-            resistors.append((words[1], words[2], _value(words, path)))
+            resistors.append((words[1], words[2], value(words, path)))
         elif kind == "C" and len(words) >= 3 and (piece_net(words[1]) == net) != (piece_net(words[2]) == net):
-            wiring += _value(words, path)
+            wiring += value(words, path)
         elif kind == "X" and len(words) >= 5 and piece_net(words[2]) == net:
             if {piece_net(words[1]), piece_net(words[3])} & set(storage):
                 gates.add(words[2])
