@@ -251,6 +251,11 @@ def test_read_out_refuses_a_missing_cell():
         bench.parse(text, "delay", "model", 16, 16)
 
 
+def test_read_out_refuses_a_split_before_the_word_line():
+    with pytest.raises(bench.BenchError, match="before the word line"):
+        bench.parse(read_out(split="3.0e-09"), "delay", "model", 16, 16)
+
+
 def test_read_out_refuses_a_read_that_flips():
     with pytest.raises(bench.BenchError, match="flipped"):
         bench.parse(read_out(far="-3.2"), "delay", "model", 16, 16)

@@ -23,7 +23,7 @@ SIZE = 16
 EXTRACTED = Path("build") / "extracted"
 LAYOUTS = Path("build") / "gds"
 
-# step both sides alike, fine against a delay of a few hundred ps
+# step at half the locked edge as the other array benches, both sides alike (design review R26)
 STEP_PS = 50
 TIMEOUT_S = 1800
 
@@ -60,10 +60,10 @@ def far(rows: int, columns: int) -> tuple[int, int]:
     return rows - 1, columns - 1
 
 
-def start_bit(row: int, column: int, rows: int, columns: int, far_bit: int) -> int:
-    """A checkerboard that puts far_bit in the far-corner cell"""
+def start_bit(row: int, column: int, rows: int, columns: int, bit: int) -> int:
+    """A checkerboard that puts the given bit in the far-corner cell"""
     far_row, far_column = far(rows, columns)
-    return far_bit ^ ((row + column + far_row + far_column) % 2)
+    return bit ^ ((row + column + far_row + far_column) % 2)
 
 
 def far_bit(mode: str) -> int:
@@ -163,7 +163,8 @@ def parse(text: str, mode: str, side: str, rows: int, columns: int) -> Read:
             raise BenchError(f"{side}: no bit-line delay, the split never reached 10 % of the supply")
         word_line, split = delay
         if split <= word_line:
-            raise BenchError(f"{side}: the split came {split - word_line:g} s after the word line, before it rose")
+            raise BenchError(f"{side}: the split reached 10 % {(word_line - split) * 1e9:g} ns before the word line "
+                             "reached 50 %, no figure")
         if after != bit:
             raise BenchError(f"{side}: the read flipped the far cell, no figure")
         delay_ns = (split - word_line) * 1e9
