@@ -358,7 +358,7 @@ The run times are wall times on eight cores, shared with the other runs of `sign
 
 `make flip-rows` finds, at each of the five corners at -40 °C and at 125 °C, the least row count at which a bit line left at 0 V flips the cell that it reads. The model has 16 columns. The far-corner cell stores 1 at QB, its inner line BLB15 is precharged to 0 V and released, every other bit line is precharged to vdd, and WL(R-1) rises once for the locked read cycle. The pass-gate terminals are taken at 0 V. The count is bisected from 2 to 4,096 rows, at most 14 runs a place, a place a worker, each in a run folder of its own under `build/flip_rows/`. A place where 4,096 rows do not flip the cell is reported as "above 4,096". A run whose far cell settles in neither state stops the study. The command writes `doc/flip_rows.md`.
 
-In the run that `doc/flip_rows.md` names, the least count lay between 23 rows at sf_hot at 125 °C and 37 rows at fs_cold, and no corner moved by more than one row between -40 °C and 125 °C, because the flip is a sharing of charge between the storage node and the bit line, faster than the pull-up can restore it. The worst place allows a bank of 11 rows with a factor of two to spare. The 64-row bank of the next release must therefore bring both bit lines back to vdd before every read. The study took about 4 minutes on three workers.
+In the run that `doc/flip_rows.md` names, the least count lay between 23 rows at sf_hot at 125 °C and 37 rows at fs_cold, and no corner moved by more than one row between -40 °C and 125 °C, because the flip is a sharing of charge between the storage node and the bit line, faster than the pull-up can restore it. The worst place allows a bank of 11 rows with a factor of two to spare. The 64-row bank of the next release must therefore bring both bit lines back to vdd before every read. The study took about 4 minutes on three workers, with a `signoff run` sharing the machine.
 
 ### Checks of the reduced model
 
