@@ -82,7 +82,8 @@ extract: netlist layout
 kit-rules: $(STAMP)
 	$(PYTHON) -m kosmorad.layout.kitrules $(CELLS:%=build/gds/%.gds)
 
-signoff: build
+# extract too, because the reduced bench refuses an extraction older than its layout
+signoff: build extract
 	signoff run $(CONFIG)
 
 test: $(STAMP) extract

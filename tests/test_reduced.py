@@ -59,6 +59,11 @@ def test_wiring_refuses_a_garbled_value():
         wiring.read(CASES / "column_2_garbled.spice")
 
 
+def test_wiring_refuses_a_short_line():
+    with pytest.raises(wiring.WiringError, match="R2 has no value"):
+        wiring.read(CASES / "column_2_short_line.spice")
+
+
 def test_wiring_refuses_a_netlist_without_capacitors():
     with pytest.raises(wiring.WiringError, match="no wiring capacitor"):
         wiring.read(CASES / "column_2_no_capacitors.spice")

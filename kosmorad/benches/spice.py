@@ -93,9 +93,8 @@ def corner_lines(process: str, res: str | None = None, cap: str | None = None) -
     return section
 
 
-def deck(bench: str, netlist: Path | str, conditions: Conditions, options: str = "") -> str:
-    """Put a bench deck on a corner: its title, the models, the cell, then its body"""
-    title, _, body = bench.partition("\n")
+def preamble(conditions: Conditions, options: str = "") -> list[str]:
+    """The models, temperature, supply and options that put a deck on a corner"""
     models = corner_lines(conditions.process, conditions.res, conditions.cap)
 
     # Switch mismatch on for a sample
@@ -106,16 +105,14 @@ def deck(bench: str, netlist: Path | str, conditions: Conditions, options: str =
         models = [".param MC_MM_SWITCH=1" if line.upper() == switch else line for line in models]
         models.append(f".option seed={conditions.seed}")
 
-    lines = [
-        title,
-        *models,
-        f".temp {conditions.temp:g}",
-        f".param vdd={conditions.vdd:g}",
-        f".include {Path(netlist).resolve()}",
-        *([f".options {options}"] if options else []),
-        body,
-    ]
-    return "\n".join(lines)
+    return [*models, f".temp {conditions.temp:g}", f".param vdd={conditions.vdd:g}",
+            *([f".options {options}"] if options else [])]
+
+
+def deck(bench: str, netlist: Path | str, conditions: Conditions, options: str = "") -> str:
+    """Put a bench deck on a corner: its title, the models, the cell, then its body"""
+    title, _, body = bench.partition("\n")
+    return "\n".join([title, *preamble(conditions, options), f".include {Path(netlist).resolve()}", body])
 
 
 def figures(output: str) -> dict[str, float]:

@@ -186,31 +186,45 @@ def fresh(root: Path, cells=(wiring.LONE, wiring.SOURCE)) -> Path:
     return folder
 
 
+@dataclass(frozen=True)
+class Setup:
+    """What every read at one place starts from"""
+
+    edge_ns: float
+    lone: Path
+    wiring: wiring.ArrayWiring
+    terminal: terminal.Terminal
+
+
+def setup(root: Path, place: Place, bias: float, folder: Path) -> Setup:
+    """The locked edge, the extracted lone cell, the dummy wiring and the pass-gate terminals at a bias"""
+    specification = spec.load(root)
+    extracted = fresh(root)
+    lone = (extracted / f"{wiring.LONE}.spice").resolve()
+    measured = terminal.measure(place, terminal.pass_gate(lone), bias, Path(folder) / "terminal")
+    return Setup(specification.acceptance.word_line_edge_ps / 1000, lone, wiring.load(extracted), measured)
+
+
 def compare(root: Path, place: Place, full_netlist: Path, folder: Path, rows: int = SIZE,
             columns: int = SIZE) -> Comparison:
     """Read the far cell in the full extraction and in the model at one corner"""
     root, folder = Path(root), Path(folder)
-    specification = spec.load(root)
-    edge_ns = specification.acceptance.word_line_edge_ps / 1000
-    extracted = fresh(root)
-    array_wiring = wiring.load(extracted)
-    gate = terminal.pass_gate(extracted / f"{wiring.LONE}.spice")
 
     # pass-gate terminals at the read's bias, then the model
-    measured = terminal.measure(place, gate, place.vdd, folder / "terminal")
+    start = setup(root, place, place.vdd, folder)
     source = f"{EXTRACTED / wiring.SOURCE}.spice at {place.name}"
-    model_path = model.write(rows, columns, array_wiring, measured, source,
+    model_path = model.write(rows, columns, start.wiring, start.terminal, source,
                              folder / "model" / f"{model.name(rows, columns)}.spice")
 
     # both reads, one after the other
     reads = {}
     for side, includes in (("full", [str(Path(full_netlist).resolve())]),
-                           ("model", [str((extracted / f"{wiring.LONE}.spice").resolve()), str(model_path.resolve())])):
+                           ("model", [str(start.lone), str(model_path.resolve())])):
         print(f"reduced: reading the far cell of the {side} {rows}x{columns} at {place.name}")
-        text = deck("delay", side, place, rows, columns, includes, edge_ns, "signoff/acceptance.toml")
+        text = deck("delay", side, place, rows, columns, includes, start.edge_ns, "signoff/acceptance.toml")
         output = run(text, folder / side, TIMEOUT_S)
         reads[side] = parse(output, "delay", side, rows, columns)
-    return Comparison(reads["full"], reads["model"], measured)
+    return Comparison(reads["full"], reads["model"], start.terminal)
 
 
 def report(comparison: Comparison) -> list[str]:

@@ -7,10 +7,11 @@ from pathlib import Path
 
 from .. import render
 from ..benches.cell import tidy
+from ..benches.readout import number
 from ..kit import SimulationError, run
 from ..layout import array
 from .place import Place
-from .terminal import FREQUENCY, Terminal, _number
+from .terminal import FREQUENCY, Terminal
 from .wiring import ArrayWiring
 
 VALUE = re.compile(r"^column (\S+): (\S+)\s*$")
@@ -37,7 +38,7 @@ def parse(text: str, line: str) -> float:
         if match := VALUE.match(row):
             if match.group(1) != line.lower():
                 raise SimulationError(f"the AC run printed {match.group(1)}, expected {line.lower()}")
-            found = _number(match.group(2), row)
+            found = number(match.group(2), row, SimulationError)
         elif row.startswith("column "):
             raise SimulationError(f"unparsed line {row.strip()!r}")
     if found is None:

@@ -100,15 +100,10 @@ class Study:
 
     def __init__(self, root: Path, place: Place, folder: Path, columns: int = COLUMNS):
         self.root, self.place, self.folder, self.columns = Path(root), place, Path(folder), columns
-        specification = spec.load(self.root)
-        self.edge_ns = specification.acceptance.word_line_edge_ps / 1000
-        extracted = bench.fresh(self.root)
-        self.lone = (extracted / f"{wiring.LONE}.spice").resolve()
-        self.wiring = wiring.load(extracted)
-        gate = terminal.pass_gate(self.lone)
 
         # pass-gate terminals at the flip's bias, the bit line at 0 V
-        self.terminal = terminal.measure(place, gate, 0.0, self.folder / "terminal")
+        start = bench.setup(self.root, place, 0.0, self.folder)
+        self.edge_ns, self.lone, self.wiring, self.terminal = start.edge_ns, start.lone, start.wiring, start.terminal
 
     def model(self, rows: int) -> bool:
         """Whether the far cell of a model of this many rows flips"""

@@ -41,9 +41,7 @@ def from_signoff(environ=os.environ) -> Place:
 
 def from_conditions(name: str, conditions: spice.Conditions) -> Place:
     """A corner of the kit outside signoff, with the solver that signoff/miller.toml names"""
-    lines = spice.corner_lines(conditions.process, conditions.res, conditions.cap)
-    lines += [f".temp {conditions.temp:g}", f".param vdd={conditions.vdd:g}", f".options {spice.SOLVER}"]
-    return Place(name, conditions.vdd, conditions.temp, tuple(lines))
+    return Place(name, conditions.vdd, conditions.temp, tuple(spice.preamble(conditions, spice.SOLVER)))
 
 
 def corners(specification, temps=None) -> list[Place]:

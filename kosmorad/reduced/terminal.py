@@ -10,6 +10,7 @@ from .. import render
 from ..benches.cell import tidy
 from ..benches.readout import number
 from ..kit import SimulationError, run
+from ..sizing.evaluation import piece_net
 from .place import Place
 from .wiring import LONE, WiringError, read
 
@@ -51,7 +52,7 @@ def pass_gate(path: Path | str) -> PassGate:
     for words in extraction.devices:
         if len(words) < 6 or "nfet" not in words[5]:
             continue
-        nets = [word.split("__", 1)[0] for word in words[1:4]]
+        nets = [piece_net(word) for word in words[1:4]]
         if "BL" not in (nets[0], nets[2]):
             continue
         values = {}

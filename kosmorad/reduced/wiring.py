@@ -80,13 +80,14 @@ def read(path: Path | str) -> Extraction:
             continue
         kind = words[0][0].upper()
         if kind == "R":
-            first, second = piece_net(words[1]), piece_net(words[2]) if len(words) > 2 else ""
+            amount = _value(words, path)
+            first, second = piece_net(words[1]), piece_net(words[2])
             if first != second:
                 raise WiringError(f"{path}: {words[0]} joins {first} and {second}")
-            resistors.setdefault(first, []).append((words[1], words[2], _value(words, path)))
+            resistors.setdefault(first, []).append((words[1], words[2], amount))
         elif kind == "C":
-            capacitors.append((piece_net(words[1]), piece_net(words[2]) if len(words) > 2 else "",
-                               _value(words, path) * 1e15))
+            amount = _value(words, path)
+            capacitors.append((piece_net(words[1]), piece_net(words[2]), amount * 1e15))
         elif kind == "X":
             devices.append(words)
         else:

@@ -336,7 +336,7 @@ The `reduced` bench in `signoff/miller.toml` is a command, `kosmorad.reduced.ben
 
 Every cell of the full array starts by `.ic` without `uic` in a checkerboard with 1 in the far cell, and the model's four real cells start as their places in it (R21). The far cell stores 1, so it reads through its inner line BLB15, whose neighbour BLB14 stays at vdd in both models because cell xr15c14 stores 0 (R19). Each run prints Q less QB of its cells 0.1 ns before the word line rises, and the bench gives no figure when a cell is not within 80 % of the supply of its stated state, when the split never reaches 10 % of the supply, or when the read flips the far cell. The delay runs from WL15 at 50 % at its port to BL15 less BLB15 at 10 % of the supply, at the port of row 0. Both runs step at 50 ps at most, as the other array benches do.
 
-The bench reads the dummy wiring and the lone cell from `build/extracted/`, which `make extract` writes with `signoff extract`, and refuses an extraction older than its layout. `.ci/run` therefore runs `make extract` after `make build`.
+The bench reads the dummy wiring and the lone cell from `build/extracted/`, which `make extract` writes with `signoff extract`, and refuses an extraction older than its layout. `.ci/run` and `make signoff` therefore run `make build extract`, in which make draws each layout once and extracts it after.
 
 `kosmorad reduced --corner NAME` runs the same comparison outside `signoff`, on the 16x16 in `build/extracted/`.
 
