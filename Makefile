@@ -39,7 +39,7 @@ agree: $(STAMP)
 wiring: extract
 	$(PYTHON) -m kosmorad wiring
 
-# array benches' 50 ps step against a run at 10 ps, once, about 20 min
+# every array bench at its own largest step against a run at 10 ps, once, about 20 min
 step-check: extract
 	$(PYTHON) -m kosmorad step-check
 
@@ -87,7 +87,7 @@ signoff: build extract
 	signoff run $(CONFIG)
 
 test: $(STAMP) extract
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q --durations=10
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows the findings R1 to R10 of the design review of the kosmorad plan, R11 and R14 to R17 of its second round, after the sizing engine landed, and R19 to R23 and R26 of its third round, before the arrays. Each row gives the failing case that the review worked, its severity, what the project does about it, and the test or run that now covers it. A finding whose test comes with a later step names that step. The steps are the project's issues: Step 1 draws kr_miller, Step 2 writes the bit-cell benches, Step 3 the sizing engine, Step 4 the arrays, Step 4b the array benches and Step 5 the reduced model.
+This table follows the findings R1 to R10 of the design review of the kosmorad plan, R11 and R14 to R17 of its second round, after the sizing engine landed, R19 to R23 and R26 of its third round, before the arrays, and R35 of its fifth round, before the comparison of the strategies. Each row gives the failing case that the review worked, its severity, what the project does about it, and the test or run that now covers it. A finding whose test comes with a later step names that step. The steps are the project's issues: Step 1 draws kr_miller, Step 2 writes the bit-cell benches, Step 3 the sizing engine, Step 4 the arrays, Step 4b the array benches and Step 5 the reduced model, and the repair of the array benches' time step came after Step 5.
 
 .. list-table::
    :header-rows: 1
@@ -115,5 +115,10 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
    * - R26
      - A pattern run of the extracted 8x8 at a 10 ps step takes about 10 min a corner with the default solver, and with the dead_cell fault the pattern row runs at every corner twice, so CI would not fit 60 minutes on 2 cores.
      - high
-     - ``signoff/miller.toml`` names ``klu`` in its ``[spice]`` options, and the project's own runs of the array decks add the same option. The array benches step at 50 ps at most, half the locked 100 ps edge.
-     - ``make step-check`` ran both array benches at 10 ps and 50 ps at ss_hot once (README, Array benches). The closing note of each step that adds flows gives the CI time on 2 cores (Step 4b).
+     - ``signoff/miller.toml`` names ``klu`` in its ``[spice]`` options, and the project's own runs of the array decks add the same option. The array benches print every 50 ps, half the locked 100 ps edge, and R35 gives their largest internal steps.
+     - ``make step-check`` ran both array benches at 10 ps and 50 ps at ss_hot once (Step 4b), and ran every array bench at 10 ps and at its own largest step once after the repair (README, Checks of the array benches). The closing note of each step that adds flows gives the CI time on 2 cores (Step 4b), and ``.ci/run`` prints the seconds since its start at each stage.
+   * - R35
+     - CI on 2 cores took 46.4 min with the arrays alone, because the pattern bench held its largest internal step to the 50 ps print step and the dead_cell fault runs the pattern row at five corners one after another. kr_base and kr_ppass would take CI past 60 min.
+     - high
+     - Each array bench takes its largest internal step from ``kosmorad.benches.timestep`` and prints every 50 ps as before. The write_time and pattern benches step at 1 ns at most. The reduced bench keeps 50 ps, because its delays moved by more than 1 % at 250 ps and longer.
+     - ``make step-check`` holds every array bench at its own step to a run at 10 ps at ss_hot, bit errors equal and the least split, the write time and both reduced delays within 1 %, and ran once after the repair (README, Checks of the array benches). ``tests/test_array_benches.py::test_the_decks_print_at_half_the_locked_edge_and_step_at_their_own_largest_step`` and ``tests/test_reduced.py::test_read_deck_prints_at_half_the_locked_edge_and_steps_at_the_bench_step`` hold each ``tran`` line, and ``test_two_figures_just_past_one_percent_apart_fail_in_both_orders`` the comparison. The CI time on 2 cores by stage is in the README (Continuous integration).

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from kosmorad.benches import arrays, cell, readout, sequence, spice
+from kosmorad.benches import arrays, cell, readout, sequence, spice, timestep
 from kosmorad.layout import array
 from kosmorad.sizing import evaluation
 from kosmorad.studies import step, wordline
@@ -70,10 +70,28 @@ def test_the_probed_nets_are_nets_of_the_schematic(specification):
         assert probed and probed <= nets
 
 
-def test_the_decks_step_at_half_the_locked_edge(specification):
-    assert arrays.STEP_PS * 2 == specification.acceptance.word_line_edge_ps
+def test_the_decks_print_at_half_the_locked_edge_and_step_at_their_own_largest_step(specification):
+    assert timestep.PRINT_PS * 2 == specification.acceptance.word_line_edge_ps
+    stops = {"write_time": 32, "pattern": 322}
     for name in arrays.NAMES:
-        assert re.search(r"^tran 50p \S+n 0 50p$", render(name, specification), re.MULTILINE)
+        line = f"tran 50p {stops[name]}n 0 {timestep.LARGEST_PS[name]}p"
+        print(name, line)
+        assert re.findall(r"^tran .*$", render(name, specification), re.MULTILINE) == [line]
+
+
+def test_the_lone_write_deck_steps_as_the_array_write_deck(specification):
+    text = arrays.lone_deck(specification, "signoff/acceptance.toml", 15.4, 0.31)
+    assert re.findall(r"^tran .*$", text, re.MULTILINE) == [f"tran 50p 32n 0 {timestep.LARGEST_PS['write_time']}p"]
+
+
+def test_a_study_can_render_a_deck_at_the_fine_step(specification):
+    text = render("pattern", specification, **timestep.tran("pattern", 10, 10))
+    assert re.findall(r"^tran .*$", text, re.MULTILINE) == ["tran 10p 322n 0 10p"]
+
+
+def test_a_bench_without_a_time_step_is_refused():
+    with pytest.raises(KeyError, match="no time step for bench 'hold'"):
+        timestep.tran("hold")
 
 
 def test_the_committed_array_decks_are_rendered_from_the_acceptance_table(specification):
@@ -248,25 +266,47 @@ def test_the_write_time_matches_lone_cells_behind_the_lumped_word_line(specifica
 
 # time step
 
-FINE = step.Figures(bit_errors=0, least_split_mv=2000.0, flip_ns=0.5)
+FINE = step.Figures(bit_errors=0, least_split_mv=2000.0, flip_ns=0.5, full_delay_ns=0.09, model_delay_ns=0.08)
+
+
+def changed(**values):
+    return step.Figures(**{**FINE.__dict__, **values})
 
 
 @pytest.mark.parametrize("coarse, misses", [
-    (step.Figures(0, 2099.0, 0.524), 0),
-    (step.Figures(0, 2101.0, 0.5), 1),
-    (step.Figures(0, 1899.0, 0.5), 1),
-    (step.Figures(0, 2000.0, 0.526), 1),
-    (step.Figures(0, 2000.0, 0.474), 1),
-    (step.Figures(1, 2000.0, 0.5), 1),
-], ids=["within", "split high", "split low", "slower", "faster", "a bit more wrong"])
-def test_the_step_holds_within_five_percent_of_the_fine_run(coarse, misses):
+    (changed(least_split_mv=2019.9, flip_ns=0.50495, full_delay_ns=0.0909, model_delay_ns=0.0792), 0),
+    (changed(least_split_mv=2020.1), 1),
+    (changed(least_split_mv=1979.9), 1),
+    (changed(flip_ns=0.50505), 1),
+    (changed(flip_ns=0.49495), 1),
+    (changed(full_delay_ns=0.09091), 1),
+    (changed(full_delay_ns=0.08909), 1),
+    (changed(model_delay_ns=0.08081), 1),
+    (changed(model_delay_ns=0.07919), 1),
+    (changed(bit_errors=1), 1),
+], ids=["within", "split high", "split low", "slower write", "faster write", "full slower", "full faster",
+        "model slower", "model faster", "a bit more wrong"])
+def test_the_step_holds_within_one_percent_of_the_fine_run(coarse, misses):
     found = step.compare(FINE, coarse)
     print(found)
     assert len(found) == misses
 
 
+# apart by just over 1 % of the larger of each pair
+@pytest.mark.parametrize("name, near, far", [
+    ("least_split_mv", 2000.0, 2020.3),
+    ("flip_ns", 0.5, 0.50507),
+    ("full_delay_ns", 0.09, 0.090915),
+    ("model_delay_ns", 0.08, 0.08082),
+])
+def test_two_figures_just_past_one_percent_apart_fail_in_both_orders(name, near, far):
+    low, high = changed(**{name: near}), changed(**{name: far})
+    assert len(step.compare(low, high)) == 1
+    assert len(step.compare(high, low)) == 1
+
+
 def test_the_step_comparison_takes_its_limit_from_the_fine_run():
-    # 104 mV is past 5 % of 2000 mV and within 5 % of 2104 mV
-    wide = step.Figures(0, 2104.0, 0.5)
+    # 20.1 mV is past 1 % of 2000 mV and within 1 % of 2020.1 mV
+    wide = changed(least_split_mv=2020.1)
     assert len(step.compare(FINE, wide)) == 1
     assert step.compare(wide, FINE) == []

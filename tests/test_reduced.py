@@ -6,9 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from kosmorad.benches import cell
+from kosmorad.benches import cell, timestep
 from kosmorad.kit import SimulationError
-from kosmorad.reduced import bench, column, model, place, terminal, wiring
+from kosmorad.reduced import bench, column, flip, model, place, terminal, wiring
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "reduced"
@@ -206,9 +206,9 @@ def test_two_by_two_model_is_four_real_cells():
 
 # read bench decks and their read-out
 
-def render(specification, mode, side, rows=16, columns=16):
+def render(specification, mode, side, rows=16, columns=16, **steps):
     where = place.corners(specification)[0]
-    return bench.deck(mode, side, where, rows, columns, ["cells.spice"], 0.1, "test")
+    return bench.deck(mode, side, where, rows, columns, ["cells.spice"], 0.1, "test", **steps)
 
 
 def test_full_deck_sets_every_cell_without_uic(specification):
@@ -220,6 +220,17 @@ def test_full_deck_sets_every_cell_without_uic(specification):
     # the far cell stores 1 and reads through its inner BLB15, whose neighbour holds 0 (R19, R21)
     assert dict(states)["xr15c15"] == "{vdd}"
     assert dict(states)["xr15c14"] == "0"
+
+
+def test_read_deck_prints_at_half_the_locked_edge_and_steps_at_the_bench_step(specification):
+    for side in ("full", "model"):
+        text = render(specification, "delay", side)
+        assert re.findall(r"^tran .*$", text, re.M) == [f"tran 50p 9n 0 {timestep.LARGEST_PS['reduced']}p"]
+
+
+def test_flip_deck_steps_at_the_print_step(specification):
+    text = render(specification, "flip", "model", rows=40, largest_ps=flip.LARGEST_PS)
+    assert re.findall(r"^tran .*$", text, re.M) == ["tran 50p 9n 0 50p"]
 
 
 def test_flip_deck_precharges_the_inner_line_to_zero(specification):

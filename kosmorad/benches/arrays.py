@@ -5,6 +5,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import render
+from . import timestep
 from .cell import tidy
 from .sequence import (CELL, DRIVE_NS, FAR_COLUMN, FAR_ROW, PRECHARGE_NS, PROBE_LEAD_NS, SIZE, START_NS,
                        STROBE_BEFORE_NS, WORD_LINE_FALL_NS, WORD_LINE_NS, Sequence, pattern_sequence, plain,
@@ -12,9 +13,6 @@ from .sequence import (CELL, DRIVE_NS, FAR_COLUMN, FAR_ROW, PRECHARGE_NS, PROBE_
 
 NAMES = ("write_time", "pattern")
 SUFFIX = ".sp"
-
-# half the locked word-line edge (design review R26)
-STEP_PS = 50
 
 # source resistance of the bench's bit-line drivers
 DRIVER_OHM = 100
@@ -74,7 +72,6 @@ def context(specification, source: str) -> dict:
         "far_column": FAR_COLUMN,
         "sequences": sequences,
         "points": {name: sources(sequence, edge_ns) for name, sequence in sequences.items()},
-        "step_ps": STEP_PS,
         "driver_ohm": DRIVER_OHM,
         "start_probe_ns": plain(START_NS - PROBE_LEAD_NS),
         "cycle_probe_ns": plain(acceptance.pattern_cycle_ns - PROBE_LEAD_NS),
@@ -88,7 +85,7 @@ def deck(name: str, specification, source: str, **changes) -> str:
     """Render one array bench deck, with some template values changed for a study or a test"""
     if name not in NAMES:
         raise KeyError(f"no array bench {name!r}, the array benches are {', '.join(NAMES)}")
-    values = context(specification, source)
+    values = context(specification, source) | timestep.tran(name)
     unknown = set(changes) - set(values)
     if unknown:
         raise KeyError(f"no template value {', '.join(sorted(unknown))}")
@@ -98,7 +95,7 @@ def deck(name: str, specification, source: str, **changes) -> str:
 
 def lone_deck(specification, source: str, resistance_ohm: float, wiring_ff: float) -> str:
     """Render the write_time bench on lone cells of row 0 behind a lumped word line"""
-    values = context(specification, source)
+    values = context(specification, source) | timestep.tran("write_time")
     values.update(word_line_ohm=plain(round(resistance_ohm, 3)), word_line_ff=plain(round(wiring_ff, 4)))
     return tidy(render.template("benches/write_time_lone.sp.j2").render(**values))
 

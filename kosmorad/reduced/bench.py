@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import render, spec
+from ..benches import timestep
 from ..benches.arrays import DRIVER_OHM
 from ..benches.cell import tidy
 from ..benches.readout import number, stored
@@ -23,8 +24,6 @@ SIZE = 16
 EXTRACTED = Path("build") / "extracted"
 LAYOUTS = Path("build") / "gds"
 
-# step at half the locked edge as the other array benches, both sides alike (design review R26)
-STEP_PS = 50
 TIMEOUT_S = 1800
 
 SUPPLY = re.compile(r"^reduced supply: (\S+)\s*$")
@@ -86,8 +85,8 @@ def sides(side: str, rows: int, columns: int) -> tuple[str, list[str], list[tupl
 
 
 def deck(mode: str, side: str, place: Place, rows: int, columns: int, includes: list[str], edge_ns: float,
-         source: str) -> str:
-    """Render one read deck, on the full extraction or on the model"""
+         source: str, print_ps: int | None = None, largest_ps: int | None = None) -> str:
+    """Render one read deck, on the full extraction or on the model, both sides at the same steps"""
     if mode not in ("delay", "flip"):
         raise BenchError(f"no reduced mode {mode!r}")
     far_row, far_column = far(rows, columns)
@@ -109,7 +108,8 @@ def deck(mode: str, side: str, place: Place, rows: int, columns: int, includes: 
         release_ns=plain(START_NS + DRIVE_NS), word_line_ns=plain(START_NS + WORD_LINE_NS),
         word_line_fall_ns=plain(START_NS + WORD_LINE_FALL_NS), stop_ns=plain(START_NS + PRECHARGE_NS),
         start_probe_ns=plain(round(START_NS + WORD_LINE_NS - PROBE_LEAD_NS, 6)),
-        after_probe_ns=plain(round(START_NS + PRECHARGE_NS - PROBE_LEAD_NS, 6)), step_ps=STEP_PS))
+        after_probe_ns=plain(round(START_NS + PRECHARGE_NS - PROBE_LEAD_NS, 6)),
+        **timestep.tran("reduced", print_ps, largest_ps)))
 
 
 def _number(text: str, line: str) -> float:
@@ -206,7 +206,8 @@ def setup(root: Path, place: Place, bias: float, folder: Path) -> Setup:
 
 
 def compare(root: Path, place: Place, full_netlist: Path, folder: Path, rows: int = SIZE,
-            columns: int = SIZE) -> Comparison:
+            columns: int = SIZE, print_ps: int | None = None, largest_ps: int | None = None,
+            timeout_s: float = TIMEOUT_S) -> Comparison:
     """Read the far cell in the full extraction and in the model at one corner"""
     root, folder = Path(root), Path(folder)
 
@@ -221,8 +222,9 @@ def compare(root: Path, place: Place, full_netlist: Path, folder: Path, rows: in
     for side, includes in (("full", [str(Path(full_netlist).resolve())]),
                            ("model", [str(start.lone), str(model_path.resolve())])):
         print(f"reduced: reading the far cell of the {side} {rows}x{columns} at {place.name}")
-        text = deck("delay", side, place, rows, columns, includes, start.edge_ns, "signoff/acceptance.toml")
-        output = run(text, folder / side, TIMEOUT_S)
+        text = deck("delay", side, place, rows, columns, includes, start.edge_ns, "signoff/acceptance.toml",
+                    print_ps, largest_ps)
+        output = run(text, folder / side, timeout_s)
         reads[side] = parse(output, "delay", side, rows, columns)
     return Comparison(reads["full"], reads["model"], start.terminal)
 

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spec
+from ..benches import timestep
 from ..kit import run
 from ..studies.benchmark import commit
 from . import bench, model, terminal, wiring
@@ -23,6 +24,9 @@ TEMPS = (-40, 125)
 
 FOLDER = Path("build") / "flip_rows"
 REPORT = Path("doc") / "flip_rows.md"
+
+# Step the flip at the print step, since the step check holds the reduced bench's step on its delay alone
+LARGEST_PS = timestep.PRINT_PS
 
 # the lumped check holds the count within this factor each way, tight enough to catch a factor of 2
 LUMPED_FACTOR = 1.5
@@ -111,7 +115,7 @@ class Study:
         path = model.write(rows, self.columns, self.wiring, self.terminal, f"{bench.EXTRACTED / wiring.SOURCE}.spice",
                            folder / f"{model.name(rows, self.columns)}.spice")
         text = bench.deck("flip", "model", self.place, rows, self.columns, [str(self.lone), str(path.resolve())],
-                          self.edge_ns, "signoff/acceptance.toml")
+                          self.edge_ns, "signoff/acceptance.toml", largest_ps=LARGEST_PS)
         read = bench.parse(run(text, folder, bench.TIMEOUT_S), "flip", "model", rows, self.columns)
         flipped = read.after != bench.far_bit("flip")
         print(f"flip-rows: {self.place.name}, {rows} rows, {'flipped' if flipped else 'held'}")
@@ -131,7 +135,7 @@ class Study:
             f"Cblb blb0 vss {load['BLB']:.5g}f\n"
             f".ends {bench.LUMPED}\n")
         text = bench.deck("flip", "lumped", self.place, 1, 1, [str(self.lone), str(circuit.resolve())],
-                          self.edge_ns, "signoff/acceptance.toml")
+                          self.edge_ns, "signoff/acceptance.toml", largest_ps=LARGEST_PS)
         read = bench.parse(run(text, folder, bench.TIMEOUT_S), "flip", "lumped", 1, 1)
         flipped = read.after != bench.far_bit("flip")
         print(f"flip-rows: {self.place.name}, lone cell with {load['BLB']:.1f} fF on BLB, "

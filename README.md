@@ -21,7 +21,7 @@ make test    # unit tests, after signoff extract has written the extracted cell 
 | `make wiring` | extracts kr_miller and writes its wiring into `design/wiring.toml` |
 | `make firstcut` | writes the first cut from the hand equations into `design/firstcut.toml` |
 | `make benchmark` | times the sizing decks against one deck a bench and writes `doc/benchmark.md` |
-| `make step-check` | runs both array benches at 10 ps and at their 50 ps step at ss_hot and compares the figures, about 20 min |
+| `make step-check` | runs every array bench at 10 ps and at its own largest step at ss_hot and compares the figures, about 20 min |
 | `make flip-rows` | finds the row count at which an opposite bit line flips a read at every corner and temperature, and writes `doc/flip_rows.md` |
 
 ## Tools
@@ -246,7 +246,7 @@ Every cycle has the same shape, with times from its start.
 
 The word lines are ideal sources at the pins. Each bit line has a bench driver, a behavioural current source that pulls it toward its data through 100 ohm while the enable source is high and carries no current while it is low. The first cycle starts at 2 ns, after a start phase with every word line at 0 and both bit lines of every column at vdd.
 
-Every cell starts in the stated pattern by `.ic` without `uic` on its two storage nets (design review R21). Each deck prints Q less QB of all 64 cells 0.1 ns before the first cycle, and the write_time deck also prints the far cell 0.1 ns before each timed word line rises and 0.1 ns before its cycle ends. The decks run at a 50 ps maximum step, half the locked edge, and `signoff/miller.toml` names KLU in its `[spice]` options, so every simulation of `signoff` and the project's own runs of the array decks use that solver (R26).
+Every cell starts in the stated pattern by `.ic` without `uic` on its two storage nets (design review R21). Each deck prints Q less QB of all 64 cells 0.1 ns before the first cycle, and the write_time deck also prints the far cell 0.1 ns before each timed word line rises and 0.1 ns before its cycle ends. The decks print every 50 ps, half the locked edge, and `signoff/miller.toml` names KLU in its `[spice]` options, so every simulation of `signoff` and the project's own runs of the array decks use that solver (R26). Each bench's largest internal step, the fourth argument of its `tran` line, comes from `kosmorad.benches.timestep`, 1 ns for both decks (R35). The cycle is idle for most of its 10 ns, and the source breakpoints and ngspice's truncation-error control shorten the step at every edge.
 
 ### Read-out
 
@@ -258,17 +258,17 @@ The script also reads the stored bits a second way. The pattern deck prints Q le
 
 ### Results
 
-In `signoff run` on the working tree that became the commit adding these benches, on the netlist of `signoff extract`, both rows were met.
+In `signoff run` on the working tree of the commit that gave the benches their own largest steps (R35), on the netlist of `signoff extract`, both rows were met.
 
-| Corner | Bits read wrong | Cells off the pattern at its end | Least split | Pattern run |
-|---|---|---|---|---|
-| tt | 0 | 0 | 2249.0 mV | 241 s |
-| ss_hot | 0 | 0 | 2267.7 mV | 248 s |
-| ff_cold | 0 | 0 | 2241.6 mV | 248 s |
-| sf_hot | 0 | 0 | 2417.0 mV | 247 s |
-| fs_cold | 0 | 0 | 2247.8 mV | 243 s |
+| Corner | Bits read wrong | Cells off the pattern at its end | Least split |
+|---|---|---|---|
+| tt | 0 | 0 | 2248.9 mV |
+| ss_hot | 0 | 0 | 2267.4 mV |
+| ff_cold | 0 | 0 | 2241.1 mV |
+| sf_hot | 0 | 0 | 2418.6 mV |
+| fs_cold | 0 | 0 | 2247.4 mV |
 
-The write time at ss_hot was 0.5081 ns against the 1.5 ns limit, 0.5081 ns for Q rising and 0.5080 ns for Q falling, and the run took 28 s. The run times are wall times on eight cores, shared with the other runs of `signoff` and the two of `make step-check`.
+The write time at ss_hot was 0.5077 ns against the 1.5 ns limit, 0.5077 ns for Q rising and 0.5075 ns for Q falling. The spec check of that run took 233 s on eight cores, shared with `make step-check`.
 
 The least split lies about 1 V under the full swing because of the bit lines' coupling (design review R19). Mirrored columns put bit lines of the same kind 0.36 um apart, and in a checkerboard the two neighbours of a column store the opposite bit. While one line of a column discharges, the floating line that should stay at vdd beside it is pulled down about 1 V, so the inner columns split by about 2.25 V and the two outer columns, whose outer line faces the VDD spine, by about 3.29 V.
 
@@ -280,17 +280,33 @@ The least split lies about 1 V under the full swing because of the bit lines' co
 |---|---|---|
 | write time | lone extracted kr_miller cells for row 0 behind a lumped word line from the 8x8's extraction, at ss_hot, `kosmorad/templates/benches/write_time_lone.sp.j2` | within 10 % |
 | bits read wrong | Q less QB of every cell at the end of each pattern | the same count at every corner of the table above |
-| time step | both decks at 10 ps, `make step-check` | bit errors equal, least split and write time within 5 % |
+| time step | every array bench at 10 ps, `make step-check` | bit errors equal, least split, write time and both reduced delays within 1 % |
 
 For the lumped word line, `kosmorad.studies.wordline` solves the extracted word-line resistors from the port to the gates of the far cell's pass gates and sums the wiring capacitance of the net. WL0 of the 8x8 has 245.8 ohm to xr0c7 and 10.61 fF, and the lone cell's extraction has 230.4 ohm and 1.29 fF of its own, so the lumped line is 15.4 ohm and 0.31 fF with the eight lone cells on it. Nearly all the word line's resistance lies in each cell's own poly and contacts. In the unit test on the same netlists the array gave 0.5081 ns and the lone cells 0.5047 ns, 0.7 % apart, where a factor of 2 or a time taken from the falling word line would be far outside the 10 %.
 
-`make step-check` ran once on the netlist of `signoff extract` at ss_hot. At 10 ps both benches read 0 bits wrong with a least split of 2267.7 mV and a write time of 0.5093 ns. At the bench step of 50 ps they gave 0 bits, 2267.7 mV and 0.5081 ns, 0.24 % faster. The pattern run took 948 s at 10 ps and 245 s at 50 ps, with three other ngspice runs on the machine.
+The largest steps were chosen from a sweep at ss_hot on the netlists of `signoff extract`, in which the rendered decks ran with only the fourth argument of their `tran` line changed, seven runs at a time on eight cores. A run with a 50 ps print step and a 10 ps largest step gave the same figures as one at 10 ps throughout, so the largest step alone sets the accuracy.
+
+| Largest step | Least split | Write time | Delay, full 16x16 | Delay, model | Pattern run |
+|---|---|---|---|---|---|
+| 10 ps | 2267.67 mV | 0.50928 ns | 0.09715 ns | 0.09414 ns | 1141 s |
+| 20 ps | | | 0.09689 ns | 0.09388 ns | |
+| 25 ps | | | 0.09671 ns | 0.09369 ns | |
+| 40 ps | | | 0.09639 ns | 0.09337 ns | |
+| 50 ps | 2267.68 mV | 0.50814 ns | 0.09633 ns | 0.09329 ns | 277 s |
+| 250 ps | 2267.14 mV | 0.50737 ns | 0.09613 ns | 0.09312 ns | 101 s |
+| 500 ps | 2266.98 mV | 0.50770 ns | 0.09613 ns | 0.09312 ns | 86 s |
+| 1 ns | 2267.40 mV | 0.50770 ns | 0.09613 ns | 0.09312 ns | 85 s |
+| 2 ns | 2268.79 mV | 0.50770 ns | 0.09613 ns | 0.09312 ns | 82 s |
+
+Every pattern run read 0 bits wrong. The write time and the least split stay within 0.4 % of the 10 ps run at every step, and 1 ns takes most of the gain, so both decks step at 1 ns. The reduced delays move by 1.05 % and 1.08 % at 250 ps and longer, so the reduced bench keeps 50 ps, where they move by 0.84 % and 0.90 %.
+
+`make step-check` then ran once on the committed steps at ss_hot and passed. At 10 ps the benches read 0 bits wrong, a least split of 2267.67 mV, a write time of 0.50928 ns and delays of 0.09715 ns (full) and 0.09414 ns (model). At their own steps they gave 0 bits, 2267.4 mV, 0.5077 ns, 0.09633 ns and 0.09329 ns. The check took 19 min on eight cores, nearly all of it the pattern run at 10 ps.
 
 ### The dead_cell fault
 
 The planted fault `dead_cell` makes cell xr5c2 of the 8x8 a cell whose pass gates reach no bit line. Its layout leaves out the two via stacks from the bit-line diffusions up to met2, and its schematic puts the pass gates' bit-line terminals on nets of their own, so lvs still matches and the cell can be neither written nor read. The architecture names a cell whose pass gates take their gate from VSS, but the word line on met1 runs straight over both pass-gate poly contacts, so a tie to VSS would need a poly or li route that the cell has no room for. The fault fails the pattern row.
 
-In the `signoff run` of the results above, the fault read 2 bits wrong at each of the five corners, both at xr5c2, which kept its start value through both writes. Its column still split by 1.02 to 1.09 V, because its bit lines couple to the neighbouring columns as described above, and in a checkerboard that split points to the inverse of the cell's bit, so the dead cell read as the wrong value rather than as no split. The stored bits found one cell off, since the dead cell's start value is the inverse checkerboard's. `signoff` runs the row of a fault at one corner after another, so the fault took 225 to 461 s a corner, and the faults check took 1188 s in all.
+In the `signoff run` of the results above, the fault read 2 bits wrong at each of the five corners, both at xr5c2, which kept its start value through both writes. Its column still split by 1.02 to 1.06 V, because its bit lines couple to the neighbouring columns as described above, and in a checkerboard that split points to the inverse of the cell's bit, so the dead cell read as the wrong value rather than as no split. The stored bits found one cell off, since the dead cell's start value is the inverse checkerboard's. `signoff` runs the row of a fault at one corner after another, and the faults check took 399 s in all.
 
 The pattern row holds function and not read speed. Its strobe comes 4.9 ns after the word line rises, when even the slowest column has split by more than 2 V, so a cell with a weak read current would still read right. The reduced row times the bit line, as the next section says.
 
@@ -334,7 +350,7 @@ The `reduced` bench in `signoff/miller.toml` is a command, `kosmorad.reduced.ben
 | WL15 starts to fall | 8.0 ns |
 | the far cell is probed after the read | 8.9 ns |
 
-Every cell of the full array starts by `.ic` without `uic` in a checkerboard with 1 in the far cell, and the model's four real cells start as their places in it (R21). The far cell stores 1, so it reads through its inner line BLB15, whose neighbour BLB14 stays at vdd in both models because cell xr15c14 stores 0 (R19). Each run prints Q less QB of its cells 0.1 ns before the word line rises, and the bench gives no figure when a cell is not within 80 % of the supply of its stated state, when the split never reaches 10 % of the supply, or when the read flips the far cell. The delay runs from WL15 at 50 % at its port to BL15 less BLB15 at 10 % of the supply, at the port of row 0. Both runs step at 50 ps at most, as the other array benches do.
+Every cell of the full array starts by `.ic` without `uic` in a checkerboard with 1 in the far cell, and the model's four real cells start as their places in it (R21). The far cell stores 1, so it reads through its inner line BLB15, whose neighbour BLB14 stays at vdd in both models because cell xr15c14 stores 0 (R19). Each run prints Q less QB of its cells 0.1 ns before the word line rises, and the bench gives no figure when a cell is not within 80 % of the supply of its stated state, when the split never reaches 10 % of the supply, or when the read flips the far cell. The delay runs from WL15 at 50 % at its port to BL15 less BLB15 at 10 % of the supply, at the port of row 0. Both runs print every 50 ps and step at 50 ps at most, the reduced bench's largest step in `kosmorad.benches.timestep` (R35). The flip-row study keeps the same step.
 
 The bench reads the dummy wiring and the lone cell from `build/extracted/`, which `make extract` writes with `signoff extract`, and refuses an extraction older than its layout. `.ci/run` and `make signoff` therefore run `make build extract`, in which make draws each layout once and extracts it after.
 
