@@ -391,6 +391,22 @@ In the unit test at tt, the dummy column gave 19.148 fF on BL0 and 20.198 fF on 
 
 The tests also hold the bisection with the least count and one above it, the worst place with unequal counts in both orders, a place that never flips, every refused count of the generator, and garbled, missing and undecided simulation output, each of which fails.
 
+## Continuous integration
+
+`.ci/run` installs what it uses, runs the unit tests, predicts the figures of the committed design point again, builds and extracts every view, runs the kit-rule check and `signoff run signoff/miller.toml`, holds the predicted figures to the sign-off, and prints `signoff/pending`. It prints the seconds since its start at each stage. A fresh clone of the commit that gave the array benches their own largest steps passed it with an empty HOME under `taskset -c 0,1` in 1258 s, with nothing else running on those two cores.
+
+| Stage | Time |
+|---|---|
+| system and Python packages | 31 s |
+| unit tests, 638 of them | 175 s |
+| prediction of the design point | 52 s |
+| build and extraction | 15 s |
+| kit rules | 20 s |
+| `signoff run`, of which spec 468 s and faults 494 s | 963 s |
+| agreement | 2 s |
+
+The slowest unit tests are the lumped flip-row check (21 s), the two dummy-column runs on the extracted 16x16 (21 and 20 s) and the capacitor search of the sizing engine (12 s). In the faults check `signoff` runs the pattern row of the dead_cell fault at five corners one after another.
+
 ## Layout path
 
 The layout is drawn with laygo2 0.6.9. `kosmorad.layout.tech` is the project's laygo2 technology module for the thick-oxide devices, with a 5 nm placement grid, met1 and met2 routing grids, and templates for gates, diffusion and poly contacts, taps, via stacks and the MIM. `kosmorad.layout.bitcell` places the templates and draws the wires, and `kosmorad.layout.array` places the cells and draws the spines. laygo2's own GDS writers lose the database scale, write labels on layer 0 and drop instance transforms, so `kosmorad.layout.gds` walks the laygo2 design and writes it with klayout.db. The GDS goes to `build/gds/` and is never committed.
