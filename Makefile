@@ -8,7 +8,7 @@ CONFIG := signoff/miller.toml
 CELLS := kr_miller kr_miller_4x4 kr_miller_8x8 kr_miller_16x16
 
 .PHONY: setup size predict mc agree wiring step-check flip-rows benchmark firstcut netlist layout benches narrow-pulldown hold-schematic \
-	build extract kit-rules signoff test clean
+	views verilog build extract kit-rules signoff test clean
 
 # install the package and its test tools into a local venv
 setup: $(STAMP)
@@ -71,8 +71,16 @@ hold-schematic: $(STAMP)
 narrow-pulldown: $(STAMP)
 	$(PYTHON) -m kosmorad narrow-pulldown
 
+# symbols, test schematics and LEFs into build/, from the schematics and the layouts
+views: netlist layout
+	$(PYTHON) -m kosmorad views
+
+# pattern bench replayed on the behavioural model of kr_miller_8x8
+verilog: $(STAMP)
+	$(PYTHON) -m kosmorad verilog
+
 # every view that sign-off reads, from the committed design point
-build: netlist layout benches
+build: netlist layout benches views
 
 # the extracted netlist that the bench tests characterise, as signoff writes it
 extract: netlist layout

@@ -12,6 +12,8 @@ from .sizing import batch, evaluation, firstcut, montecarlo, optimiser, size
 from .studies import agreement, benchmark, narrow, schematic, step
 from .layout import array, bitcell, gds, geometry
 from .reduced import bench as reduced_bench, flip, model as reduced_model, place as reduced_place, wiring as reduced_wiring
+from .views import lef, symbol, verilog
+from .views.ports import ViewError
 
 DESIGN_POINT = Path("design") / "kr_miller.toml"
 FIRSTCUT = firstcut.FIRSTCUT
@@ -21,6 +23,7 @@ GDS = Path("build") / "gds"
 LAYOUT = GDS / "kr_miller.gds"
 BENCHES = Path("build") / "benches"
 COMMITTED_BENCHES = Path("tests") / "cases" / "benches"
+VIEWS = Path("build")
 
 
 def _root(arguments):
@@ -97,6 +100,28 @@ def run_layout(arguments):
         print(f"layout: wrote {path}, {outline.width / 1000:.3f} x {outline.height / 1000:.3f} um")
 
 
+def run_views(arguments):
+    root = _root(arguments)
+    out = Path(arguments.out) if arguments.out else VIEWS
+    for name in ("kr_miller", *array.SIZES):
+        schematic = CELLS / f"{name}.spice"
+        for path in symbol.write(name, root / schematic, schematic.as_posix(), root / out / symbol.FOLDER):
+            print(f"views: wrote {path.relative_to(root)}")
+        layout = GDS / f"{name}.gds"
+        path = lef.write(name, root / layout, root / schematic, layout.as_posix(), root / out / lef.FOLDER)
+        print(f"views: wrote {path.relative_to(root)}, read back and held to {layout}")
+
+
+def run_verilog(arguments):
+    root = _root(arguments)
+    lines, count = verilog.replay(root, spec.load(root))
+    for line in lines:
+        print(f"verilog: {line}")
+    if count.errors or count.stored_errors:
+        raise ViewError(f"{verilog.MODEL}: {count.errors} bits read wrong and {count.stored_errors} cells off "
+                        "their pattern in the replay of the pattern bench")
+
+
 def run_size(arguments):
     # read every input before anything is written
     root = _root(arguments)
@@ -124,6 +149,10 @@ def _rebuild(arguments):
     run_benches(arguments)
     arguments.out = COMMITTED_BENCHES.as_posix()
     run_benches(arguments)
+    arguments.out = None
+    run_views(arguments)
+    arguments.out = "."
+    run_views(arguments)
     shape = cell_geometry(design.load(root / DESIGN_POINT))
     capm = shape.capm
     print(f"size: kr_miller is {shape.width / 1000:.3f} x {shape.height / 1000:.3f} um, "
@@ -201,6 +230,8 @@ COMMANDS = {
     "agree": (run_agree, "hold the predicted figures to those of the last signoff run"),
     "benchmark": (run_benchmark, "time the sizing decks against one deck a bench and write doc/benchmark.md"),
     "wiring": (run_wiring, "write design/wiring.toml from the last signoff extract of kr_miller"),
+    "views": (run_views, "write the symbols, their test schematics and the LEFs of the cell and its arrays"),
+    "verilog": (run_verilog, "replay the pattern bench on the behavioural model of kr_miller_8x8"),
     "step-check": (run_step_check, "hold the array benches' time step against a run at 10 ps, about 20 min"),
     "reduced": (run_reduced, "read the far cell of the extracted 16x16 and of its dummy-matrix model at one corner"),
     "flip-rows": (run_flip_rows, "find the row count at which an opposite bit line flips a read, into doc/flip_rows.md"),
@@ -217,6 +248,8 @@ def main(argv=None):
         command.set_defaults(function=function, out=None)
         if name == "benches":
             command.add_argument("--out", help=f"folder for the decks (default: {BENCHES})")
+        if name == "views":
+            command.add_argument("--out", help=f"folder that takes xschem/ and lef/ (default: {VIEWS})")
         if name == "schematic-row":
             command.add_argument("row", help="a row of the specification, such as hold_snm")
         if name in ("size", "predict", "mc", "flip-rows"):
@@ -239,7 +272,7 @@ def main(argv=None):
             narrow.SearchError, schematic.RowError, optimiser.SizingError, agreement.AgreementError,
             evaluation.EvaluationError, benchmark.BenchmarkError, array.ArrayError, readout.ReadoutError,
             reduced_bench.BenchError, reduced_model.ModelError, reduced_wiring.WiringError, flip.FlipError,
-            reduced_place.PlaceError) as error:
+            reduced_place.PlaceError, ViewError) as error:
         print(f"kosmorad {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,1 @@
+"""Views of kr_miller and its arrays for the level above"""

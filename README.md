@@ -22,6 +22,8 @@ make test    # unit tests, after signoff extract has written the extracted cell 
 | `make firstcut` | writes the first cut from the hand equations into `design/firstcut.toml` |
 | `make benchmark` | times the sizing decks against one deck a bench and writes `doc/benchmark.md` |
 | `make step-check` | runs every array bench at 10 ps and at its own largest step at ss_hot and compares the figures, about 20 min |
+| `make views` | writes the symbols, their test schematics and the LEFs into `build/` |
+| `make verilog` | replays the pattern bench on the behavioural model of kr_miller_8x8 |
 | `make flip-rows` | finds the row count at which an opposite bit line flips a read at every corner and temperature, and writes `doc/flip_rows.md` |
 
 ## Tools
@@ -31,6 +33,8 @@ make test    # unit tests, after signoff extract has written the extracted cell 
 | `signoff` | the project's sign-off: DRC in the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, extraction, and the specification rows |
 | ngspice | the benches, run by `signoff` for sign-off and by `kosmorad.benches.spice` for the sizing engine, the tests, the stand-in check and the searches |
 | Magic, netgen, KLayout | called by `signoff`, and KLayout also by `make kit-rules` for the kit's full deck |
+| xschem | netlists the symbols' test schematics in the unit tests |
+| Icarus Verilog | compiles and runs the replay of the pattern bench on the behavioural model |
 | SKY130 PDK | found through `$PDK_ROOT`, with the `sky130A` kit in it |
 
 ## Sign-off
@@ -391,6 +395,41 @@ In the unit test at tt, the dummy column gave 19.148 fF on BL0 and 20.198 fF on 
 
 The tests also hold the bisection with the least count and one above it, the worst place with unequal counts in both orders, a place that never flips, every refused count of the generator, and garbled, missing and undecided simulation output, each of which fails.
 
+## Views
+
+`make views` writes a symbol, a test schematic and a LEF for kr_miller and each array into `build/`, and `kosmorad views --out .` writes the same files into `xschem/` and `lef/`, where they are committed. `make predict` and `make size` rewrite both. Three `[[rebuilt]]` entries of `signoff/miller.toml` hold the committed files equal to the built ones, and CI also holds them to their source after `make predict`.
+
+### Symbols
+
+`kosmorad.views.symbol` reads the ports of each cell from the `.subckt` line of its schematic in `cells/` and writes `xschem/CELL.sym` with one pin a port, in that order. The word lines are inputs, and every other port is an inout. BL and the word lines sit on the left, BLB, Q and QB on the right, VDD at the top and VSS at the bottom. The symbol is an xschem primitive, so you include `cells/CELL.spice` in your netlist beside it. `xschem/test_CELL.sch` places the symbol as `xdut` with a label named as each port on its pin.
+
+`tests/test_views.py` netlists each test schematic with xschem in batch mode, asks xschem for the instance's pins, and compares both the pins and the nets on them with the `.subckt` line. Copies of the lone cell's symbol with QB left out, with QB renamed QN, and with WL and VDD swapped each fail.
+
+### LEF
+
+`kosmorad.views.lef` reads each layout in `build/gds/` with klayout.db and writes a LEF 5.7 macro of class BLOCK. The macro's size is the placement boundary, which is the array pitch of the cell. Each port's pin is the pin shape under its label in the top cell, on that label's metal, in the schematic's port order, with INPUT for the word lines, POWER for VDD and GROUND for VSS. In the arrays the bit lines are labelled over row 0 and the supplies on the left spines, so those shapes are the pins, and the rest of each net lies under OBS.
+
+The obstruction of each layer from li1 to met4 is the extent of that layer's metal, less a clearance of the layer's least spacing around each pin, together with all of the layer's metal outside the pins. A router therefore reaches each pin and nothing else. The writer reads every LEF back and holds its size, its pin order and each pin's metal and rectangle to the layout, and it writes nothing when they differ. A LEF with BL on met1, one with its size or a pin off by one grid step, one with two pins swapped, and a missing or garbled LEF each fail the tests.
+
+| Cell | Size | LEF lines |
+|---|---|---|
+| kr_miller | 3.830 x 4.710 um | 94 |
+| kr_miller_4x4 | 18.660 x 18.840 um | 163 |
+| kr_miller_8x8 | 33.980 x 37.680 um | 283 |
+| kr_miller_16x16 | 64.620 x 75.360 um | 523 |
+
+### Behavioural model
+
+`verilog/kr_miller_8x8.v` is a behavioural model of the 8x8 with the array's ports. You write a row by driving BL and BLB of each column to complementary levels while one word line is high, and you read it by releasing both lines to z before the word line rises. The model then drives BL with the stored bit and BLB with its inverse until the word line falls. It gives x in these cases.
+
+| Case | Result |
+|---|---|
+| two or more word lines high at once | every cell of those rows lost, and the read lines driven x |
+| a write with both lines high, both low or either unknown | x stored in that column's cell |
+| a word line neither high nor low, or VDD not high or VSS not low | every cell lost |
+
+`make verilog` replays the pattern bench on the model with iverilog. `kosmorad.views.verilog` builds the replay from the same cycle plan and the same source levels that render `pattern.sp`, with each level changing at the middle of its edge and a released driver as z. The replay prints the start state, each read at its strobe and the stored bits in the lines of the analog bench, so the bench's own read-out judges it. In `make verilog` on the commit that added the model, it read 128 bits and 0 wrong. The planted fault `stuck_bit` makes cell (5, 2) ignore every write, and in the unit test the replay found 1 bit read wrong and 1 cell off its pattern. The unit tests also raise WL1 with WL0 in a read, which reads x on every line, and keep BLB3 high in a write, which reads x in column 3.
+
 ## Continuous integration
 
 `.ci/run` installs what it uses, runs the unit tests, predicts the figures of the committed design point again, builds and extracts every view, runs the kit-rule check and `signoff run signoff/miller.toml`, holds the predicted figures to the sign-off, and prints `signoff/pending`. It prints the seconds since its start at each stage. A fresh clone of the commit that gave the array benches their own largest steps passed it with an empty HOME under `taskset -c 0,1` in 1258 s, with nothing else running on those two cores.
@@ -422,6 +461,8 @@ Every package that the specification names is served by the package registry: la
 | `cells/` | schematic netlists, generated and committed |
 | `signoff/` | the sign-off configuration, the locked copies and the pending list |
 | `tests/` | unit tests, with the rendered bench decks and the second-simulation decks in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `xschem/`, `lef/` | the symbols with their test schematics and the LEFs, generated and committed |
+| `verilog/` | the behavioural model of kr_miller_8x8 |
 | `doc/` | the design review table, the sizing report, the benchmark and the flip-row report |
 
 The package keeps what every stage reads at its top and groups the rest by stage.
@@ -434,5 +475,6 @@ The package keeps what every stage reads at its top and groups the rest by stage
 | `kosmorad/layout/` | the laygo2 technology, the geometry function, the bit-cell and array generators, the GDS writer, the kit-rule check and the run of the kit's full deck |
 | `kosmorad/studies/` | the agreement study, the benchmark, the pull-down search, the schematic row check, the time-step check and the lumped word line |
 | `kosmorad/reduced/` | the dummy wiring, the pass-gate terminal runs, the model generator, the reduced bench and the flip-row study |
+| `kosmorad/views/` | the symbol and LEF writers and the replay of the pattern bench on the behavioural model |
 
 The locked files come from `../shared/lock/` through `rsync -rl --exclude pending ../shared/lock/ .`, run by hand. They hold the acceptance file and the limits of the three strategies, `miller`, `base` and `ppass`. Only `signoff/miller.toml` reads its table yet, and the rows of kr_base and kr_ppass stay in `signoff/pending`.
