@@ -93,7 +93,7 @@ def test_a_symbol_with_two_ports_out_of_order_fails(tmp_path):
 
 def test_a_test_schematic_that_is_missing_fails(tmp_path):
     with pytest.raises(ViewError, match="not found"):
-        symbol.netlist(tmp_path, "kr_miller")
+        symbol.netlist(tmp_path, "kr_miller", tmp_path / "work")
 
 
 def test_no_xschem_fails(tmp_path, monkeypatch):

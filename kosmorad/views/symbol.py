@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import os
 import subprocess
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,9 +19,6 @@ INSTANCE = "xdut"
 PITCH = 20
 PIN_LENGTH = 20
 HALF_WIDTH = 80
-
-# one run of xschem on a small schematic
-TIMEOUT_S = 60
 
 
 @dataclass(frozen=True)
@@ -133,13 +129,13 @@ class Netlisted:
     nets: list[str]
 
 
-def netlist(folder: Path | str, cell: str, work: Path | str | None = None) -> Netlisted:
-    """Netlist a cell's test schematic with xschem in batch mode"""
+def netlist(folder: Path | str, cell: str, work: Path | str) -> Netlisted:
+    """Netlist a cell's test schematic with xschem in batch mode, in a work folder"""
     folder = Path(folder).resolve()
     schematic = folder / f"test_{cell}.sch"
     if not schematic.is_file():
         raise ViewError(f"{schematic} not found; run `make views` first")
-    work = Path(work or tempfile.mkdtemp(prefix="kosmorad_xschem_")).resolve()
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
 
     # Ask xschem for the pin names too, because the nets alone follow the labels
@@ -154,9 +150,9 @@ def netlist(folder: Path | str, cell: str, work: Path | str | None = None) -> Ne
                "--script", str(script), schematic.name]
     environment = {**os.environ, "HOME": str(work)}
     try:
-        subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S,
-                       stdin=subprocess.DEVNULL, env=environment, check=False)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                       env=environment, check=False)
+    except OSError as error:
         raise ViewError(f"xschem did not run on {schematic}: {error}") from None
 
     # Read the instance line and the pins

@@ -19,9 +19,6 @@ VVP = "vvp"
 # set the start state after the supplies and word lines have settled at 0 ns
 PRELOAD_NS = 0.1
 
-# one compile or one replay of a few hundred ns
-TIMEOUT_S = 120
-
 
 def _changes(points) -> list[tuple[float, int]]:
     """Each level of a PWL list from the middle of its edge, the first at 0 ns"""
@@ -104,9 +101,8 @@ def simulate(model: Path | str, bench: str, folder: Path | str) -> str:
     output = ""
     for command in commands:
         try:
-            result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S,
-                                    stdin=subprocess.DEVNULL)
-        except (OSError, subprocess.TimeoutExpired) as error:
+            result = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        except OSError as error:
             raise ViewError(f"{command[0]} did not run in {folder}: {error}") from None
         output = result.stdout + result.stderr
         if result.returncode != 0:
