@@ -8,7 +8,7 @@ CONFIG := signoff/miller.toml
 CELLS := kr_miller kr_miller_4x4 kr_miller_8x8 kr_miller_16x16
 
 .PHONY: setup size predict mc agree wiring step-check flip-rows benchmark firstcut netlist layout benches narrow-pulldown hold-schematic \
-	views verilog build extract kit-rules signoff test clean
+	views verilog datasheet datasheet-check build extract kit-rules signoff test clean
 
 # install the package and its test tools into a local venv
 setup: $(STAMP)
@@ -78,6 +78,14 @@ views: netlist layout
 # pattern bench replayed on the behavioural model of kr_miller_8x8
 verilog: $(STAMP)
 	$(PYTHON) -m kosmorad verilog
+
+# datasheet and its plots into doc/, from the last signoff run
+datasheet: $(STAMP)
+	$(PYTHON) -m kosmorad datasheet
+
+# datasheet again into build/datasheet, held to the committed one
+datasheet-check: $(STAMP)
+	$(PYTHON) -m kosmorad datasheet --out build/datasheet --against doc/datasheet.md
 
 # every view that sign-off reads, from the committed design point
 build: netlist layout benches views

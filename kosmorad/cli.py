@@ -12,7 +12,8 @@ from .sizing import batch, evaluation, firstcut, montecarlo, optimiser, size
 from .studies import agreement, benchmark, narrow, schematic, step
 from .layout import array, bitcell, gds, geometry
 from .reduced import bench as reduced_bench, flip, model as reduced_model, place as reduced_place, wiring as reduced_wiring
-from .views import lef, symbol, verilog
+from .views import datasheet, lef, symbol, verilog
+from .views.plots import PlotError
 from .views.ports import ViewError
 
 DESIGN_POINT = Path("design") / "kr_miller.toml"
@@ -120,6 +121,23 @@ def run_verilog(arguments):
     if count.errors or count.stored_errors:
         raise ViewError(f"{verilog.MODEL}: {count.errors} bits read wrong and {count.stored_errors} cells off "
                         "their pattern in the replay of the pattern bench")
+
+
+def run_datasheet(arguments):
+    root = _root(arguments)
+    out = root / (Path(arguments.out) if arguments.out else datasheet.DATASHEET.parent)
+    path = datasheet.build(root, out)
+    if arguments.against is None:
+        return
+
+    # Hold the new datasheet to the committed one
+    found = datasheet.held_to(path, root / arguments.against)
+    for line in found:
+        print(f"datasheet: {line}")
+    if found:
+        raise datasheet.DatasheetError(f"{len(found)} lines of {path.relative_to(root)} differ from "
+                                       f"{arguments.against}; run `make datasheet` after `make signoff` and commit it")
+    print(f"datasheet: {path.relative_to(root)} gives the figures of {arguments.against}")
 
 
 def run_size(arguments):
@@ -232,6 +250,7 @@ COMMANDS = {
     "wiring": (run_wiring, "write design/wiring.toml from the last signoff extract of kr_miller"),
     "views": (run_views, "write the symbols, their test schematics and the LEFs of the cell and its arrays"),
     "verilog": (run_verilog, "replay the pattern bench on the behavioural model of kr_miller_8x8"),
+    "datasheet": (run_datasheet, "write the datasheet and its plots from the last signoff run"),
     "step-check": (run_step_check, "hold the array benches' time step against a run at 10 ps, about 20 min"),
     "reduced": (run_reduced, "read the far cell of the extracted 16x16 and of its dummy-matrix model at one corner"),
     "flip-rows": (run_flip_rows, "find the row count at which an opposite bit line flips a read, into doc/flip_rows.md"),
@@ -250,6 +269,11 @@ def main(argv=None):
             command.add_argument("--out", help=f"folder for the decks (default: {BENCHES})")
         if name == "views":
             command.add_argument("--out", help=f"folder that takes xschem/ and lef/ (default: {VIEWS})")
+        if name == "datasheet":
+            command.add_argument("--out", help=f"folder for the datasheet and img/ "
+                                 f"(default: {datasheet.DATASHEET.parent})")
+            command.add_argument("--against", help="a committed datasheet that the new one must equal, "
+                                 "its run line aside")
         if name == "schematic-row":
             command.add_argument("row", help="a row of the specification, such as hold_snm")
         if name in ("size", "predict", "mc", "flip-rows"):
@@ -272,7 +296,7 @@ def main(argv=None):
             narrow.SearchError, schematic.RowError, optimiser.SizingError, agreement.AgreementError,
             evaluation.EvaluationError, benchmark.BenchmarkError, array.ArrayError, readout.ReadoutError,
             reduced_bench.BenchError, reduced_model.ModelError, reduced_wiring.WiringError, flip.FlipError,
-            reduced_place.PlaceError, ViewError) as error:
+            reduced_place.PlaceError, ViewError, datasheet.DatasheetError, PlotError) as error:
         print(f"kosmorad {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -42,11 +42,12 @@ def sections() -> tuple[str, ...]:
     return tuple(SECTION.findall(model_library().read_text()))
 
 
-def run(text: str, folder: Path | str, timeout_s: float = TIMEOUT_S) -> str:
+def run(text: str, folder: Path | str, timeout_s: float | None = TIMEOUT_S, init: bool = True) -> str:
     """Run one deck in its own folder and return what ngspice printed"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    if init:
+        (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(text)
     try:
         result = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,

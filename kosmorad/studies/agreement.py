@@ -2,25 +2,15 @@
 
 from __future__ import annotations
 
-import csv
-import json
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import design, spec
-from ..spec import Specification, Table, read_text, read_toml
+from .. import design, results, spec
+from ..results import REPORT, SIGNOFF, VALUES, WHERE
+from ..spec import Specification, Table, read_toml
 
-SIGNOFF = Path("build") / "signoff" / "miller"
-VALUES = Path("spec") / "values.csv"
-REPORT = Path("report.json")
-
-HEADER = ["row", "where", "value", "unit", "netlist"]
 MEASURED = ("pass", "fail")
-
-# Sign-off labels a place as "tt temp=125", a statistic adds ", 3sigma of 40 samples"
-WHERE = re.compile(r"(?P<corner>[A-Za-z0-9_]+) temp=(?P<temp>[-+]?\d+(?:\.\d+)?)(?P<statistic>, .+)?")
 
 Place = tuple[str, float]
 Figures = dict[str, dict[Place, float]]
@@ -86,7 +76,7 @@ def measured(signoff_dir: Path | str, specification: Specification) -> Figures:
     """Measured figures of the agreement rows in the sign-off values table"""
     path = Path(signoff_dir) / VALUES
     rows = specification.acceptance.agreement_rows
-    lines = _values_lines(path)
+    lines = results.values_lines(path, AgreementError)
 
     # Collect the lines of each place
     found: dict[str, dict[Place, list[float]]] = {row: {} for row in rows}
@@ -127,25 +117,9 @@ def measured(signoff_dir: Path | str, specification: Specification) -> Figures:
 def verdicts(signoff_dir: Path | str, rows) -> dict[str, str]:
     """Sign-off status of each row, which must be a measured pass or fail"""
     path = Path(signoff_dir) / REPORT
-    text = read_text(path, AgreementError, "file not found, run the sign-off first")
-    try:
-        report = json.loads(text)
-    except json.JSONDecodeError as problem:
-        raise AgreementError(f"{path}: not valid JSON: {problem}") from None
-
-    # Find the spec check
-    checks = report.get("checks") if isinstance(report, dict) else None
-    check = checks.get("spec") if isinstance(checks, dict) else None
-    if not isinstance(check, dict):
-        raise AgreementError(f"{path}: checks.spec: missing, the sign-off ran no spec check")
-    items = check.get("items")
-    if not isinstance(items, list) or not all(isinstance(item, dict) for item in items):
-        raise AgreementError(f"{path}: checks.spec.items: expected a list of objects, found {items!r}")
+    by_name = results.check_items(results.report(path, AgreementError), "spec", path, AgreementError)
 
     # Judge each row's item
-    by_name = {}
-    for item in items:
-        by_name.setdefault(item.get("name"), item)
     found = {}
     for row in rows:
         item = by_name.get(row)
@@ -246,31 +220,6 @@ def _place_key(table: Table, key: str) -> Place:
     if not corner or " " in temp or not math.isfinite(value):
         table.fail(key, "expected a corner and a temperature in C, such as \"tt 125\"")
     return corner, value
-
-
-def _values_lines(path: Path) -> list[tuple[int, list[str]]]:
-    text = read_text(path, AgreementError, "file not found, run the sign-off first")
-
-    # Check the header and the column count of every line
-    lines = []
-    reader = csv.reader(text.splitlines(), strict=True)
-    try:
-        for fields in reader:
-            number = reader.line_num
-            if number == 1:
-                if fields != HEADER:
-                    raise AgreementError(f"{path}: line 1: expected the header {','.join(HEADER)}, found {','.join(fields)}")
-                continue
-            if not fields:
-                continue
-            if len(fields) != len(HEADER):
-                raise AgreementError(f"{path}: line {number}: expected {len(HEADER)} columns, found {len(fields)}")
-            lines.append((number, fields))
-    except csv.Error as problem:
-        raise AgreementError(f"{path}: line {reader.line_num}: not valid CSV: {problem}") from None
-    if reader.line_num == 0:
-        raise AgreementError(f"{path}: empty, expected the header {','.join(HEADER)}")
-    return lines
 
 
 def _place_where(path: Path, number: int, where: str) -> tuple[Place, bool]:

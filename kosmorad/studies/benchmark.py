@@ -25,12 +25,13 @@ class BenchmarkError(RuntimeError):
     """A benchmark whose two forms disagree or did not run"""
 
 
-def commit(root: Path) -> str:
-    """The short commit of a run, marked when the tree held changes"""
+def commit(root: Path, outside: tuple[str, ...] = ()) -> str:
+    """The short commit of a run, marked when the tree held changes other than to the given paths"""
     try:
         found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
                                check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+        excluded = [f":(exclude){path}" for path in outside]
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", *excluded], cwd=root,
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"

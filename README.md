@@ -24,6 +24,7 @@ make test    # unit tests, after signoff extract has written the extracted cell 
 | `make step-check` | runs every array bench at 10 ps and at its own largest step at ss_hot and compares the figures, about 20 min |
 | `make views` | writes the symbols, their test schematics and the LEFs into `build/` |
 | `make verilog` | replays the pattern bench on the behavioural model of kr_miller_8x8 |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` |
 | `make flip-rows` | finds the row count at which an opposite bit line flips a read at every corner and temperature, and writes `doc/flip_rows.md` |
 
 ## Tools
@@ -430,9 +431,26 @@ The obstruction of each layer from li1 to met4 is the extent of that layer's met
 
 `make verilog` replays the pattern bench on the model with iverilog. `kosmorad.views.verilog` builds the replay from the same cycle plan and the same source levels that render `pattern.sp`, with each level changing at the middle of its edge and a released driver as z. The replay prints the start state, each read at its strobe and the stored bits in the lines of the analog bench, so the bench's own read-out judges it. In `make verilog` on the commit that added the model, it read 128 bits and 0 wrong. The planted fault `stuck_bit` makes cell (5, 2) ignore every write, and in the unit test the replay found 1 bit read wrong and 1 cell off its pattern. The unit tests also raise WL1 with WL0 in a read, which reads x on every line, and keep BLB3 high in a write, which reads x in column 3.
 
+### Datasheet
+
+`make datasheet` writes `doc/datasheet.md` and its plots in `doc/img/` from the last `signoff run`. It reads `report.json` and `spec/values.csv` in `build/signoff/miller/`, the run folders beside them and the locked limits. You run it after `make signoff` and commit the datasheet with its plots. The datasheet gives the sizes of the cell and its arrays, the devices, the ports and the corners, and one table of every row with its limit, its worst figure, the corner and temperature of that figure, its margin and its verdict. A row that the run did not measure reads as not measured. The first line names the generator, and the line after the title names the run by its commit and date.
+
+For each row the writer takes the place nearest the limit in the values table, the least figure for a lower limit and the greatest for an upper one, the first of equals. It holds that figure to the one that the report gives the row, and the verdict to the report's status, and fails when they disagree. A report or values table that is missing or cannot be read fails it too.
+
+| Plot | Drawn from | Held to |
+|---|---|---|
+| hold butterfly | the transfer curves of the hold run at the place of the least hold margin | the row's figure, within 1 mV |
+| read butterflies | the transfer curves of all 40 samples of the read run at the place of the least read margin | each sample's printed `read.snm_mv` and the row's mean less 3 sigma, within 1 mV |
+| critical charge | a replay of the qcrit run at its largest charge that held and at the reported charge, at the worst place of each qcrit row | the struck node holds at the first charge and flips at the second |
+| write time | a replay of the write_time run with the word line and the far cell written out | the row's figure, within 2 ps |
+
+The writer finds the squares of a butterfly on its own, along the diagonal every 0.25 mV, and not with the bench's post script. Each replay runs the deck that `signoff` left in its run folder, beside the netlist copy there, with only its control block changed as the table says. It runs without `.spiceinit` and without a time limit, as `signoff` ran it.
+
+CI writes the datasheet again into `build/datasheet/` after its own `signoff run` with `make datasheet-check`, and fails when a line differs from the committed datasheet, the line that names the run aside. The numbers of the reduced_bl_delay row may differ by 1 %. `signoff extract` numbers the nodes of the extracted 16x16 differently from run to run, and over five sign-off runs of one design (four in CI and one on this machine) that row's figures moved by up to 0.63 % at a corner. Every other figure repeated to its last digit in those runs.
+
 ## Continuous integration
 
-`.ci/run` installs what it uses, runs the unit tests, predicts the figures of the committed design point again, builds and extracts every view, runs the kit-rule check and `signoff run signoff/miller.toml`, holds the predicted figures to the sign-off, and prints `signoff/pending`. It prints the seconds since its start at each stage. A fresh clone of the commit that gave the array benches their own largest steps passed it with an empty HOME under `taskset -c 0,1` in 1258 s, with nothing else running on those two cores.
+`.ci/run` installs what it uses, runs the unit tests, predicts the figures of the committed design point again, builds and extracts every view, runs the kit-rule check and `signoff run signoff/miller.toml`, holds the predicted figures to the sign-off, writes the datasheet again and holds it to the committed one, and prints `signoff/pending`. It prints the seconds since its start at each stage. A fresh clone of the commit that gave the array benches their own largest steps passed it with an empty HOME under `taskset -c 0,1` in 1258 s, with nothing else running on those two cores.
 
 | Stage | Time |
 |---|---|
@@ -460,21 +478,21 @@ Every package that the specification names is served by the package registry: la
 | `design/` | the committed design point, its first cut, the wiring of the last extraction and the guard bands of the last agreement run |
 | `cells/` | schematic netlists, generated and committed |
 | `signoff/` | the sign-off configuration, the locked copies and the pending list |
-| `tests/` | unit tests, with the rendered bench decks and the second-simulation decks in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | unit tests, with the rendered bench decks and the second-simulation decks in `tests/cases/`, files that `signoff run` wrote in `tests/fixtures/`, and the planted faults in `tests/faults/` |
 | `xschem/`, `lef/` | the symbols with their test schematics and the LEFs, generated and committed |
 | `verilog/` | the behavioural model of kr_miller_8x8 |
-| `doc/` | the design review table, the sizing report, the benchmark and the flip-row report |
+| `doc/` | the datasheet with its plots, the design review table, the sizing report, the benchmark and the flip-row report |
 
 The package keeps what every stage reads at its top and groups the rest by stage.
 
 | Room | Holds |
 |---|---|
-| `kosmorad/` | the command line, the specification reader, the design point, the device facts, the kit's paths with the ngspice runner, the schematic netlist, and the Jinja2 templates of the benches and the sizing decks |
+| `kosmorad/` | the command line, the specification reader, the reader of the sign-off's figures, the design point, the device facts, the kit's paths with the ngspice runner, the schematic netlist, and the Jinja2 templates of the benches and the sizing decks |
 | `kosmorad/sizing/` | the hand equations, the first cut, the evaluation netlist, the batch decks and their worker pool, the optimiser, the Monte Carlo, the drawable capacitors and the sizing run |
 | `kosmorad/benches/` | the bench decks, the bench runner and the butterfly margin |
 | `kosmorad/layout/` | the laygo2 technology, the geometry function, the bit-cell and array generators, the GDS writer, the kit-rule check and the run of the kit's full deck |
 | `kosmorad/studies/` | the agreement study, the benchmark, the pull-down search, the schematic row check, the time-step check and the lumped word line |
 | `kosmorad/reduced/` | the dummy wiring, the pass-gate terminal runs, the model generator, the reduced bench and the flip-row study |
-| `kosmorad/views/` | the symbol and LEF writers and the replay of the pattern bench on the behavioural model |
+| `kosmorad/views/` | the symbol and LEF writers, the replay of the pattern bench on the behavioural model, and the datasheet with its plots |
 
 The locked files come from `../shared/lock/` through `rsync -rl --exclude pending ../shared/lock/ .`, run by hand. They hold the acceptance file and the limits of the three strategies, `miller`, `base` and `ppass`. Only `signoff/miller.toml` reads its table yet, and the rows of kr_base and kr_ppass stay in `signoff/pending`.
