@@ -1,6 +1,7 @@
 """Datasheet tests"""
 
 import dataclasses
+import hashlib
 import json
 import shutil
 from pathlib import Path
@@ -436,6 +437,20 @@ def test_missing_committed_datasheet_fails(tmp_path):
     committed = tmp_path / "committed.md"
     committed.write_text(BUILT.replace("met |\n", "not met |\n", 1))
     assert len(datasheet.held_to(built, committed)) == 1
+
+
+def test_run_must_have_read_the_files_as_they_are(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "kr_miller.spice").write_text(".subckt kr_miller\n")
+    digest = "8f0cc14e9eb1fd6b41d8b41e0d5c1b6c2c4c1b4ba4d4d3b1b31b1b1b1b1b1b1b"
+    report = {"inputs": {"cells/kr_miller.spice": digest}}
+    assert_refused(DatasheetError, lambda: datasheet.fresh(tmp_path, report, Path("report.json")),
+                   "cells/kr_miller.spice", "changed since the run")
+    report["inputs"]["cells/kr_miller.spice"] = hashlib.sha256(b".subckt kr_miller\n").hexdigest()
+    assert datasheet.fresh(tmp_path, report, Path("report.json")) == 1
+    report["inputs"]["cells/gone.spice"] = digest
+    assert_refused(DatasheetError, lambda: datasheet.fresh(tmp_path, report, Path("report.json")), "gone since")
+    assert_refused(DatasheetError, lambda: datasheet.fresh(tmp_path, {}, Path("report.json")), "inputs: missing")
 
 
 def test_checks_need_every_section():

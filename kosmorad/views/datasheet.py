@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import datetime
+import hashlib
 import math
 import re
 from dataclasses import dataclass
@@ -20,6 +21,7 @@ from . import lef, plots
 from .ports import ViewError, direction, subckt
 
 DATASHEET = Path("doc") / "datasheet.md"
+REPLAYS = Path("build") / "datasheet" / "replay"
 IMAGES = "img"
 CONFIG = "signoff/miller.toml"
 PENDING = Path("signoff") / "pending"
@@ -302,6 +304,22 @@ def checks(report: dict[str, Any], report_path: Path) -> list[list[str]]:
     return found
 
 
+def fresh(root: Path, report: dict[str, Any], report_path: Path) -> int:
+    """Count of the run's inputs, each of which must still hold what the run read"""
+    inputs = report.get("inputs")
+    if not isinstance(inputs, dict) or not inputs:
+        raise DatasheetError(f"{report_path}: inputs: missing, the run names no file that it read")
+    for name, digest in inputs.items():
+        path = root / name
+        try:
+            found = hashlib.sha256(path.read_bytes()).hexdigest()
+        except FileNotFoundError:
+            raise DatasheetError(f"{name}: gone since the run; run `make signoff` again") from None
+        if found != digest:
+            raise DatasheetError(f"{name}: changed since the run; run `make signoff` again")
+    return len(inputs)
+
+
 def run_name(root: Path, report: dict[str, Any], report_path: Path) -> str:
     day = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.timezone.utc).date().isoformat()
     found = commit(root, outside=(DATASHEET.as_posix(), (DATASHEET.parent / IMAGES).as_posix()))
@@ -322,6 +340,7 @@ def plot_all(root: Path, signoff_dir: Path, measured: dict[str, Line], specifica
     """Draw the four plots into out/img and return their captions"""
     spec_dir = signoff_dir / "spec"
     images = out / IMAGES
+    replays = root / REPLAYS
     footer = run.replace("`", "")
     found = []
 
@@ -368,7 +387,7 @@ def plot_all(root: Path, signoff_dir: Path, measured: dict[str, Line], specifica
                                  f"{bracket.flipped:g} fC, the row's figure {line.value:g} fC")
         deck_path = folder / plots.DECK
         work = plots.replay(folder, plots.qcrit_deck(plots.text_of(deck_path), deck_path, bracket),
-                            out / "replay" / f"qcrit_{node}")
+                            replays / f"qcrit_{node}")
         under = plots.read_waves(work / "under.txt", 2)
         over = plots.read_waves(work / "over.txt", 2)
         index = 0 if node == "q" else 1
@@ -390,7 +409,7 @@ def plot_all(root: Path, signoff_dir: Path, measured: dict[str, Line], specifica
     line = _measured(measured, "write_time")
     folder = spec_dir / _bench(line) / plots.folder_of(line.where)
     deck_path = folder / plots.DECK
-    work = plots.replay(folder, plots.write_time_deck(plots.text_of(deck_path), deck_path), out / "replay" / "write_time")
+    work = plots.replay(folder, plots.write_time_deck(plots.text_of(deck_path), deck_path), replays / "write_time")
     waves = plots.read_waves(work / "waves.txt", 3)
     vdd = specification.corner(line.corner).vdd
     cycles = []
@@ -515,6 +534,8 @@ def build(root: Path, out: Path, signoff_dir: Path | None = None, log=print) -> 
     for line in measured:
         if line.value is None:
             log(f"datasheet: row {line.row.name} was not measured in the run")
+    count = fresh(root, report, report_path)
+    log(f"datasheet: the {count} files that the run read are unchanged")
     run = run_name(root, report, report_path)
     size_rows = sizes(root, report, report_path)
     device_rows, device_text = devices(design.load(root / design.DEFAULT))

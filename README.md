@@ -435,7 +435,7 @@ The obstruction of each layer from li1 to met4 is the extent of that layer's met
 
 `make datasheet` writes `doc/datasheet.md` and its plots in `doc/img/` from the last `signoff run`. It reads `report.json` and `spec/values.csv` in `build/signoff/miller/`, the run folders beside them and the locked limits. You run it after `make signoff` and commit the datasheet with its plots. The datasheet gives the sizes of the cell and its arrays, the devices, the ports and the corners, and one table of every row with its limit, its worst figure, the corner and temperature of that figure, its margin and its verdict. A row that the run did not measure reads as not measured. The first line names the generator, and the line after the title names the run by its commit and date.
 
-For each row the writer takes the place nearest the limit in the values table, the least figure for a lower limit and the greatest for an upper one, the first of equals. It holds that figure to the one that the report gives the row, and the verdict to the report's status, and fails when they disagree. A report or values table that is missing or cannot be read fails it too.
+For each row the writer takes the place nearest the limit in the values table, the least figure for a lower limit and the greatest for an upper one, the first of equals. It holds that figure to the one that the report gives the row, and the verdict to the report's status, and fails when they disagree. A report or values table that is missing or cannot be read fails it too, and so does a file that the run read and that has changed since, by the digests that `report.json` lists. The replays below run in `build/datasheet/replay/`.
 
 | Plot | Drawn from | Held to |
 |---|---|---|
