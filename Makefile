@@ -8,7 +8,7 @@ CONFIG := signoff/miller.toml
 CELLS := kr_miller kr_miller_4x4 kr_miller_8x8 kr_miller_16x16
 
 .PHONY: setup size predict mc agree wiring step-check flip-rows benchmark firstcut netlist layout benches narrow-pulldown hold-schematic \
-	views verilog datasheet datasheet-check build extract kit-rules signoff test clean
+	views verilog datasheet datasheet-check crossings build extract kit-rules signoff test clean
 
 # install the package and its test tools into a local venv
 setup: $(STAMP)
@@ -86,6 +86,10 @@ datasheet: $(STAMP)
 # datasheet again into build/datasheet, held to the committed one
 datasheet-check: $(STAMP)
 	$(PYTHON) -m kosmorad datasheet --out build/datasheet --against doc/datasheet.md
+
+# crossings study outside CI, into build/crossings and doc/crossings.md, about an hour on 8 cores
+crossings: build extract
+	$(PYTHON) -m kosmorad crossings $(if $(WORKERS),--workers $(WORKERS))
 
 # every view that sign-off reads, from the committed design point
 build: netlist layout benches views

@@ -9,7 +9,7 @@ from . import design, netlist, spec
 from .benches import arrays, cell, readout
 from .kit import KitError, SimulationError
 from .sizing import batch, evaluation, firstcut, montecarlo, optimiser, size
-from .studies import agreement, benchmark, narrow, schematic, step
+from .studies import agreement, benchmark, crossings, narrow, schematic, step
 from .layout import array, bitcell, gds, geometry
 from .reduced import bench as reduced_bench, flip, model as reduced_model, place as reduced_place, wiring as reduced_wiring
 from .views import datasheet, lef, symbol, verilog
@@ -231,6 +231,14 @@ def run_reduced(arguments):
         print(line)
 
 
+def run_crossings(arguments):
+    root = _root(arguments)
+    if arguments.report:
+        crossings.write(root)
+    else:
+        crossings.run(root, workers=arguments.workers)
+
+
 def run_flip_rows(arguments):
     flip.write(_root(arguments), workers=arguments.workers)
 
@@ -253,6 +261,7 @@ COMMANDS = {
     "datasheet": (run_datasheet, "write the datasheet and its plots from the last signoff run"),
     "step-check": (run_step_check, "hold the array benches' time step against a run at 10 ps, about 20 min"),
     "reduced": (run_reduced, "read the far cell of the extracted 16x16 and of its dummy-matrix model at one corner"),
+    "crossings": (run_crossings, "run the crossings study outside CI and write doc/crossings.md, about an hour"),
     "flip-rows": (run_flip_rows, "find the row count at which an opposite bit line flips a read, into doc/flip_rows.md"),
 }
 
@@ -276,7 +285,9 @@ def main(argv=None):
                                  "its run line aside")
         if name == "schematic-row":
             command.add_argument("row", help="a row of the specification, such as hold_snm")
-        if name in ("size", "predict", "mc", "flip-rows"):
+        if name == "crossings":
+            command.add_argument("--report", action="store_true", help="only write the report from build/crossings")
+        if name in ("size", "predict", "mc", "flip-rows", "crossings"):
             command.add_argument("--workers", type=int, help="ngspice workers (default: one a core)")
         if name == "step-check":
             command.add_argument("--corner", default=step.CORNER, help=f"corner (default: {step.CORNER})")
@@ -296,7 +307,8 @@ def main(argv=None):
             narrow.SearchError, schematic.RowError, optimiser.SizingError, agreement.AgreementError,
             evaluation.EvaluationError, benchmark.BenchmarkError, array.ArrayError, readout.ReadoutError,
             reduced_bench.BenchError, reduced_model.ModelError, reduced_wiring.WiringError, flip.FlipError,
-            reduced_place.PlaceError, ViewError, datasheet.DatasheetError, PlotError) as error:
+            reduced_place.PlaceError, ViewError, datasheet.DatasheetError, PlotError,
+            crossings.CrossingsError) as error:
         print(f"kosmorad {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0
