@@ -236,7 +236,7 @@ def run_crossings(arguments):
     if arguments.report:
         crossings.write(root)
     else:
-        crossings.run(root, workers=arguments.workers)
+        crossings.run(root, workers=arguments.workers, parts=tuple(arguments.part or crossings.PARTS))
 
 
 def run_flip_rows(arguments):
@@ -287,6 +287,8 @@ def main(argv=None):
             command.add_argument("row", help="a row of the specification, such as hold_snm")
         if name == "crossings":
             command.add_argument("--report", action="store_true", help="only write the report from build/crossings")
+            command.add_argument("--part", action="append", choices=crossings.PARTS,
+                                 help="run only this part again, keeping the others (may repeat)")
         if name in ("size", "predict", "mc", "flip-rows", "crossings"):
             command.add_argument("--workers", type=int, help="ngspice workers (default: one a core)")
         if name == "step-check":

@@ -180,11 +180,21 @@ def test_complete_study_has_no_miss(tmp_path, specification, corners):
     assert read.line.value == 210.0 and read.measured == 22 and read.run == "read"
 
     # The report gives every block and the wiring table
-    text = crossings.text(specification, corners, rows, wiring, runs)
+    text = crossings.text(specification, corners, rows, wiring, runs, found)
     assert text.splitlines()[0] == crossings.GENERATED
     assert "kr_miller_4x4 has no bench of its own" in text
     assert "| qcrit_q | sf_hot temp=125 | 0.85 | 34 fC | 9 fC | -15.0 % |" in text
     assert "No row misses at any crossing." in text
+    assert "| sf_3v0_hot | 3.0 | 125 | 210 mV | 10 mV (5.0 %) | met |" in text, "the read row at each crossing"
+
+
+def test_each_place_takes_the_worse_bound_in_both_orders(specification, corners):
+    row = specification.row("read_snm")
+    lines = [("sf_3v0_hot temp=125, 3sigma of 40 samples", 204.9, "read"),
+             ("sf_3v0_hot temp=125, 3sigma of 40 samples", 263.6, "read")]
+    for order in (lines, lines[::-1]):
+        assert crossings.each_place(row, order, corners) == {
+            ("sf_3v0_hot", 125.0): ("sf_3v0_hot temp=125, 3sigma of 40 samples", 204.9)}
 
 
 def test_missing_read_corner_is_a_miss(tmp_path, specification, corners):
@@ -227,3 +237,7 @@ def test_wiring_line_without_a_scale_fails(tmp_path, specification, corners):
     path = study / "wiring" / results.VALUES
     path.write_text(path.read_text().replace(", wiring 0.85", ""))
     assert_refused(lambda: crossings.collect(study, specification), "names no wiring scale")
+
+
+def test_unknown_part_fails(tmp_path):
+    assert_refused(lambda: crossings.run(tmp_path, parts=("read", "hold")), "no part hold")

@@ -38,6 +38,11 @@ WIRING_ROWS = (("qcrit_q", "q_fc"), ("qcrit_qb", "qb_fc"))
 READ_SAMPLES = 40
 WRITE_TIME_CORNERS = ("ss_3v0_hot", "ss_3v0_cold")
 
+PARTS = ("run", "read", "write_time", "wiring")
+
+# Rows whose figure the report also gives at every crossing: the thin read margin (R18) and the model's error
+DETAILED = ("read_snm", "reduced_bl_delay")
+
 CAPACITOR = re.compile(r"^(C\S*)(\s+\S+\s+\S+\s+)(\S+)(.*)$", re.IGNORECASE)
 SCALED = re.compile(r", wiring (?P<scale>\d+(?:\.\d+)?)$")
 
@@ -164,47 +169,66 @@ def keep(source: Path, target: Path, files: tuple[str, ...]) -> None:
         shutil.copy(path, target / name)
 
 
-def run(root: Path, workers: int | None = None, log=print) -> Path:
-    """Run every part of the study into build/crossings and write its report"""
+def run(root: Path, workers: int | None = None, parts: tuple[str, ...] = PARTS, log=print) -> Path:
+    """Run the given parts of the study into build/crossings and write its report"""
     root = Path(root)
+    unknown = [part for part in parts if part not in PARTS]
+    if unknown:
+        raise CrossingsError(f"no part {', '.join(unknown)}, the parts are {', '.join(PARTS)}")
     specification = spec.load(root)
     corners = corners_of(root)
     study = root / STUDY
     study.mkdir(parents=True, exist_ok=True)
     workers = workers or os.cpu_count() or 1
-    runs = {}
+
+    # Keep the records of the parts that this run leaves alone
+    runs_path = study / RUNS
+    runs = json.loads(runs_path.read_text()) if runs_path.is_file() and set(parts) != set(PARTS) else {}
 
     def record(part: str, command: str, seconds: float) -> None:
         runs[part] = {"command": command, "date": datetime.datetime.now(datetime.timezone.utc).date().isoformat(),
                       "commit": commit(root, outside=(REPORT.as_posix(),)), "seconds": round(seconds)}
-        (study / RUNS).write_text(json.dumps(runs, indent=1) + "\n")
+        runs_path.write_text(json.dumps({part: runs[part] for part in PARTS if part in runs}, indent=1) + "\n")
 
     # Every row that names no corners, at every crossing
-    arguments = ["run", CONFIG.as_posix(), "--only", "spec"]
-    seconds = signoff(root, arguments, log)
-    keep(root / "build" / "signoff" / "crossings", study / "run", ("report.json", "spec/values.csv"))
-    record("run", f"signoff {' '.join(arguments)}", seconds)
+    if "run" in parts:
+        arguments = ["run", CONFIG.as_posix(), "--only", "spec"]
+        seconds = signoff(root, arguments, log)
+        keep(root / "build" / "signoff" / "crossings", study / "run", ("report.json", "spec/values.csv"))
+        record("run", f"signoff {' '.join(arguments)}", seconds)
 
-    # Read Monte Carlo and the timed write at their crossings
-    for bench, names, extra in (("read", list(corners), ["--samples", str(READ_SAMPLES)]),
-                                ("write_time", list(WRITE_TIME_CORNERS), [])):
+    # Read Monte Carlo at each crossing's own temperature, which the row's own temperature would override
+    if "read" in parts:
         total = 0.0
-        for name in names:
-            arguments = ["sim", CONFIG.as_posix(), bench, "--corner", name, *extra]
+        for name, corner in corners.items():
+            arguments = ["sim", CONFIG.as_posix(), "read", "--corner", name, "--samples", str(READ_SAMPLES),
+                         "--at", f"temp={corner.temp:g}"]
             total += signoff(root, arguments, log)
-            keep(root / "build" / "signoff" / f"crossings.sim.{bench}", study / bench / name, ("spec/values.csv",))
-        record(bench, f"signoff sim {CONFIG.as_posix()} {bench} --corner NAME {' '.join(extra)}".strip(), total)
+            keep(root / "build" / "signoff" / "crossings.sim.read", study / "read" / name, ("spec/values.csv",))
+        record("read", f"signoff sim {CONFIG.as_posix()} read --corner NAME --samples {READ_SAMPLES} --at temp=TEMP",
+               total)
+
+    # Timed write at its crossings
+    if "write_time" in parts:
+        total = 0.0
+        for name in WRITE_TIME_CORNERS:
+            arguments = ["sim", CONFIG.as_posix(), "write_time", "--corner", name]
+            total += signoff(root, arguments, log)
+            keep(root / "build" / "signoff" / "crossings.sim.write_time", study / "write_time" / name,
+                 ("spec/values.csv",))
+        record("write_time", f"signoff sim {CONFIG.as_posix()} write_time --corner NAME", total)
 
     # Critical charge with the wiring scaled
-    start = time.monotonic()
-    lines = wiring_runs(root, specification, {**{c.name: c for c in specification.corners}, **corners},
-                        study / "wiring", workers, log)
-    values = study / "wiring" / "spec" / "values.csv"
-    values.parent.mkdir(parents=True, exist_ok=True)
-    values.write_text("\n".join(",".join(_quoted(field) for field in line)
-                                for line in [results.HEADER, *lines]) + "\n")
-    record("wiring", f"kosmorad crossings, qcrit bench on {NETLIST.as_posix()} with the wiring scaled",
-           time.monotonic() - start)
+    if "wiring" in parts:
+        start = time.monotonic()
+        lines = wiring_runs(root, specification, {**{c.name: c for c in specification.corners}, **corners},
+                            study / "wiring", workers, log)
+        values = study / "wiring" / "spec" / "values.csv"
+        values.parent.mkdir(parents=True, exist_ok=True)
+        values.write_text("\n".join(",".join(_quoted(field) for field in line)
+                                    for line in [results.HEADER, *lines]) + "\n")
+        record("wiring", f"kosmorad crossings, qcrit bench on {NETLIST.as_posix()} with the wiring scaled",
+               time.monotonic() - start)
     return write(root, log)
 
 
@@ -291,6 +315,17 @@ def expected(row: spec.Row, corners: dict[str, spec.Corner], table_corners: tupl
     return {(name, corner.temp) for name, corner in corners.items()}
 
 
+def each_place(row: spec.Row, lines: list[tuple[str, float, str]], corners: dict[str, spec.Corner]) \
+        -> dict[tuple[str, float], tuple[str, float]]:
+    """The judged figure of a row at each crossing place, the worse bound of a statistic"""
+    places: dict[tuple[str, float], list[tuple[str, float]]] = {}
+    for where, value, _ in lines:
+        at = place(where, corners)
+        if at is not None:
+            places.setdefault(at, []).append((where, value))
+    return {at: worst(row, found) for at, found in sorted(places.items())}
+
+
 def crossed(specification: Specification, corners: dict[str, spec.Corner],
             found: dict[str, list[tuple[str, float, str]]]) -> list[Crossed]:
     """Worst place of each row over the crossings, from every figure of the study"""
@@ -327,7 +362,7 @@ def collect(study: Path, specification: Specification) -> tuple[dict[str, list[t
         runs = json.loads(text)
     except json.JSONDecodeError as problem:
         raise CrossingsError(f"{runs_path}: not valid JSON: {problem}") from None
-    for part in ("run", "read", "write_time", "wiring"):
+    for part in PARTS:
         entry = runs.get(part) if isinstance(runs, dict) else None
         if not isinstance(entry, dict) or not all(key in entry for key in ("command", "date", "commit", "seconds")):
             raise CrossingsError(f"{runs_path}: no complete record of the part {part!r}")
@@ -358,7 +393,7 @@ def write(root: Path, log=print) -> Path:
     found, wiring, runs = collect(root / STUDY, specification)
     rows = crossed(specification, corners, found)
     path = root / REPORT
-    path.write_text(text(specification, corners, rows, wiring, runs))
+    path.write_text(text(specification, corners, rows, wiring, runs, found))
     misses = [each for each in rows if each.miss]
     log(f"crossings: wrote {REPORT}, {len(rows)} rows, {len(misses)} missed")
     for each in misses:
@@ -368,7 +403,7 @@ def write(root: Path, log=print) -> Path:
 
 
 def text(specification: Specification, corners: dict[str, spec.Corner], rows: list[Crossed],
-         wiring: list[tuple[str, str, float]], runs: dict) -> str:
+         wiring: list[tuple[str, str, float]], runs: dict, found_lines: dict[str, list[tuple[str, float, str]]]) -> str:
     found = [
         GENERATED,
         "# Crossings study of kr_miller and its arrays",
@@ -381,10 +416,11 @@ def text(specification: Specification, corners: dict[str, spec.Corner], rows: li
         "## Corners",
         "",
         *table(["Corner", "Process", "VDD (V)", "Temperature (°C)", "R and C"],
-               [[corner.name, corner.process, f"{corner.vdd:g}", f"{corner.temp:g}", corner.res or "nominal"]
+               [[corner.name, corner.process, f"{corner.vdd:.1f}", f"{corner.temp:g}", corner.res or "nominal"]
                 for corner in corners.values()]),
         "",
-        "Rows that name temperatures of their own take both of them at each crossing.",
+        "Rows that name temperatures of their own take both of them at each crossing, so a crossing named cold "
+        "also runs at 125 °C for them. The read row runs at each crossing's own temperature.",
         "",
     ]
     blocks = {}
@@ -398,18 +434,24 @@ def text(specification: Specification, corners: dict[str, spec.Corner], rows: li
             continue
         found += [*table(header, [[each.line.row.name, limit_text(each.line.row),
                                    figure_text(each.line.value, each.line.row.unit),
-                                   each.line.corner or (each.line.where or ""), "" if each.vdd is None else f"{each.vdd:g}",
+                                   each.line.corner or (each.line.where or ""), "" if each.vdd is None else f"{each.vdd:.1f}",
                                    "" if each.line.temp is None else f"{each.line.temp:g}", margin_text(each.line),
                                    f"{each.measured} of {each.expected}", each.verdict, each.run]
                                   for each in blocks[block]]), ""]
+        for each in blocks[block]:
+            if each.line.row.name in DETAILED:
+                found += _detail(each.line.row, found_lines.get(each.line.row.name, []), corners)
         if block == "kr_miller":
             found += _wiring(specification, wiring)
 
     misses = [each for each in rows if each.miss]
     found += ["## Misses", ""]
     if misses:
-        found += [f"{len(misses)} rows miss at the crossings, and kosmorad:study:crossings stays in "
-                  "signoff/pending.", ""]
+        found += [f"{_count(len(misses), 'row')} of the table miss at the crossings, and kosmorad:study:crossings "
+                  "stays in signoff/pending.", "",
+                  *table(["Row", "Worst", "Place", "Verdict"],
+                         [[each.line.row.name, figure_text(each.line.value, each.line.row.unit), each.line.where or "",
+                           each.verdict] for each in misses]), ""]
     else:
         found += ["No row misses at any crossing.", ""]
 
@@ -418,6 +460,22 @@ def text(specification: Specification, corners: dict[str, spec.Corner], rows: li
                      [[part, f"`{entry['command']}`", entry["date"], entry["commit"], f"{entry['seconds']}"]
                       for part, entry in runs.items()]), ""]
     return "\n".join(found)
+
+
+def _count(count: int, noun: str) -> str:
+    return f"1 {noun}" if count == 1 else f"{count} {noun}s"
+
+
+def _detail(row: spec.Row, lines: list[tuple[str, float, str]], corners: dict[str, spec.Corner]) -> list[str]:
+    """The row's judged figure at every crossing"""
+    places = each_place(row, lines, corners)
+    rows = []
+    for (name, temp), (where, value) in places.items():
+        line = Line(row, value, where, name, temp, None)
+        rows.append([name, f"{corners[name].vdd:.1f}", f"{temp:g}", figure_text(value, row.unit), margin_text(line),
+                     line.verdict])
+    return [f"### {row.name} at each crossing", "",
+            *table(["Corner", "VDD (V)", "Temperature (°C)", "Figure", "Margin", "Verdict"], rows), ""]
 
 
 def _wiring(specification: Specification, wiring: list[tuple[str, str, float]]) -> list[str]:
