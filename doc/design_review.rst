@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows the findings R1 to R10 of the design review of the kosmorad plan, R11 and R14 to R17 of its second round, after the sizing engine landed, R19 to R23 and R26 of its third round, before the arrays, and R35 of its fifth round, before the comparison of the strategies. Each row gives the failing case that the review worked, its severity, what the project does about it, and the test or run that now covers it. A finding whose test comes with a later step names that step. The steps are the project's issues: Step 1 draws kr_miller, Step 2 writes the bit-cell benches, Step 3 the sizing engine, Step 4 the arrays, Step 4b the array benches and Step 5 the reduced model, and the repair of the array benches' time step came after Step 5.
+This table follows the findings R1 to R10 of the design review of the kosmorad plan, R11 and R14 to R18 of its second round, after the sizing engine landed, R19 to R23 and R26 of its third round, before the arrays, and R35 of its fifth round, before the comparison of the strategies. Each row gives the failing case that the review worked, its severity, what the project does about it, and the test or run that now covers it. A finding whose test comes with a later step names that step. The steps are the project's issues: Step 1 draws kr_miller, Step 2 writes the bit-cell benches, Step 3 the sizing engine, Step 4 the arrays, Step 4b the array benches, Step 5 the reduced model and Step 7 the crossings study, and the repair of the array benches' time step came after Step 5.
 
 .. list-table::
    :header-rows: 1
@@ -85,8 +85,13 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
    * - R17
      - The plan and the README said that the R and C crossings move the MIM and the wiring. The kit's R and C files move the MIM, while the lumped wiring of the engine and the extracted wiring of ``signoff`` keep their nominal values.
      - medium
-     - The README and R6 say that a crossing moves only the MIM. The crossings study will run the critical charge with the wiring capacitance scaled by 0.85 and 1.15.
-     - The crossings study, which stays in ``signoff/pending`` as ``kosmorad:study:crossings``.
+     - The README and R6 say that a crossing moves only the MIM. The crossings study runs the critical charge of the extracted kr_miller with every wiring capacitor scaled by 0.85 and 1.15 and the MIM as extracted.
+     - The wiring part of ``make crossings`` (Step 7), at sf_hot and at sf, 3.0 V and 125 °C. The least figure was 35.31 fC at QB with the wiring at 0.85 and 3.0 V, 3.0 % under the figure at its extracted value. ``tests/test_crossings.py`` scales a netlist of 6 fF of wiring beside a MIM both ways.
+   * - R18
+     - The read row names its five corners, so a study configuration that adds crossing corners never runs its Monte Carlo there, and a miss there could not be listed, because the lock admits only locked pending rows.
+     - low
+     - The study runs the read Monte Carlo at each crossing with ``signoff sim signoff/crossings.toml read --corner NAME --samples 40 --at temp=TEMP``, and a miss keeps ``kosmorad:study:crossings`` in ``signoff/pending``.
+     - The read part of ``make crossings`` (Step 7), 40 samples at each of the 22 crossings at its own temperature. The least mean less 3 sigma was 204.9 mV at sf, 3.0 V and 125 °C, and 207.0 mV at 3.6 V, against 200 mV.
    * - R19
      - Mirrored columns put bit lines of the same kind 0.36 um apart. An inner bit line carries about 1.0 fF of wiring a cell, 0.40 fF of it to the neighbouring column, against 0.74 fF in the lone cell, so dummies built from the lone cell make the reduced model's read 12 to 16 % fast and its flip count too high.
      - high

@@ -227,8 +227,7 @@ def run(root: Path, workers: int | None = None, parts: tuple[str, ...] = PARTS, 
         values.parent.mkdir(parents=True, exist_ok=True)
         values.write_text("\n".join(",".join(_quoted(field) for field in line)
                                     for line in [results.HEADER, *lines]) + "\n")
-        record("wiring", f"kosmorad crossings, qcrit bench on {NETLIST.as_posix()} with the wiring scaled",
-               time.monotonic() - start)
+        record("wiring", "kosmorad crossings --part wiring", time.monotonic() - start)
     return write(root, log)
 
 

@@ -25,6 +25,7 @@ make test    # unit tests, after signoff extract has written the extracted cell 
 | `make views` | writes the symbols, their test schematics and the LEFs into `build/` |
 | `make verilog` | replays the pattern bench on the behavioural model of kr_miller_8x8 |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` |
+| `make crossings` | runs the crossings study outside CI and writes `doc/crossings.md`, about 20 min on 6 cores |
 | `make flip-rows` | finds the row count at which an opposite bit line flips a read at every corner and temperature, and writes `doc/flip_rows.md` |
 
 ## Tools
@@ -448,6 +449,36 @@ The writer finds the squares of a butterfly on its own, along the diagonal every
 
 CI writes the datasheet again into `build/datasheet/` after its own `signoff run` with `make datasheet-check`, and fails when a line differs from the committed datasheet, the line that names the run aside. The numbers of the reduced_bl_delay row may differ by 1 %. `signoff extract` numbers the nodes of the extracted 16x16 differently from run to run, and over five sign-off runs of one design (four in CI and one on this machine) that row's figures moved by up to 0.63 % at a corner. Every other figure repeated to its last digit in those runs.
 
+## Crossings study
+
+`make crossings` runs each row of kr_miller and the shortest benches of its arrays once at the crossings that the supply and temperature ranges allow, and writes the report Crossings study of kr_miller and its arrays, in `doc/`. CI does not run it. `signoff/crossings.toml` includes `signoff/miller.toml` and adds 22 corners. Each process corner runs at 3.0 V and 3.6 V and at -40 °C and 125 °C, with the R and C corner that the table gives that process. sf at 125 °C with high R and C and fs at -40 °C with low R and C set the passives against the devices. The study has four parts, and it copies what each `signoff` command leaves into `build/crossings/` before the next command empties that folder.
+
+| Part | Command | What it covers |
+|---|---|---|
+| run | `signoff run signoff/crossings.toml --only spec` | every row that names no corners of its own at every corner, so hold, write margin and critical charge at both temperatures, pattern and the reduced model's bit-line delay |
+| read | `signoff sim signoff/crossings.toml read --corner NAME --samples 40 --at temp=TEMP` | the read Monte Carlo at each crossing, at the crossing's own temperature, because the row names its corners and its temperature (R18) |
+| write_time | `signoff sim signoff/crossings.toml write_time --corner NAME` | the timed write of the extracted 8x8 at ss and 3.0 V, at 125 °C and at -40 °C |
+| wiring | the project's runner with the qcrit deck | the critical charge of the extracted kr_miller with every wiring capacitor scaled by 0.85, 1 and 1.15 and the MIM as extracted, at sf_hot and at sf, 3.0 V and 125 °C (R17) |
+
+`kosmorad crossings --part read` runs one part again and keeps the others, and `kosmorad crossings --report` only writes the report. The report takes the worst figure of each row over the crossings, with the place, the limit, the margin and the run that made it. A crossing place without a figure reads as not measured and counts as a miss. A miss keeps `kosmorad:study:crossings` in `signoff/pending`.
+
+The wiring part scales every capacitor line of the netlist that `signoff extract` wrote, and leaves the MIM subcircuit alone. Its run at scale 1 and sf_hot gave 40.47 fC at Q and 40.31 fC at QB, the figures of `signoff run` there.
+
+`make crossings` on commit 624372e, with the read part run again on commit 898af06 at each crossing's own temperature, found every row met at every crossing. It took 952 s for the run part, 170 s for the read part, 28 s for write_time and 3 s for the wiring, on 6 of the 8 cores.
+
+| Row | Worst over the crossings | Place | Margin |
+|---|---|---|---|
+| hold_snm | 851.9 mV | sf, 3.0 V, 125 °C | 251.9 mV |
+| read_snm | 204.9 mV | sf, 3.0 V, 125 °C | 4.9 mV |
+| write_margin | 1109 mV | fs, 3.0 V, -40 °C | 708.7 mV |
+| qcrit_q | 36.56 fC | sf, 3.0 V, 125 °C | 11.56 fC |
+| qcrit_qb | 36.41 fC | sf, 3.0 V, 125 °C | 11.41 fC |
+| write_time | 0.5452 ns | ss, 3.0 V, 125 °C | 0.9548 ns |
+| pattern | 0 bits | every crossing | 0 bits |
+| reduced_bl_delay | 3.304 % | sf, 3.0 V, 125 °C | 6.696 % |
+
+With the wiring at 0.85 of its extracted value, the critical charge at sf, 3.0 V and 125 °C fell 3.0 % to 35.31 fC at QB, and at 1.15 it rose by the same share. The read margin is the row that the crossings press hardest, and the lowest supply at sf and 125 °C takes it 0.8 mV under its figure at 3.3 V.
+
 ## Continuous integration
 
 `.ci/run` installs what it uses, runs the unit tests, predicts the figures of the committed design point again, builds and extracts every view, runs the kit-rule check and `signoff run signoff/miller.toml`, holds the predicted figures to the sign-off, writes the datasheet again and holds it to the committed one, and prints `signoff/pending`. It prints the seconds since its start at each stage. A fresh clone of the commit that gave the array benches their own largest steps passed it with an empty HOME under `taskset -c 0,1` in 1258 s, with nothing else running on those two cores.
@@ -481,7 +512,7 @@ Every package that the specification names is served by the package registry: la
 | `tests/` | unit tests, with the rendered bench decks and the second-simulation decks in `tests/cases/`, files that `signoff run` wrote in `tests/fixtures/`, and the planted faults in `tests/faults/` |
 | `xschem/`, `lef/` | the symbols with their test schematics and the LEFs, generated and committed |
 | `verilog/` | the behavioural model of kr_miller_8x8 |
-| `doc/` | the datasheet with its plots, the design review table, the sizing report, the benchmark and the flip-row report |
+| `doc/` | the datasheet with its plots, the design review table, the sizing report, the benchmark, the flip-row report and the crossings study |
 
 The package keeps what every stage reads at its top and groups the rest by stage.
 
@@ -491,7 +522,7 @@ The package keeps what every stage reads at its top and groups the rest by stage
 | `kosmorad/sizing/` | the hand equations, the first cut, the evaluation netlist, the batch decks and their worker pool, the optimiser, the Monte Carlo, the drawable capacitors and the sizing run |
 | `kosmorad/benches/` | the bench decks, the bench runner and the butterfly margin |
 | `kosmorad/layout/` | the laygo2 technology, the geometry function, the bit-cell and array generators, the GDS writer, the kit-rule check and the run of the kit's full deck |
-| `kosmorad/studies/` | the agreement study, the benchmark, the pull-down search, the schematic row check, the time-step check and the lumped word line |
+| `kosmorad/studies/` | the agreement study, the benchmark, the pull-down search, the schematic row check, the time-step check, the lumped word line and the crossings study |
 | `kosmorad/reduced/` | the dummy wiring, the pass-gate terminal runs, the model generator, the reduced bench and the flip-row study |
 | `kosmorad/views/` | the symbol and LEF writers, the replay of the pattern bench on the behavioural model, and the datasheet with its plots |
 
