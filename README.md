@@ -464,7 +464,7 @@ CI writes the datasheet again into `build/datasheet/` after its own `signoff run
 
 The wiring part scales every capacitor line of the netlist that `signoff extract` wrote, and leaves the MIM subcircuit alone. Its run at scale 1 and sf_hot gave 40.47 fC at Q and 40.31 fC at QB, the figures of `signoff run` there.
 
-`make crossings` on commit 624372e, with the read part run again on commit 898af06 at each crossing's own temperature, found every row met at every crossing. It took 952 s for the run part, 170 s for the read part, 28 s for write_time and 3 s for the wiring, on 6 of the 8 cores.
+`make crossings` on commit 624372e, with the read part run again on commit 898af06 at each crossing's own temperature and the wiring part on commit c83362c, found every row met at every crossing. It took 952 s for the run part, 172 s for the read part, 28 s for write_time and 4 s for the wiring, on 6 of the 8 cores.
 
 | Row | Worst over the crossings | Place | Margin |
 |---|---|---|---|
