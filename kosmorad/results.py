@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import csv
 import json
+import math
 import re
 from pathlib import Path
 from typing import Any
@@ -44,6 +45,31 @@ def values_lines(path: Path, error: type[Exception]) -> list[tuple[int, list[str
     if reader.line_num == 0:
         raise error(f"{path}: empty, expected the header {','.join(HEADER)}")
     return lines
+
+
+def finite(text: str, where: str, error: type[Exception]) -> float:
+    """A finite number, or the given error naming where it was read"""
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise error(f"{where}: expected a finite number, found {text!r}")
+    return value
+
+
+def row_values(path: Path, specification, error: type[Exception]) -> list[tuple[str, str, float]]:
+    """Row, place and figure of each line of a values table, each row known and in its unit"""
+    found = []
+    for number, (row, where, value, unit, _) in values_lines(path, error):
+        try:
+            limits = specification.row(row)
+        except KeyError:
+            raise error(f"{path}: line {number}: row {row!r} is not in the specification") from None
+        if unit != limits.unit:
+            raise error(f"{path}: line {number}: {row} is in {unit!r}, the specification states {limits.unit!r}")
+        found.append((row, where, finite(value, f"{path}: line {number}", error)))
+    return found
 
 
 def report(path: Path, error: type[Exception]) -> dict[str, Any]:

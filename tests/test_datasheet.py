@@ -264,7 +264,7 @@ def test_garbled_printed_figure_fails(tmp_path):
     folder = tmp_path / "sample"
     shutil.copytree(READ, folder)
     (folder / "post.log").write_text("snm_mv = nan\n")
-    assert_refused(PlotError, lambda: plots.printed_snm(folder), "not a finite number")
+    assert_refused(PlotError, lambda: plots.printed_snm(folder), "expected a finite number")
 
 
 def test_least_sample_in_both_orders():
@@ -312,7 +312,7 @@ def test_bracket_without_a_flip_fails(tmp_path):
 def test_garbled_bracket_fails(tmp_path):
     path = tmp_path / "run.log"
     path.write_text("qcrit bracket at Q: 5 fC held\nqcrit bracket at Q: 1O fC flipped\n")
-    assert_refused(PlotError, lambda: plots.bracket(path, "q"), "not a finite number")
+    assert_refused(PlotError, lambda: plots.bracket(path, "q"), "expected a finite number")
 
 
 def test_qcrit_deck_swaps_the_search_for_two_strikes():
@@ -388,7 +388,7 @@ def test_garbled_waves_fail(tmp_path):
     path.write_text("0 0 3.3 0\n1e-10 0.1 3.3\n")
     assert_refused(PlotError, lambda: plots.read_waves(path, 3), "expected 4 columns")
     path.write_text("0 0 3.3 0\n1e-10 x 3.3 0\n")
-    assert_refused(PlotError, lambda: plots.read_waves(path, 3), "not a finite number")
+    assert_refused(PlotError, lambda: plots.read_waves(path, 3), "expected a finite number")
     assert_refused(PlotError, lambda: plots.read_waves(tmp_path / "none.txt", 3), "not found")
 
 

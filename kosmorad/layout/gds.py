@@ -86,5 +86,9 @@ def write(design, path, cells=()):
     add_design(layout, design, added)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
+
+    # Leave the time out of the header, so that an unchanged layout writes the same bytes
+    options = kdb.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
     return path

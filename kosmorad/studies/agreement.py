@@ -230,13 +230,7 @@ def _place_where(path: Path, number: int, where: str) -> tuple[Place, bool]:
 
 
 def _figure(path: Path, number: int, text: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise AgreementError(f"{path}: line {number}: expected a finite number, found {text!r}")
-    return value
+    return results.finite(text, f"{path}: line {number}", AgreementError)
 
 
 def _lines(count: int) -> str:

@@ -266,23 +266,7 @@ class Crossed:
 
 def values(path: Path, specification: Specification) -> list[tuple[str, str, float]]:
     """Row, place and figure of each line of one values table"""
-    found = []
-    for number, (row, where, value, unit, _) in results.values_lines(path, CrossingsError):
-        try:
-            limits = specification.row(row)
-        except KeyError:
-            raise CrossingsError(f"{path}: line {number}: row {row!r} is not in the specification") from None
-        if unit != limits.unit:
-            raise CrossingsError(f"{path}: line {number}: {row} is in {unit!r}, the specification states "
-                                 f"{limits.unit!r}")
-        try:
-            figure = float(value)
-        except ValueError:
-            figure = math.nan
-        if not math.isfinite(figure):
-            raise CrossingsError(f"{path}: line {number}: expected a finite number, found {value!r}")
-        found.append((row, where, figure))
-    return found
+    return results.row_values(path, specification, CrossingsError)
 
 
 def place(where: str, corners: dict[str, spec.Corner]) -> tuple[str, float] | None:

@@ -103,28 +103,10 @@ class Line:
 
 def places(signoff_dir: Path, specification: spec.Specification) -> dict[str, list[tuple[str, float]]]:
     """Every place and figure of each row in the values table, in file order"""
-    path = signoff_dir / results.VALUES
     found: dict[str, list[tuple[str, float]]] = {}
-    for number, (row, where, value, unit, _) in results.values_lines(path, DatasheetError):
-        try:
-            limits = specification.row(row)
-        except KeyError:
-            raise DatasheetError(f"{path}: line {number}: row {row!r} is not in the specification") from None
-        if unit != limits.unit:
-            raise DatasheetError(f"{path}: line {number}: {row} is in {unit!r}, the specification states "
-                                 f"{limits.unit!r}")
-        found.setdefault(row, []).append((where, _number(value, f"{path}: line {number}")))
+    for row, where, value in results.row_values(signoff_dir / results.VALUES, specification, DatasheetError):
+        found.setdefault(row, []).append((where, value))
     return found
-
-
-def _number(text: str, where: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise DatasheetError(f"{where}: expected a finite number, found {text!r}")
-    return value
 
 
 def worst(row: spec.Row, found: list[tuple[str, float]]) -> tuple[str, float]:

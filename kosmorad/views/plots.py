@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import math
 import re
 import shutil
 import statistics
@@ -17,6 +16,7 @@ from matplotlib.patches import Rectangle  # noqa: E402
 import numpy  # noqa: E402
 
 from .. import kit  # noqa: E402
+from ..results import finite  # noqa: E402
 from ..benches.butterfly import CURVE_Q, CURVE_QB, CurveError, read_curve  # noqa: E402
 from ..benches.sequence import FAR_COLUMN, FAR_ROW, WORD_LINE_NS  # noqa: E402
 
@@ -184,13 +184,7 @@ def text_of(path: Path) -> str:
 
 
 def _finite(text: str, path: Path, line: str) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise PlotError(f"{path}: not a finite number in {line.strip()!r}")
-    return value
+    return finite(text, f"{path}: in {line.strip()!r}", PlotError)
 
 
 def hold_squares(folder: Path, figure_mv: float) -> dict[str, Square]:
@@ -415,8 +409,9 @@ def _draw_squares(axes, found: dict[str, Square]) -> None:
                       bbox={"boxstyle": "square,pad=0.1", "facecolor": "white", "edgecolor": "none", "alpha": 0.8})
 
 
-def draw_hold(folder: Path, found: dict[str, Square], supply: float, title: str, run: str, path: Path) -> Path:
-    figure, axes = pyplot.subplots(figsize=(4.6, 4.6))
+def _finish_butterfly(figure, axes, folder: Path, found: dict[str, Square], supply: float, title: str, run: str,
+                      path: Path) -> Path:
+    """Draw the plotted run's curves and squares over any drawn before, then label and save"""
     _draw_curves(axes, *curves(folder), color="tab:blue", linewidth=1.2)
     _draw_squares(axes, found)
     _butterfly_axes(axes, supply)
@@ -424,6 +419,11 @@ def draw_hold(folder: Path, found: dict[str, Square], supply: float, title: str,
     figure.tight_layout(rect=FRAME)
     _footer(figure, run)
     return _save(figure, path)
+
+
+def draw_hold(folder: Path, found: dict[str, Square], supply: float, title: str, run: str, path: Path) -> Path:
+    figure, axes = pyplot.subplots(figsize=(4.6, 4.6))
+    return _finish_butterfly(figure, axes, folder, found, supply, title, run, path)
 
 
 def draw_read(samples: list[tuple[Path, dict[str, Square]]], least: int, supply: float, title: str, run: str,
@@ -433,38 +433,43 @@ def draw_read(samples: list[tuple[Path, dict[str, Square]]], least: int, supply:
         if index != least:
             _draw_curves(axes, *curves(folder), color="0.75", linewidth=0.5)
     folder, found = samples[least]
-    _draw_curves(axes, *curves(folder), color="tab:blue", linewidth=1.2)
-    _draw_squares(axes, found)
-    _butterfly_axes(axes, supply)
-    axes.set_title(title, fontsize=9)
-    figure.tight_layout(rect=FRAME)
-    _footer(figure, run)
-    return _save(figure, path)
+    return _finish_butterfly(figure, axes, folder, found, supply, title, run, path)
 
 
-def draw_qcrit(panels: list[tuple[Bracket, Waves, Waves]], title: str, run: str, path: Path) -> Path:
-    figure, axes_row = pyplot.subplots(1, len(panels), figsize=(7.6, 3.4), sharey=True)
-    for axes, (found, under, over) in zip(numpy.atleast_1d(axes_row), panels):
-        for waves, style, label in ((under, "--", f"{found.held:g} fC, held"),
-                                    (over, "-", f"{found.flipped:g} fC, flipped")):
-            time_ns = waves.time * 1e9
-            axes.plot(time_ns, waves.columns[0], style, color="tab:blue", linewidth=1, label=f"V(Q), {label}")
-            axes.plot(time_ns, waves.columns[1], style, color="tab:orange", linewidth=1, label=f"V(QB), {label}")
-        axes.set_title(f"strike at {found.node.upper()}", fontsize=9)
+def _panels(count: int):
+    """A figure of panels side by side on one voltage axis"""
+    figure, axes_row = pyplot.subplots(1, count, figsize=(7.6, 3.4), sharey=True)
+    return figure, list(numpy.atleast_1d(axes_row))
+
+
+def _finish_panels(figure, panels, title: str, run: str, path: Path) -> Path:
+    for axes in panels:
         axes.set_xlabel("time (ns)")
         axes.grid(True, linewidth=0.3)
         axes.legend(fontsize=6, loc="center right")
-    numpy.atleast_1d(axes_row)[0].set_ylabel("voltage (V)")
+    panels[0].set_ylabel("voltage (V)")
     figure.suptitle(title, fontsize=9)
     figure.tight_layout(rect=FRAME)
     _footer(figure, run)
     return _save(figure, path)
 
 
+def draw_qcrit(panels: list[tuple[Bracket, Waves, Waves]], title: str, run: str, path: Path) -> Path:
+    figure, axes_row = _panels(len(panels))
+    for axes, (found, under, over) in zip(axes_row, panels):
+        for waves, style, label in ((under, "--", f"{found.held:g} fC, held"),
+                                    (over, "-", f"{found.flipped:g} fC, flipped")):
+            time_ns = waves.time * 1e9
+            axes.plot(time_ns, waves.columns[0], style, color="tab:blue", linewidth=1, label=f"V(Q), {label}")
+            axes.plot(time_ns, waves.columns[1], style, color="tab:orange", linewidth=1, label=f"V(QB), {label}")
+        axes.set_title(f"strike at {found.node.upper()}", fontsize=9)
+    return _finish_panels(figure, axes_row, title, run, path)
+
+
 def draw_write_time(waves: Waves, cycles: list[tuple[float, tuple[float, float, float], str]], title: str, run: str,
                     path: Path) -> Path:
-    figure, axes_row = pyplot.subplots(1, len(cycles), figsize=(7.6, 3.4), sharey=True)
-    for axes, (start_ns, (rise, cross, flip), label) in zip(numpy.atleast_1d(axes_row), cycles):
+    figure, axes_row = _panels(len(cycles))
+    for axes, (start_ns, (rise, cross, flip), label) in zip(axes_row, cycles):
         time_ns = waves.time * 1e9
         window = (time_ns >= start_ns + WORD_LINE_NS - 0.5) & (time_ns <= start_ns + WORD_LINE_NS + 2.5)
         names = (f"V(WL{FAR_ROW})", "V(Q)", "V(QB)")
@@ -474,11 +479,4 @@ def draw_write_time(waves: Waves, cycles: list[tuple[float, tuple[float, float, 
         for moment in (rise, cross):
             axes.axvline(moment, color="tab:red", linewidth=0.6, linestyle=":")
         axes.set_title(f"{label}, {flip:.4f} ns", fontsize=9)
-        axes.set_xlabel("time (ns)")
-        axes.grid(True, linewidth=0.3)
-        axes.legend(fontsize=6, loc="center right")
-    numpy.atleast_1d(axes_row)[0].set_ylabel("voltage (V)")
-    figure.suptitle(title, fontsize=9)
-    figure.tight_layout(rect=FRAME)
-    _footer(figure, run)
-    return _save(figure, path)
+    return _finish_panels(figure, axes_row, title, run, path)

@@ -497,7 +497,7 @@ The slowest unit tests are the lumped flip-row check (21 s), the two dummy-colum
 
 ## Layout path
 
-The layout is drawn with laygo2 0.6.9. `kosmorad.layout.tech` is the project's laygo2 technology module for the thick-oxide devices, with a 5 nm placement grid, met1 and met2 routing grids, and templates for gates, diffusion and poly contacts, taps, via stacks and the MIM. `kosmorad.layout.bitcell` places the templates and draws the wires, and `kosmorad.layout.array` places the cells and draws the spines. laygo2's own GDS writers lose the database scale, write labels on layer 0 and drop instance transforms, so `kosmorad.layout.gds` walks the laygo2 design and writes it with klayout.db. The GDS goes to `build/gds/` and is never committed.
+The layout is drawn with laygo2 0.6.9. `kosmorad.layout.tech` is the project's laygo2 technology module for the thick-oxide devices, with a 5 nm placement grid, met1 and met2 routing grids, and templates for gates, diffusion and poly contacts, taps, via stacks and the MIM. `kosmorad.layout.bitcell` places the templates and draws the wires, and `kosmorad.layout.array` places the cells and draws the spines. laygo2's own GDS writers lose the database scale, write labels on layer 0 and drop instance transforms, so `kosmorad.layout.gds` walks the laygo2 design and writes it with klayout.db. It leaves the time out of the GDS header, so an unchanged layout writes the same bytes and the datasheet's check of the run's inputs holds across rebuilds. The GDS goes to `build/gds/` and is never committed.
 
 Every package that the specification names is served by the package registry: laygo2, gdspy, Jinja2, numpy, scipy and pytest, with matplotlib and PyYAML because laygo2 imports them, and klayout for the GDS writer.
 
