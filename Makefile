@@ -1,4 +1,4 @@
-# kosmorad: sizing, layout and sign-off of the kr_miller bit cell
+# kosmorad: sizing, layout and sign-off of the kr_miller and kr_base bit cells
 
 PYTHON_BASE ?= python3
 VENV ?= .venv
@@ -7,7 +7,16 @@ STAMP := $(VENV)/.installed
 CONFIG := signoff/miller.toml
 CELLS := kr_miller kr_miller_4x4 kr_miller_8x8 kr_miller_16x16
 
-.PHONY: setup size predict mc agree wiring step-check flip-rows benchmark firstcut netlist layout benches narrow-pulldown hold-schematic \
+# bit cell of the sizing commands, and every bit cell that make build draws
+CELL ?= kr_miller
+SIZED := kr_miller kr_base
+BASE_CONFIG := signoff/base.toml
+BASE_CELLS := kr_base
+
+# run a kosmorad command once for each bit cell
+each = for cell in $(SIZED); do $(PYTHON) -m kosmorad $(1) --cell $$cell || exit 1; done
+
+.PHONY: setup size predict mc agree signoff-base wiring step-check flip-rows benchmark firstcut netlist layout benches narrow-pulldown hold-schematic \
 	views verilog datasheet datasheet-check crossings build extract kit-rules signoff test clean
 
 # install the package and its test tools into a local venv
@@ -19,25 +28,25 @@ $(STAMP): pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
-# main job: size the cell from the first cut, write the design point, rebuild its views
+# main job: size CELL from the first cut, write its design point, rebuild its views
 size: $(STAMP)
-	$(PYTHON) -m kosmorad size
+	$(PYTHON) -m kosmorad size --cell $(CELL)
 
-# predicted figures of the committed design point, again, a few minutes
+# predicted figures of CELL's committed design point, again, a few minutes
 predict: $(STAMP)
-	$(PYTHON) -m kosmorad predict
+	$(PYTHON) -m kosmorad predict --cell $(CELL)
 
-# read-margin Monte Carlo of the committed design point, SAMPLES a corner
+# read-margin Monte Carlo of CELL's committed design point, SAMPLES a corner
 mc: $(STAMP)
-	$(PYTHON) -m kosmorad mc $(if $(SAMPLES),--samples $(SAMPLES))
+	$(PYTHON) -m kosmorad mc --cell $(CELL) $(if $(SAMPLES),--samples $(SAMPLES))
 
-# predicted figures against the last signoff run
+# predicted figures of every bit cell against its last signoff run
 agree: $(STAMP)
-	$(PYTHON) -m kosmorad agree
+	$(call each,agree)
 
-# wiring of the evaluation netlist from the last extraction
+# wiring of CELL's evaluation netlist from the last extraction
 wiring: extract
-	$(PYTHON) -m kosmorad wiring
+	$(PYTHON) -m kosmorad wiring --cell $(CELL)
 
 # every array bench at its own largest step against a run at 10 ps, once, about 20 min
 step-check: extract
@@ -55,25 +64,25 @@ firstcut: $(STAMP)
 	$(PYTHON) -m kosmorad firstcut
 
 netlist: $(STAMP)
-	$(PYTHON) -m kosmorad netlist
+	$(call each,netlist)
 
 layout: $(STAMP)
-	$(PYTHON) -m kosmorad layout
+	$(call each,layout)
 
 benches: $(STAMP)
-	$(PYTHON) -m kosmorad benches
+	$(call each,benches)
 
 # hold row on the schematic, which stands in where sign-off cannot extract a shorted cell
 hold-schematic: $(STAMP)
 	$(PYTHON) -m kosmorad schematic-row hold_snm
 
-# pull-down width for the narrow_pulldown fault, a search of a few minutes
+# pull-down width for CELL's narrow_pulldown fault, a search of a few minutes
 narrow-pulldown: $(STAMP)
-	$(PYTHON) -m kosmorad narrow-pulldown
+	$(PYTHON) -m kosmorad narrow-pulldown --cell $(CELL)
 
 # symbols, test schematics and LEFs into build/, from the schematics and the layouts
 views: netlist layout
-	$(PYTHON) -m kosmorad views
+	$(call each,views)
 
 # pattern bench replayed on the behavioural model of kr_miller_8x8
 verilog: $(STAMP)
@@ -97,14 +106,19 @@ build: netlist layout benches views
 # the extracted netlist that the bench tests characterise, as signoff writes it
 extract: netlist layout
 	signoff extract $(CONFIG) $(CELLS)
+	signoff extract $(BASE_CONFIG) $(BASE_CELLS)
 
 # kit rules that neither DRC deck holds and the kit's full deck, on every built layout, with the open rows of signoff/pending
 kit-rules: $(STAMP)
-	$(PYTHON) -m kosmorad.layout.kitrules $(CELLS:%=build/gds/%.gds)
+	$(PYTHON) -m kosmorad.layout.kitrules $(CELLS:%=build/gds/%.gds) $(BASE_CELLS:%=build/gds/%.gds)
 
 # extract too, because the reduced bench refuses an extraction older than its layout
 signoff: build extract
 	signoff run $(CONFIG)
+
+# kr_base's sign-off, which CI runs after kr_miller's
+signoff-base: build extract
+	signoff run $(BASE_CONFIG)
 
 test: $(STAMP) extract
 	$(PYTHON) -m pytest -q --durations=10

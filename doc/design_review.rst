@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows the findings R1 to R10 of the design review of the kosmorad plan, R11 and R14 to R18 of its second round, after the sizing engine landed, R19 to R23 and R26 of its third round, before the arrays, and R35 of its fifth round, before the comparison of the strategies. Each row gives the failing case that the review worked, its severity, what the project does about it, and the test or run that now covers it. A finding whose test comes with a later step names that step. The steps are the project's issues: Step 1 draws kr_miller, Step 2 writes the bit-cell benches, Step 3 the sizing engine, Step 4 the arrays, Step 4b the array benches, Step 5 the reduced model and Step 7 the crossings study, and the repair of the array benches' time step came after Step 5.
+This table follows the findings R1 to R10 of the design review of the kosmorad plan, R11 and R14 to R18 of its second round, after the sizing engine landed, R19 to R23 and R26 of its third round, before the arrays, R27 of its fourth round, before kr_base, and R35 of its fifth round, before the comparison of the strategies. Each row gives the failing case that the review worked, its severity, what the project does about it, and the test or run that now covers it. A finding whose test comes with a later step names that step. The steps are the project's issues: Step 1 draws kr_miller, Step 2 writes the bit-cell benches, Step 3 the sizing engine, Step 4 the arrays, Step 4b the array benches, Step 5 the reduced model, Step 7 the crossings study and Step 8 kr_base, and the repair of the array benches' time step came after Step 5.
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +75,8 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
    * - R15
      - The Monte Carlo kept one spread a corner, so a read row at two temperatures lost the spread of the first one.
      - medium
-     - The spreads and the read drops of the sizing engine are keyed by corner and temperature, and each read place takes the drop of its own temperature. The other parts of R15 (the rows of the cell that the table names, the write-time bound only where that row exists, stretch rows measured and never guarded) come with kr_base, which stays in ``signoff/pending`` as ``kosmorad:next:base_cell``.
-     - ``tests/test_montecarlo.py::test_each_temperature_of_a_corner_keeps_its_own_spread`` with a read row at -40 and 125 °C, once with the colder spread worse and once with the hotter. ``tests/test_optimiser.py::test_a_read_at_minus_40_takes_the_cold_drop`` and ``test_each_place_takes_the_drop_of_its_corner_and_temperature`` in both orders, which also holds that a crossing takes the drop of its corner.
+     - The spreads and the read drops of the sizing engine are keyed by corner and temperature, and each read place takes the drop of its own temperature. The engine takes its rows from the locked table of the cell that it sizes, bounds the write time only where that table has a write_time row, and measures a stretch row without guarding it.
+     - ``tests/test_montecarlo.py::test_each_temperature_of_a_corner_keeps_its_own_spread`` with a read row at -40 and 125 °C, once with the colder spread worse and once with the hotter. ``tests/test_optimiser.py::test_a_read_at_minus_40_takes_the_cold_drop`` and ``test_each_place_takes_the_drop_of_its_corner_and_temperature`` in both orders, which also holds that a crossing takes the drop of its corner. ``tests/test_optimiser.py::test_the_base_table_guards_neither_critical_charge_nor_a_write_time``, ``test_a_stretch_row_never_enters_the_constraints`` and ``test_a_row_without_a_guard_band_is_refused`` on kr_base's table, and the kr_base sizing run of Step 8 (README, kr_base).
    * - R16
      - The stop rule was fed the best feasible area, which is infinite until a candidate is feasible, so three generations with none stopped the evolution, and the run then blamed the Monte Carlo, which never ran.
      - medium
@@ -122,6 +122,11 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
      - high
      - ``signoff/miller.toml`` names ``klu`` in its ``[spice]`` options, and the project's own runs of the array decks add the same option. The array benches print every 50 ps, half the locked 100 ps edge, and R35 gives their largest internal steps.
      - ``make step-check`` ran both array benches at 10 ps and 50 ps at ss_hot once (Step 4b), and ran every array bench at 10 ps and at its own largest step once after the repair (README, Checks of the array benches). The closing note of each step that adds flows gives the CI time on 2 cores (Step 4b), and ``.ci/run`` prints the seconds since its start at each stage.
+   * - R27
+     - Every candidate ran the capacitor search and counted as feasible only with a capm, and the geometry knew only kr_miller, so a cell without a MIM could not be sized.
+     - medium
+     - The capacitor search runs only for a cell with a capacitor and a binding critical-charge row, and a candidate without a capm is feasible when it meets every guarded row. Each cell in ``kosmorad.cells`` has its own geometry function, ``geometry.bitcell`` for kr_miller and ``geometry.base_cell`` for kr_base, each holding the gate lengths that it draws.
+     - ``tests/test_optimiser.py::test_a_model_cell_without_a_capacitor_is_sized_as_drawn`` and ``test_a_candidate_without_a_capm_is_feasible_unless_its_capacitor_search_missed``, ``tests/test_design.py`` for a kr_base point with and without a capacitor, the ``kr_base`` tests of ``tests/test_geometry.py`` and ``tests/test_layout.py``, and ``make size CELL=kr_base`` (Step 8).
    * - R35
      - CI on 2 cores took 46.4 min with the arrays alone, because the pattern bench held its largest internal step to the 50 ps print step and the dead_cell fault runs the pattern row at five corners one after another. kr_base and kr_ppass would take CI past 60 min.
      - high

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import design, netlist, spec
+from . import cells, design, netlist, spec
 from .benches import arrays, cell, readout
 from .kit import KitError, SimulationError
 from .sizing import batch, evaluation, firstcut, montecarlo, optimiser, size
@@ -31,6 +31,14 @@ def _root(arguments):
     return Path(arguments.root)
 
 
+def _cell(arguments) -> cells.Cell:
+    return cells.named(getattr(arguments, "cell", None) or cells.DEFAULT)
+
+
+def _specification(arguments):
+    return spec.load(_root(arguments), _cell(arguments).limits)
+
+
 def flush_lines():
     """Send each printed line at once, also when the output goes to a file or a pipe"""
     for stream in (sys.stdout, sys.stderr):
@@ -48,26 +56,31 @@ def run_firstcut(arguments):
 
 def run_netlist(arguments):
     root = _root(arguments)
-    point = design.load(root / DESIGN_POINT)
-    netlist.write(point, DESIGN_POINT.as_posix(), root / SCHEMATIC)
-    print(f"netlist: wrote {SCHEMATIC}")
-    for name in array.SIZES:
-        netlist.write_array(name, DESIGN_POINT.as_posix(), root / CELLS)
+    sized = _cell(arguments)
+    point = design.load(root / sized.point)
+    netlist.write(point, sized.point.as_posix(), root / sized.schematic)
+    print(f"netlist: wrote {sized.schematic}")
+    for name in sized.arrays:
+        netlist.write_array(name, sized.point.as_posix(), root / CELLS)
         print(f"netlist: wrote {CELLS / name}.spice")
 
 
 def run_benches(arguments):
     root = _root(arguments)
-    specification = spec.load(root)
-    point = design.load(root / DESIGN_POINT)
-    folder = Path(arguments.out) if arguments.out else BENCHES
-    cell.write(specification, point, DESIGN_POINT.as_posix(), root / folder)
-    arrays.write(specification, spec.ACCEPTANCE.as_posix(), root / folder)
-    print(f"benches: wrote {', '.join(cell.NAMES + arrays.NAMES)} into {folder}")
+    sized = _cell(arguments)
+    specification = _specification(arguments)
+    point = design.load(root / sized.point)
+    folder = Path(arguments.out) if arguments.out else sized.benches
+    cell.write(specification, point, sized.point.as_posix(), root / folder)
+    names = cell.NAMES
+    if sized.arrays:
+        arrays.write(specification, spec.ACCEPTANCE.as_posix(), root / folder)
+        names += arrays.NAMES
+    print(f"benches: wrote {', '.join(names)} into {folder}")
 
 
 def run_narrow(arguments):
-    narrow.run(_root(arguments))
+    narrow.run(_root(arguments), sized=_cell(arguments))
 
 
 def run_schematic_row(arguments):
@@ -80,21 +93,20 @@ def run_schematic_row(arguments):
 
 
 def cell_geometry(point):
-    lengths = (point.pass_gate.l_um, point.pull_down.l_um, point.pull_up.l_um)
-    return geometry.bitcell(point.pass_gate.w_um, point.pull_down.w_um, point.pull_up.w_um,
-                            point.capacitor.w_um, point.capacitor.l_um, lengths)
+    return cells.named(point.cell).point_shape(point)
 
 
 def run_layout(arguments):
     root = _root(arguments)
-    point = design.load(root / DESIGN_POINT)
+    sized = _cell(arguments)
+    point = design.load(root / sized.point)
     shape = cell_geometry(point)
-    cell = bitcell.draw(shape)
-    gds.write(cell, root / LAYOUT)
-    print(f"layout: wrote {LAYOUT}, {shape.width / 1000:.3f} x {shape.height / 1000:.3f} um")
+    cell = bitcell.draw(shape) if sized.capacitor else bitcell.draw_base(shape)
+    gds.write(cell, root / sized.layout)
+    print(f"layout: wrote {sized.layout}, {shape.width / 1000:.3f} x {shape.height / 1000:.3f} um")
 
     # arrays, each file holding the cell it instantiates
-    for name in array.SIZES:
+    for name in sized.arrays:
         path = GDS / f"{name}.gds"
         outline = array.plan(shape, array.SIZES[name], bitcell.port_boxes(cell))
         gds.write(array.draw(name, outline, cell), root / path, cells=(cell,))
@@ -104,7 +116,8 @@ def run_layout(arguments):
 def run_views(arguments):
     root = _root(arguments)
     out = Path(arguments.out) if arguments.out else VIEWS
-    for name in ("kr_miller", *array.SIZES):
+    sized = _cell(arguments)
+    for name in (sized.name, *sized.arrays):
         schematic = CELLS / f"{name}.spice"
         for path in symbol.write(name, root / schematic, schematic.as_posix(), root / out / symbol.FOLDER):
             print(f"views: wrote {path.relative_to(root)}")
@@ -143,19 +156,21 @@ def run_datasheet(arguments):
 def run_size(arguments):
     # read every input before anything is written
     root = _root(arguments)
-    specification = spec.load(root)
-    outcome = size.run(root, seed=arguments.seed, budget=arguments.budget, workers=arguments.workers)
-    size.write(outcome, specification, root / DESIGN_POINT)
-    print(f"size: wrote {DESIGN_POINT}")
+    sized = _cell(arguments)
+    specification = _specification(arguments)
+    outcome = size.run(root, seed=arguments.seed, budget=arguments.budget, workers=arguments.workers, cell=sized)
+    size.write(outcome, specification, root / sized.point)
+    print(f"size: wrote {sized.point}")
     _rebuild(arguments)
 
 
 def run_predict(arguments):
     root = _root(arguments)
-    specification = spec.load(root)
-    outcome = size.replay(root, workers=arguments.workers)
-    size.write(outcome, specification, root / DESIGN_POINT)
-    print(f"predict: wrote {DESIGN_POINT} again from its own sizes")
+    sized = _cell(arguments)
+    specification = _specification(arguments)
+    outcome = size.replay(root, workers=arguments.workers, cell=sized)
+    size.write(outcome, specification, root / sized.point)
+    print(f"predict: wrote {sized.point} again from its own sizes")
     _rebuild(arguments)
 
 
@@ -165,27 +180,30 @@ def _rebuild(arguments):
     run_netlist(arguments)
     run_layout(arguments)
     run_benches(arguments)
-    arguments.out = COMMITTED_BENCHES.as_posix()
+    sized = _cell(arguments)
+    arguments.out = sized.committed_benches.as_posix()
     run_benches(arguments)
     arguments.out = None
     run_views(arguments)
     arguments.out = "."
     run_views(arguments)
-    shape = cell_geometry(design.load(root / DESIGN_POINT))
-    capm = shape.capm
-    print(f"size: kr_miller is {shape.width / 1000:.3f} x {shape.height / 1000:.3f} um, "
-          f"{shape.area_um2:.3f} um2 a bit, capm {capm.width / 1000:.3f} x {capm.height / 1000:.3f} um")
+    shape = cell_geometry(design.load(root / sized.point))
+    capm = "" if shape.capm is None else f", capm {shape.capm.width / 1000:.3f} x {shape.capm.height / 1000:.3f} um"
+    print(f"size: {sized.name} is {shape.width / 1000:.3f} x {shape.height / 1000:.3f} um, "
+          f"{shape.area_um2:.3f} um2 a bit{capm}")
 
 
 def run_mc(arguments):
     root = _root(arguments)
-    specification = spec.load(root)
-    point = design.load(root / DESIGN_POINT)
-    wiring = evaluation.load_wiring(root / evaluation.WIRING)
-    path = root / size.FOLDER / "netlists" / "committed.spice"
-    evaluation.write(point, wiring, DESIGN_POINT.as_posix(), path)
+    sized = _cell(arguments)
+    specification = _specification(arguments)
+    point = design.load(root / sized.point)
+    wiring = evaluation.load_wiring(root / sized.wiring)
+    folder = root / size.run_folder(sized)
+    path = folder / "netlists" / "committed.spice"
+    evaluation.write(point, wiring, sized.point.as_posix(), path)
     workers = arguments.workers or os.cpu_count() or 1
-    with batch.Pool(root / size.FOLDER, workers) as pool:
+    with batch.Pool(folder, workers) as pool:
         spreads = montecarlo.run(specification, point, path, pool, count=arguments.samples)
     least = montecarlo.worst(spreads)
     row = specification.row(montecarlo.ROW)
@@ -196,8 +214,9 @@ def run_mc(arguments):
 
 def run_agree(arguments):
     root = _root(arguments)
-    guard = root / size.GUARD if arguments.guard else None
-    if agreement.run(root, guard_path=guard) != 0:
+    sized = _cell(arguments)
+    guard = root / size.guard_path(sized) if arguments.guard else None
+    if agreement.run(root, guard_path=guard, cell=sized) != 0:
         raise agreement.AgreementError("a predicted figure lies outside the agreement limit")
 
 
@@ -210,7 +229,7 @@ def run_benchmark(arguments):
 
 
 def run_wiring(arguments):
-    evaluation.run_wiring(_root(arguments))
+    evaluation.run_wiring(_root(arguments), _cell(arguments))
 
 
 def run_step_check(arguments):
@@ -266,6 +285,10 @@ COMMANDS = {
 }
 
 
+# Commands that act on one bit cell, kr_miller unless --cell names another
+CELL_COMMANDS = ("netlist", "layout", "benches", "size", "predict", "mc", "agree", "wiring", "views", "narrow-pulldown")
+
+
 def main(argv=None):
     flush_lines()
     parser = argparse.ArgumentParser(prog="kosmorad", description=__doc__)
@@ -289,6 +312,9 @@ def main(argv=None):
             command.add_argument("--report", action="store_true", help="only write the report from build/crossings")
             command.add_argument("--part", action="append", choices=crossings.PARTS,
                                  help="run only this part again, keeping the others (may repeat)")
+        if name in CELL_COMMANDS:
+            command.add_argument("--cell", default=cells.DEFAULT, choices=tuple(cells.CELLS),
+                                 help=f"bit cell (default: {cells.DEFAULT})")
         if name in ("size", "predict", "mc", "flip-rows", "crossings"):
             command.add_argument("--workers", type=int, help="ngspice workers (default: one a core)")
         if name == "step-check":
@@ -301,7 +327,7 @@ def main(argv=None):
         if name == "mc":
             command.add_argument("--samples", type=int, help="samples a corner (default: the locked count)")
         if name == "agree":
-            command.add_argument("--guard", action="store_true", help=f"also write {size.GUARD}")
+            command.add_argument("--guard", action="store_true", help="also write the guard bands that kosmorad size reads for the cell")
     arguments = parser.parse_args(argv)
     try:
         arguments.function(arguments)
@@ -310,7 +336,7 @@ def main(argv=None):
             evaluation.EvaluationError, benchmark.BenchmarkError, array.ArrayError, readout.ReadoutError,
             reduced_bench.BenchError, reduced_model.ModelError, reduced_wiring.WiringError, flip.FlipError,
             reduced_place.PlaceError, ViewError, datasheet.DatasheetError, PlotError,
-            crossings.CrossingsError) as error:
+            crossings.CrossingsError, cells.CellError) as error:
         print(f"kosmorad {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Any
 
+from . import cells
 from .devices import GRID_UM, LENGTH_UM, MIN_CAPM_UM, MIN_WIDTH_UM, on_grid
 from .spec import REPOSITORY, Table, read_toml
 
@@ -37,7 +38,7 @@ class DesignPoint:
     pass_gate: Device
     pull_down: Device
     pull_up: Device
-    capacitor: Capacitor
+    capacitor: Capacitor | None
     extra: dict[str, Any] = field(default_factory=dict)
 
 
@@ -53,9 +54,18 @@ def load(path: Path | str | None = None) -> DesignPoint:
         width, length = _sizes(table, {"w_um": MIN_WIDTH_UM, "l_um": LENGTH_UM}, "device")
         devices[name] = Device(width, length)
 
-    table = top.table("capacitor")
-    width, length = _sizes(table, {"w_um": MIN_CAPM_UM, "l_um": MIN_CAPM_UM}, "capacitor")
-    capacitor = Capacitor(width, length)
+    # Read the capacitor of a cell that has one
+    try:
+        has_capacitor = cells.named(cell).capacitor
+    except cells.CellError as error:
+        top.fail("cell", str(error))
+    capacitor = None
+    table = top.table("capacitor", required=has_capacitor)
+    if table is not None and not has_capacitor:
+        top.fail("capacitor", f"{cell} has no capacitor")
+    if table is not None:
+        width, length = _sizes(table, {"w_um": MIN_CAPM_UM, "l_um": MIN_CAPM_UM}, "capacitor")
+        capacitor = Capacitor(width, length)
 
     # Keep further tables unchecked
     known = {"cell", "capacitor", *DEVICES}

@@ -7,8 +7,8 @@ from .layout import array
 
 
 def bitcell(point, source):
-    """Return the kr_miller subcircuit for a design point."""
-    return render.template("kr_miller.spice.j2").render(
+    """Return the subcircuit of the design point's cell."""
+    return render.template(f"{point.cell}.spice.j2").render(
         source=source, nfet=devices.NFET, pfet=devices.PFET, mim=devices.MIM,
         pass_gate=point.pass_gate, pull_down=point.pull_down, pull_up=point.pull_up,
         capacitor=point.capacitor,

@@ -177,21 +177,21 @@ def read_toml(path: Path, error: type[ValueError] = SpecError) -> dict[str, Any]
         raise error(f"{path}: not valid TOML: {problem}{_quote_line(text, str(problem))}") from None
 
 
-def load(root: Path | str | None = None) -> Specification:
-    """Read the locked limits and acceptance tables below a project root"""
+def load(root: Path | str | None = None, limits: Path | str = LIMITS) -> Specification:
+    """Read a cell's locked limits, kr_miller's by default, and the acceptance table below a project root"""
     root = REPOSITORY if root is None else Path(root)
-    limits_path = root / LIMITS
+    limits_path = root / limits
     acceptance_path = root / ACCEPTANCE
 
-    limits = Table(limits_path, read_toml(limits_path))
-    kind = limits.text("kind")
-    kit = limits.text("kit")
-    pdk_path = _kit_folder(limits, kit)
+    table = Table(limits_path, read_toml(limits_path))
+    kind = table.text("kind")
+    kit = table.text("kit")
+    pdk_path = _kit_folder(table, kit)
 
     # Read corners before rows, rows refer to them
-    corners = _corners(limits)
+    corners = _corners(table)
     names = tuple(corner.name for corner in corners)
-    rows = _rows(limits, names)
+    rows = _rows(table, names)
 
     acceptance = _acceptance(Table(acceptance_path, read_toml(acceptance_path)), rows)
     return Specification(kind, kit, corners, rows, acceptance, pdk_path)

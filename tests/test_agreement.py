@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from kosmorad import spec
+from kosmorad import cells, spec
 from kosmorad.studies import agreement
 from kosmorad.studies.agreement import AgreementError, Gap
 
@@ -317,3 +317,73 @@ def test_guard_bands_round_the_worst_gap_up_with_a_floor(tmp_path):
 def test_a_place_without_a_gap_gives_no_guard_band():
     with pytest.raises(AgreementError, match="gives no guard band"):
         agreement.guard_bands([Gap("hold_snm", "tt", -40.0, None, 100.0, None, False)])
+
+
+# kr_base, whose critical charge is a stretch row
+
+BASE_CASES = CASES / "base"
+
+
+def test_stretch_rows_are_compared_without_a_sign_off_item():
+    lines = []
+    code = agreement.run(ROOT, point_path=BASE_CASES / "kr_base.toml", signoff_dir=BASE_CASES / "signoff",
+                         log=lines.append, cell=cells.BASE)
+    print("\n".join(lines))
+    assert code == 0
+    assert "agree: qcrit_q, qcrit_qb judged by no limit, compared from the values table" in lines
+    assert lines[-1] == "agree: 10 of 10 places within 15 %"
+
+
+def test_stretch_row_past_the_limit_misses(tmp_path):
+    text = (BASE_CASES / "kr_base.toml").read_text()
+    point = tmp_path / "kr_base.toml"
+    point.write_text(text.replace('[predicted.qcrit_qb]\n"tt -40" = 20.0', '[predicted.qcrit_qb]\n"tt -40" = 22.2'))
+    lines = []
+    code = agreement.run(ROOT, point_path=point, signoff_dir=BASE_CASES / "signoff", log=lines.append, cell=cells.BASE)
+    print("\n".join(lines))
+    assert code == 1
+    assert "agree: qcrit_qb worst gap 15.51 % at tt -40 C" in "\n".join(lines)
+
+
+def test_stretch_row_without_values_is_refused(tmp_path):
+    folder = tmp_path / "signoff"
+    shutil.copytree(BASE_CASES / "signoff", folder)
+    values = folder / agreement.VALUES
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if not line.startswith("qcrit_qb,")))
+    with pytest.raises(AgreementError, match="no line for row qcrit_qb"):
+        agreement.run(ROOT, point_path=BASE_CASES / "kr_base.toml", signoff_dir=folder, log=print, cell=cells.BASE)
+
+
+def test_binding_row_without_item_is_still_refused(tmp_path):
+    folder = tmp_path / "signoff"
+    shutil.copytree(BASE_CASES / "signoff", folder)
+    report = folder / agreement.REPORT
+    report.write_text("".join(line for line in report.read_text().splitlines(keepends=True)
+                              if '"name": "read_snm"' not in line))
+    with pytest.raises(AgreementError, match="no item for row read_snm"):
+        agreement.run(ROOT, point_path=BASE_CASES / "kr_base.toml", signoff_dir=folder, log=print, cell=cells.BASE)
+
+
+def test_guard_bands_leave_out_the_stretch_rows(tmp_path):
+    guard = tmp_path / "kr_base.guard_band.toml"
+    code = agreement.run(ROOT, point_path=BASE_CASES / "kr_base.toml", signoff_dir=BASE_CASES / "signoff",
+                         log=print, guard_path=guard, cell=cells.BASE)
+    assert code == 0
+    names = [line.split(" = ")[0] for line in guard.read_text().splitlines() if " = " in line]
+    assert names == ["hold_snm", "read_snm", "write_margin"]
+
+
+@pytest.mark.parametrize("figure, says", [("25.0", "meets"), ("24.99", "misses")])
+def test_every_place_of_a_stretch_row_is_printed_against_its_limit(tmp_path, figure, says):
+    folder = tmp_path / "signoff"
+    shutil.copytree(BASE_CASES / "signoff", folder)
+    values = folder / agreement.VALUES
+    values.write_text(values.read_text().replace("qcrit_q,tt temp=-40,19.2188", f"qcrit_q,tt temp=-40,{figure}"))
+    lines = []
+    agreement.run(ROOT, point_path=BASE_CASES / "kr_base.toml", signoff_dir=folder, log=lines.append, cell=cells.BASE)
+    print("\n".join(lines))
+    printed = [line for line in lines if line.startswith(("agree: qcrit_q at ", "agree: qcrit_qb at "))]
+    assert len(printed) == 4
+    assert f"agree: qcrit_q at tt -40 C, measured {float(figure):g} fC, predicted 20 fC, {says} the stretch limit" in lines
+    assert "agree: qcrit_qb at sf_hot 125 C, measured 17.6562 fC, predicted 18.5 fC, misses the stretch limit" in lines

@@ -93,3 +93,36 @@ def test_missing_file_fails(tmp_path):
 
 def test_garbled_file_fails():
     assert_refused(CASES / "garbled.toml", "garbled.toml", "not valid TOML", "[pull_down")
+
+
+def without_capacitor(tmp_path, cell):
+    """The valid design point of another cell, its [capacitor] table left out"""
+    lines = VALID.read_text().splitlines()
+    start = lines.index("[capacitor]")
+    end = next((index for index in range(start + 1, len(lines)) if lines[index].startswith("[")), len(lines))
+    kept = lines[:start] + lines[end:]
+    kept = [f'cell = "{cell}"' if line.startswith("cell =") else line for line in kept]
+    path = tmp_path / "design.toml"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def test_a_base_point_without_a_capacitor_loads(tmp_path):
+    point = design.load(without_capacitor(tmp_path, "kr_base"))
+    assert point.cell == "kr_base" and point.capacitor is None
+
+
+def test_a_miller_point_without_a_capacitor_fails(tmp_path):
+    assert_refused(without_capacitor(tmp_path, "kr_miller"), "design.toml", "capacitor", "missing")
+
+
+def test_a_base_point_with_a_capacitor_fails(tmp_path):
+    path = tmp_path / "design.toml"
+    path.write_text(VALID.read_text().replace('cell = "kr_miller"', 'cell = "kr_base"'))
+    assert_refused(path, "design.toml", "capacitor", "kr_base has no capacitor")
+
+
+def test_an_unknown_cell_fails(tmp_path):
+    path = tmp_path / "design.toml"
+    path.write_text(VALID.read_text().replace('cell = "kr_miller"', 'cell = "kr_nothing"'))
+    assert_refused(path, "design.toml", "cell", "no cell 'kr_nothing'")

@@ -9,10 +9,10 @@ ROOT = Path(__file__).resolve().parents[1]
 PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
-def test_every_patch_is_a_fault_of_the_configuration():
-    configuration = (ROOT / "signoff" / "miller.toml").read_text()
+def test_every_patch_is_a_fault_of_a_configuration():
+    configurations = "".join((ROOT / "signoff" / name).read_text() for name in ("miller.toml", "base.toml"))
     for patch in PATCHES:
-        assert f'patch = "tests/faults/{patch.name}"' in configuration
+        assert f'patch = "tests/faults/{patch.name}"' in configurations
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)

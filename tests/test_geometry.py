@@ -142,3 +142,41 @@ def test_the_zone_is_the_capm_length_between_the_gate_ends_and_the_top_inset():
 def test_an_unknown_floorplan_is_refused():
     with pytest.raises(GeometryError, match="no floorplan beside"):
         geometry.stack("beside", 645, 420, 1000)
+
+
+# kr_base
+
+def test_base_outline_at_the_miller_devices():
+    # hand sum of the rows: hvi enclosure 0.18, p-tap 0.29, tap to ndiff 0.37, pull-down 0.645,
+    # contact rows 0.935, pull-up 0.42, pull-up to n-tap 0.27, n-tap 0.29, n-well enclosure 0.33
+    shape = geometry.base_cell(0.42, 0.645, 0.42)
+    print(f"kr_base {shape.width} x {shape.height} nm")
+    assert (shape.width, shape.height) == (3830, 180 + 290 + 370 + 645 + 935 + 420 + 270 + 290 + 330)
+    assert shape.area_um2 == pytest.approx(14.2859)
+    assert shape.capm is None and shape.zone is None
+
+
+def test_base_is_the_miller_stack_without_the_zone():
+    base = geometry.base_cell(0.42, 0.645, 0.42)
+    miller = geometry.bitcell(0.42, 0.645, 0.42, 2.35, 1.0)
+    assert base.width == miller.width and base.contact_x == miller.contact_x
+    assert base.pdiff_top == miller.pdiff_top
+    assert miller.height - base.height == geometry.POLY_PAST_DIFF + 1000 + geometry.CAPM_INSET - (
+        geometry.MV_DIFF_TO_TAP + geometry.NTAP_HEIGHT + geometry.NWELL_ENCLOSE_MV)
+
+
+def test_base_n_tap_keeps_the_diffusion_spacing_just_at_the_limit():
+    shape = geometry.base_cell(0.42, 0.645, 0.42)
+    assert shape.ntap.y0 - shape.pdiff_top == geometry.MV_DIFF_TO_TAP
+    assert shape.height - shape.ntap.y1 == geometry.NWELL_ENCLOSE_MV
+
+
+def test_base_height_follows_the_pull_down_and_pull_up():
+    small = geometry.base_cell(0.42, 0.645, 0.42)
+    large = geometry.base_cell(0.42, 0.845, 0.52)
+    assert large.height - small.height == 200 + 100
+
+
+def test_base_length_other_than_half_a_micron_is_refused():
+    with pytest.raises(GeometryError):
+        geometry.base_cell(0.42, 0.645, 0.42, (0.5, 0.6, 0.5))

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from kosmorad import design
+from kosmorad import cells, design
 from kosmorad.cli import DESIGN_POINT, cell_geometry
 from kosmorad.layout import bitcell, fulldeck, gds, kitrules, tech
 
@@ -411,6 +411,20 @@ def test_command_fails_on_a_violation(tmp_path, unlisted, folder, capsys):
 # the committed cell
 
 
+def mirrored_block(path, name, shape, folder):
+    """Write a 2x2 block of the cell, mirrored on both axes, and return its GDS"""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    child = layout.cell(name).cell_index()
+    block = layout.create_cell("block")
+    width, height = shape.width, shape.height
+    for code, x, y in ((kdb.Trans.R0, 0, 0), (kdb.Trans.M90, 2 * width, 0),
+                       (kdb.Trans.M0, 0, 2 * height), (kdb.Trans.R180, 2 * width, 2 * height)):
+        block.insert(kdb.CellInstArray(child, kdb.Trans(code, kdb.Vector(x, y))))
+    layout.write(str(folder / "block.gds"))
+    return folder / "block.gds"
+
+
 @pytest.fixture(scope="module")
 def committed_cell(tmp_path_factory):
     shape = cell_geometry(design.load(ROOT / DESIGN_POINT))
@@ -461,19 +475,31 @@ def test_committed_cell_holds_no_edge_in_its_zone(committed_cell):
 def test_block_mirrored_on_both_axes_is_clean(committed_cell, tmp_path):
     # the outer columns and rows of an array keep the lone cell's enclosures
     shape, path = committed_cell
-    layout = kdb.Layout()
-    layout.read(str(path))
-    child = layout.cell("kr_miller").cell_index()
-    block = layout.create_cell("block")
-    width, height = shape.width, shape.height
-    for code, x, y in ((kdb.Trans.R0, 0, 0), (kdb.Trans.M90, 2 * width, 0),
-                       (kdb.Trans.M0, 0, 2 * height), (kdb.Trans.R180, 2 * width, 2 * height)):
-        block.insert(kdb.CellInstArray(child, kdb.Trans(code, kdb.Vector(x, y))))
-    layout.write(str(tmp_path / "block.gds"))
-    assert run(tmp_path / "block.gds", "block") == []
+    assert run(mirrored_block(path, "kr_miller", shape, tmp_path), "block") == []
 
     # the full deck finds only its wrong rules where mirrored plates meet
     deck = fulldeck.write_copy(tmp_path / "deck")
     report = fulldeck.run(tmp_path / "block.gds", "block", deck, tmp_path / "deck", kitrules.DECK_SECTIONS)
     assert report.failing() == {}
     assert "capm.2b" in report.wrong() and set(report.wrong()) <= set(fulldeck.WRONG_RULES)
+
+
+@pytest.fixture(scope="module")
+def committed_base(tmp_path_factory):
+    point = design.load(ROOT / cells.BASE.point)
+    shape = cells.BASE.point_shape(point)
+    path = gds.write(bitcell.draw_base(shape), tmp_path_factory.mktemp("gds") / "kr_base.gds")
+    return shape, path
+
+
+def test_committed_base_mirrored_on_both_axes_is_clean(committed_base, tmp_path):
+    # the mirrored neighbours share the n-tap rows, the p-tap rows and the vertical edges
+    shape, path = committed_base
+    assert run(path, "kr_base") == []
+    assert run(mirrored_block(path, "kr_base", shape, tmp_path), "block") == []
+
+    # without a MIM the full deck finds not even its wrong rules
+    deck = fulldeck.write_copy(tmp_path / "deck")
+    report = fulldeck.run(tmp_path / "block.gds", "block", deck, tmp_path / "deck", kitrules.DECK_SECTIONS)
+    assert report.failing() == {}
+    assert report.wrong() == {}

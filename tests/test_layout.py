@@ -85,3 +85,45 @@ def test_unknown_transform_is_refused(tmp_path):
     design.place(inst=instance, grid=tech.placement_grid(), mn=[0, 0])
     with pytest.raises(ValueError, match="MXY"):
         gds.write(design, tmp_path / "odd.gds")
+
+
+# kr_base
+
+@pytest.fixture(scope="module")
+def base_layout(tmp_path_factory):
+    shape = geometry.base_cell(0.42, 0.645, 0.42)
+    path = gds.write(bitcell.draw_base(shape), tmp_path_factory.mktemp("gds") / "kr_base.gds")
+    read = kdb.Layout()
+    read.read(str(path))
+    print(f"read back {path}")
+    return shape, read
+
+
+def test_base_outline_is_the_bounding_box_in_um(base_layout):
+    shape, read = base_layout
+    box = read.top_cell().dbbox()
+    assert read.top_cell().name == "kr_base"
+    assert (box.left, box.bottom) == (0, 0)
+    assert (box.right, box.top) == pytest.approx((3.83, 3.73))
+
+
+def test_base_ports_are_those_of_kr_miller(base_layout):
+    _, read = base_layout
+    found = {}
+    for metal, number in tech.LABELS.items():
+        for text in shapes_on(read, number):
+            found[text.text_string] = metal
+    assert found == {"BL": "met2", "BLB": "met2", "WL": "met1", "VDD": "met1", "VSS": "met1", "Q": "met2", "QB": "met2"}
+
+
+def test_base_draws_no_capacitor_or_upper_metal(base_layout):
+    _, read = base_layout
+    for name in ("hvi", "hvntm", "nwell", "nsdm", "psdm"):
+        assert shapes_on(read, tech.LAYERS[name]), name
+    for name in ("capm", "met3", "via3", "met4"):
+        assert not shapes_on(read, tech.LAYERS[name]), name
+
+
+def test_base_refuses_a_miller_geometry():
+    with pytest.raises(ValueError, match="without a capacitor"):
+        bitcell.draw_base(geometry.bitcell(0.42, 0.645, 0.42, 2.35, 1.0))

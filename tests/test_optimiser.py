@@ -112,8 +112,42 @@ def test_equal_areas_go_to_the_smaller_gates_in_either_order():
     assert min([wide, small], key=lambda result: result.objective) is small
 
 
-def test_a_candidate_without_a_capacitor_misses():
-    assert not Evaluation(START, capm=None, area_um2=13.0).feasible
+def test_a_candidate_without_a_capm_is_feasible_unless_its_capacitor_search_missed():
+    assert Evaluation(START, capm=None, area_um2=13.0).feasible
+    assert not Evaluation(START, capm=None, area_um2=13.0, shortfalls={"capacitor": 1.0}).feasible
+    assert not Evaluation(START, capm=None, area_um2=None).feasible
+
+
+def base_specification():
+    return spec.load(ROOT, "signoff/base.limits.toml")
+
+
+def test_the_base_table_guards_neither_critical_charge_nor_a_write_time():
+    # 600, 200 and 400 raised by 15 %; critical charge is a stretch row and there is no write_time row
+    specification = base_specification()
+    limits = Limits.from_spec(specification, optimiser.default_guard(specification))
+    assert (limits.hold_mv, limits.read_mv, limits.write_mv) == pytest.approx((690, 230, 460))
+    assert limits.qcrit_fc is None and limits.flip_ns is None
+    assert limits.benches() == ("hold", "read", "write", "leakage")
+    assert LIMITS.benches() == batch.BENCHES
+
+
+def test_a_stretch_row_never_enters_the_constraints():
+    specification = base_specification()
+    limits = Limits.from_spec(specification, optimiser.default_guard(specification))
+    figures = {"tt 125 C 3.3 V": {"hold.snm_mv": 700.0, "qcrit.q_held": 0.0, "qcrit.qb_held": 0.0,
+                                   "flip.flip_ns": 9.0}}
+    found = optimiser.headrooms(figures, limits, {}, 1.0)
+    assert list(found) == ["hold tt 125 C 3.3 V"]
+    assert optimiser.shortfalls(figures, limits, {}, 1.0) == {}
+
+
+def test_a_row_without_a_guard_band_is_refused():
+    specification = base_specification()
+    guard = optimiser.default_guard(specification)
+    del guard["read_snm"]
+    with pytest.raises(optimiser.SizingError, match="no guard band for row read_snm"):
+        Limits.from_spec(specification, guard)
 
 
 @pytest.mark.parametrize("first", [0, 1, 7, 299, 399])
@@ -369,3 +403,53 @@ def test_an_evaluation_that_breaks_releases_its_twin(tmp_path):
             thread.join(timeout=10)
     assert sorted(errors) == ["SizingError", "ValueError"]
     assert START not in engine.cache
+
+
+class ModelPool:
+    """Answers each sizing deck from a model of the widths in its netlist, at once"""
+
+    def __init__(self):
+        self.benches = set()
+
+    def submit(self, function, deck_text, netlist, deck, check):
+        from concurrent.futures import Future
+
+        widths = {}
+        for line in Path(netlist).read_text().splitlines():
+            words = line.split()
+            if words and words[0] in ("XPG_L", "XPD_L", "XPU_L"):
+                widths[words[0]] = float(next(word for word in words if word.startswith("w="))[2:])
+        ratio = widths["XPD_L"] / widths["XPG_L"]
+        figures = {}
+        for place in deck.places:
+            self.benches.update(place.benches)
+            values = {"hold.snm_mv": 900.0, "write.margin_mv": 1400.0 - 1000 * widths["XPU_L"] / widths["XPG_L"],
+                      "read.snm_mv": 300.0 * (ratio - 0.5), "leakage.cell_pa": 1.0}
+            figures[place.label] = {key: value for key, value in values.items() if key.split(".")[0] in place.benches}
+        done = Future()
+        done.set_result(figures)
+        return done
+
+
+def test_a_model_cell_without_a_capacitor_is_sized_as_drawn(tmp_path):
+    # write 1400 - 1000 pu/pg mV against 460 mV needs pg >= 0.42 / 0.94 = 0.447, so 0.45 um;
+    # read 300 (pd/pg - 0.5) mV against 230 mV then needs pd >= 1.267 x 0.45 = 0.570 um
+    from kosmorad import design
+    from kosmorad.layout import geometry
+    from kosmorad.sizing import evaluation
+
+    specification = base_specification()
+    limits = Limits.from_spec(specification, optimiser.default_guard(specification))
+    wiring = evaluation.Wiring(1.0, 1.0, 0.1, 1.0, 1.0, 1.0)
+    start = optimiser.design_point("kr_base", START, None)
+    drop = {(corner.name, 125.0): 0.0 for corner in specification.corners}
+    pool = ModelPool()
+    engine = optimiser.Engine(specification, start, wiring, pool, tmp_path, limits, drop, START, log=print)
+    found = optimiser.search(engine.evaluate_many, START, log=print)
+    best = found.best
+    print(f"model kr_base: {best.area_um2:.4f} um2 at {best.candidate.label()}")
+    assert best.capm is None and not engine.capacitor_search
+    assert best.candidate == Candidate(0.45, 0.57, 0.42)
+    assert best.area_um2 == geometry.base_cell(0.45, 0.57, 0.42).area_um2
+    assert "qcrit" not in pool.benches and "flip" not in pool.benches
+    assert isinstance(engine.point_for(best.candidate, best.capm), design.DesignPoint)

@@ -1,8 +1,11 @@
-"""kr_miller bit-cell generator
+"""kr_miller and kr_base bit-cell generators
 
 Places the templates of the technology module on the 5 nm placement grid at
-the coordinates of the geometry function and adds the wires between them.
+the coordinates of the geometry functions and adds the wires between them.
+Both cells share the device stack from the p-tap up to the n-tap.
 """
+
+from dataclasses import dataclass
 
 import numpy as np
 from laygo2.object.database import Design
@@ -14,6 +17,7 @@ from .geometry import Box
 from .tech import rect
 
 CELL = "kr_miller"
+BASE_CELL = "kr_base"
 
 
 class Drawing:
@@ -48,12 +52,25 @@ class Drawing:
 
 COLUMNS = ("BL", "Q", "QB", "BLB")
 
+# half widths of the met2 bit lines and storage-node columns
+BIT_HALF = tech.VIA // 2 + tech.VIA_ENCLOSE
+NODE_HALF = rules.VIA2 // 2 + tech.VIA2_MET2_ENCLOSE
+
 
 def _centre(x):
     return x + rules.LICON // 2
 
 
-def routing_grid(g):
+@dataclass(frozen=True)
+class Stack:
+    """Placed parts of the device stack that each cell wires on from, nm."""
+
+    p_centre: int             # centre of the p-diffusion contacts
+    ntap_licon: int           # bottom of the n-tap licon row
+    nodes: dict               # Q and QB via stacks on the p-diffusion contacts
+
+
+def routing_grid(g, name=CELL):
     """Return the cell's met2 and met1 tracks.
 
     Vertical met2 tracks lie on the BL, Q, QB and BLB contact columns and
@@ -65,15 +82,13 @@ def routing_grid(g):
     word = rules.LICON + 2 * tech.MCON_ENCLOSE
     horizontal = [(0, 0), (g.ptap.y1 // 2, g.ptap.y1),
                   (g.row_a + rules.LICON // 2, word), ((g.ntap.y0 + g.ntap.y1) // 2, rules.NTAP_HEIGHT)]
-    return tech.routing_grid(CELL, vertical, horizontal, (g.width, g.height))
+    return tech.routing_grid(name, vertical, horizontal, (g.width, g.height))
 
 
-def draw(geometry):
-    """Return the laygo2 design of kr_miller for a CellGeometry."""
-    g = geometry
+def _draw_devices(drawing, g):
+    """Draw the device stack, its rails, word line and bit lines, and the storage nodes up to met2."""
     width, height = g.width, g.height
     gx, cx = g.gate_x, g.contact_x
-    drawing = Drawing(CELL)
     add, place = drawing.add, drawing.place
 
     # outline and thick-oxide marker
@@ -162,7 +177,7 @@ def draw(geometry):
     add("li", cx["VSS"], ptap_licon, cx["VSS"] + rules.LICON, vss_top + tech.LI_ENCLOSE_END)
 
     # rails and word line on met1 tracks, bit lines on met2 tracks, edge to edge
-    tracks = routing_grid(g)
+    tracks = routing_grid(g, drawing.design.cellname)
     for row in range(1, 4):
         drawing.design.route(grid=tracks, mn=np.array([[0, row], [len(COLUMNS) + 1, row]]))
     for column in (1, len(COLUMNS)):
@@ -174,23 +189,43 @@ def draw(geometry):
         add("mcon", x, g.row_a, x + tech.MCON, g.row_a + tech.MCON)
 
     # bit-line contacts up to met2
-    bit_half = tech.VIA // 2 + tech.VIA_ENCLOSE
     n_centre = n_licon + rules.LICON // 2
     for name in ("BL", "BLB"):
         place("via_stack", _centre(cx[name]), n_centre, top="met2")
 
     # storage nodes up to met2
     p_centre = p_licon + rules.LICON // 2
-    node_half = rules.VIA2 // 2 + tech.VIA2_MET2_ENCLOSE
-    for name in ("Q", "QB"):
-        place("via_stack", _centre(cx[name]), p_centre, top="met2")
+    nodes = {name: place("via_stack", _centre(cx[name]), p_centre, top="met2") for name in ("Q", "QB")}
+    return Stack(p_centre=p_centre, ntap_licon=ntap_licon, nodes=nodes)
+
+
+def _supply_and_word_pins(drawing, g):
+    """Add the ports that both cells share: bit lines, word line and rails."""
+    for name in ("BL", "BLB"):
+        centre = _centre(g.contact_x[name])
+        drawing.pin(name, "met2", centre - BIT_HALF, 0, centre + BIT_HALF, g.height)
+    drawing.pin("WL", "met1", 0, g.row_a - tech.MCON_ENCLOSE, g.width, g.row_a + rules.LICON + tech.MCON_ENCLOSE)
+    drawing.pin("VSS", "met1", 0, 0, g.width, g.ptap.y1)
+    drawing.pin("VDD", "met1", 0, g.ntap.y0, g.width, g.ntap.y1)
+
+
+def draw(geometry):
+    """Return the laygo2 design of kr_miller for a CellGeometry."""
+    g = geometry
+    cx = g.contact_x
+    drawing = Drawing(CELL)
+    add, place = drawing.add, drawing.place
+    stack = _draw_devices(drawing, g)
+    p_centre, ntap_licon = stack.p_centre, stack.ntap_licon
+
+    # storage-node pads out to the capacitor's vias
     q = _centre(cx["Q"])
     pad_reach = tech.VIA // 2 + tech.VIA_ENCLOSE_END
-    add("met2", q - node_half, min(p_centre - pad_reach, g.tab_via2.y0 - tech.VIA2_MET2_ENCLOSE_END),
-        q + node_half, max(p_centre + pad_reach, g.tab_via2.y1 + tech.VIA2_MET2_ENCLOSE_END))
+    add("met2", q - NODE_HALF, min(p_centre - pad_reach, g.tab_via2.y0 - tech.VIA2_MET2_ENCLOSE_END),
+        q + NODE_HALF, max(p_centre + pad_reach, g.tab_via2.y1 + tech.VIA2_MET2_ENCLOSE_END))
     qb = _centre(cx["QB"])
-    add("met2", qb - node_half, g.landing_via2.y0 - tech.VIA2_MET2_ENCLOSE_END,
-        qb + node_half, p_centre + pad_reach)
+    add("met2", qb - NODE_HALF, g.landing_via2.y0 - tech.VIA2_MET2_ENCLOSE_END,
+        qb + NODE_HALF, p_centre + pad_reach)
 
     # VDD strap from the pull-up sources across the flat ground to the n-tap, on met2
     vdd = _centre(cx["VSS"])
@@ -220,14 +255,33 @@ def draw(geometry):
     add("met4", plate_x0, plate_y0, strip_x1, plate_y0 + band)
 
     # ports
-    for name in ("BL", "BLB"):
+    _supply_and_word_pins(drawing, g)
+    drawing.pin("Q", "met2", q - NODE_HALF, g.tab_via2.y0, q + NODE_HALF, g.tab_via2.y1)
+    drawing.pin("QB", "met2", qb - NODE_HALF, g.landing_via2.y0, qb + NODE_HALF, g.landing_via2.y1)
+    return drawing.design
+
+
+def draw_base(geometry):
+    """Return the laygo2 design of kr_base for a CellGeometry of geometry.base_cell."""
+    g = geometry
+    if g.capm is not None:
+        raise ValueError("kr_base is drawn without a capacitor; pass the geometry of geometry.base_cell")
+    cx = g.contact_x
+    drawing = Drawing(BASE_CELL)
+    stack = _draw_devices(drawing, g)
+
+    # VDD strap from the pull-up sources up to the n-tap rail, on li over the bare gap
+    vdd = cx["VSS"]
+    drawing.add("li", vdd, stack.p_centre - rules.LICON // 2, vdd + rules.LICON, stack.ntap_licon + rules.LICON)
+
+    # ports, the storage nodes on pads as wide as their met2 columns
+    _supply_and_word_pins(drawing, g)
+    for name, node in stack.nodes.items():
         centre = _centre(cx[name])
-        drawing.pin(name, "met2", centre - bit_half, 0, centre + bit_half, height)
-    drawing.pin("WL", "met1", 0, g.row_a - tech.MCON_ENCLOSE, width, g.row_a + rules.LICON + tech.MCON_ENCLOSE)
-    drawing.pin("VSS", "met1", 0, 0, width, ptap.y1)
-    drawing.pin("VDD", "met1", 0, ntap.y0, width, ntap.y1)
-    drawing.pin("Q", "met2", q - node_half, g.tab_via2.y0, q + node_half, g.tab_via2.y1)
-    drawing.pin("QB", "met2", qb - node_half, g.landing_via2.y0, qb + node_half, g.landing_via2.y1)
+        pad = node.native_elements["met2"].bbox + np.array(node.xy)
+        y0, y1 = int(pad[0][1]), int(pad[1][1])
+        drawing.add("met2", centre - NODE_HALF, y0, centre + NODE_HALF, y1)
+        drawing.pin(name, "met2", centre - NODE_HALF, y0, centre + NODE_HALF, y1)
     return drawing.design
 
 

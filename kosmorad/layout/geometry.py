@@ -1,4 +1,4 @@
-"""Bit-cell geometry of kr_miller
+"""Bit-cell geometry of kr_miller and kr_base
 
 Every coordinate of the drawn cell is computed here, in nanometres, from the
 three device widths and the capacitor size. The layout generator draws from
@@ -14,6 +14,9 @@ strip with the VDD rail inside the capm's top inset. No edge of nwell, diff,
 tap, poly, li or met1 lies in the zone (capm.10), so the pull-up sources reach
 the n-tap on met2. BL and BLB run vertically on met2 inside the outline. The
 QB landing of the MIM sits over the devices, 1.34 um below the capm.
+
+kr_base keeps the same rows up to the pull-ups and puts the n-tap strip
+directly above them, with no capacitor and no zone.
 """
 
 from dataclasses import dataclass
@@ -113,14 +116,14 @@ class CellGeometry:
     pdiff_top: int
     ntap: Box
     nwell_bottom: int
-    zone: Box             # flat ground under the capm
-    # capacitor and its met3 landing
-    capm: Box
-    capm_limit: Box
-    landing: Box
-    landing_via2: Box
-    landing_via3: Box
-    tab_via2: Box
+    # flat ground, capacitor and its met3 landing, kr_miller only
+    zone: Box | None = None
+    capm: Box | None = None
+    capm_limit: Box | None = None
+    landing: Box | None = None
+    landing_via2: Box | None = None
+    landing_via3: Box | None = None
+    tab_via2: Box | None = None
 
     @property
     def area_um2(self):
@@ -178,20 +181,13 @@ def capm_limit(width, zone):
     return Box(CAPM_INSET, zone.y0, width - CAPM_INSET, zone.y1)
 
 
-def bitcell(pass_gate_um, pull_down_um, pull_up_um, capm_w_um, capm_l_um, lengths_um=(0.5, 0.5, 0.5)):
-    """Return the geometry of kr_miller for the given sizes.
-
-    capm_w_um is the capacitor side along x and capm_l_um along y. The row is
-    drawn for 0.5 um gates only, so any other length is refused.
-    """
+def _devices(pass_gate_um, pull_down_um, pull_up_um, lengths_um):
+    """Widths in nm and the rows from the p-tap to the pull-ups, shared by both cells"""
     if any(nm(length) != GATE_LENGTH for length in lengths_um):
         raise GeometryError(f"gate lengths {lengths_um} um; the cell is drawn for {GATE_LENGTH / 1000} um only")
     pass_gate, pull_down, pull_up = nm(pass_gate_um), nm(pull_down_um), nm(pull_up_um)
-    capm_w, capm_l = nm(capm_w_um), nm(capm_l_um)
     if pass_gate > pull_down:
         raise GeometryError("the pass gate is wider than the pull-down; the row is drawn for a beta ratio of 1 or more")
-    if min(capm_w, capm_l) < CAPM_MIN:
-        raise GeometryError(f"capm side under {CAPM_MIN / 1000} um (capm.1)")
     width, gate_x, contact_x = _x_plan()
 
     # stack the rows bottom to top
@@ -202,7 +198,38 @@ def bitcell(pass_gate_um, pull_down_um, pull_up_um, capm_w_um, capm_l_um, length
     row_b = row_a + 2 * LICON
     pdiff_bottom = row_b + LICON + POLY_LICON_TO_PDIFF
     pdiff_top = pdiff_bottom + pull_up
-    nwell_bottom = ndiff_top + NDIFF_TO_NWELL
+    return dict(
+        width=width, pass_gate=pass_gate, pull_down=pull_down, pull_up=pull_up,
+        gate_x=gate_x, contact_x=contact_x, ptap=ptap, ndiff_bottom=ndiff_bottom, ndiff_top=ndiff_top,
+        row_a=row_a, row_b=row_b, pdiff_bottom=pdiff_bottom, pdiff_top=pdiff_top,
+        nwell_bottom=ndiff_top + NDIFF_TO_NWELL,
+    )
+
+
+def base_cell(pass_gate_um, pull_down_um, pull_up_um, lengths_um=(0.5, 0.5, 0.5)):
+    """Return the geometry of kr_base for the given widths, the n-tap strip over the pull-ups
+
+    The row is drawn for 0.5 um gates only, so any other length is refused.
+    """
+    rows = _devices(pass_gate_um, pull_down_um, pull_up_um, lengths_um)
+    width = rows["width"]
+    ntap_y0 = rows["pdiff_top"] + MV_DIFF_TO_TAP
+    height = ntap_y0 + NTAP_HEIGHT + NWELL_ENCLOSE_MV
+    ntap = Box(NWELL_ENCLOSE_MV, ntap_y0, width - NWELL_ENCLOSE_MV, ntap_y0 + NTAP_HEIGHT)
+    return CellGeometry(height=height, ntap=ntap, **rows)
+
+
+def bitcell(pass_gate_um, pull_down_um, pull_up_um, capm_w_um, capm_l_um, lengths_um=(0.5, 0.5, 0.5)):
+    """Return the geometry of kr_miller for the given sizes.
+
+    capm_w_um is the capacitor side along x and capm_l_um along y. The row is
+    drawn for 0.5 um gates only, so any other length is refused.
+    """
+    capm_w, capm_l = nm(capm_w_um), nm(capm_l_um)
+    rows = _devices(pass_gate_um, pull_down_um, pull_up_um, lengths_um)
+    if min(capm_w, capm_l) < CAPM_MIN:
+        raise GeometryError(f"capm side under {CAPM_MIN / 1000} um (capm.1)")
+    width, contact_x, pdiff_top = rows["width"], rows["contact_x"], rows["pdiff_top"]
 
     # flat ground past the gate end caps, as tall as the capm, then the top inset holding the n-tap
     zone = Box(0, pdiff_top + POLY_PAST_DIFF, width, pdiff_top + POLY_PAST_DIFF + capm_l)
@@ -233,14 +260,8 @@ def bitcell(pass_gate_um, pull_down_um, pull_up_um, capm_w_um, capm_l_um, length
                    q_centre + VIA2 // 2, capm.y0 - VIA2_TO_CAPM)
 
     return CellGeometry(
-        width=width, height=height,
-        pass_gate=pass_gate, pull_down=pull_down, pull_up=pull_up,
-        gate_x=gate_x, contact_x=contact_x,
-        ptap=ptap, ndiff_bottom=ndiff_bottom, ndiff_top=ndiff_top,
-        row_a=row_a, row_b=row_b, pdiff_bottom=pdiff_bottom, pdiff_top=pdiff_top,
-        ntap=ntap, nwell_bottom=nwell_bottom, zone=zone,
-        capm=capm, capm_limit=limit, landing=landing,
-        landing_via2=landing_via2, landing_via3=landing_via3, tab_via2=tab_via2,
+        height=height, ntap=ntap, zone=zone, capm=capm, capm_limit=limit, landing=landing,
+        landing_via2=landing_via2, landing_via3=landing_via3, tab_via2=tab_via2, **rows,
     )
 
 

@@ -56,6 +56,7 @@ POLY_ENCLOSE_LICON_END = 80     # licon.8a
 NPC_ENCLOSE = 100               # licon.15
 IMPLANT_ENCLOSE = 125           # nsd.5a and psd.5a
 TAP_ENCLOSE_LICON_END = 120     # licon.7
+DIFF_ENCLOSE_LICON_END = 60     # licon.5c, in y because the outer contacts keep only 0.04 um in x
 LICON_SPACE = 170               # licon.2
 MIMCC_PITCH = 400               # via3.2 at 0.2 um cuts
 CAPM_ENCLOSE_VIA3 = 140         # capm.4
@@ -189,7 +190,7 @@ def diff_contact(params):
     li_above = params.get("li_above", LI_ENCLOSE_END)
     elements = {"diff": rect("diff", -rules.DIFF_ENCLOSE_LICON, 0,
                              rules.LICON + rules.DIFF_ENCLOSE_LICON, height)}
-    cuts = _licon_column(0, rules.DIFF_ENCLOSE_LICON, height - rules.DIFF_ENCLOSE_LICON)
+    cuts = _licon_column(0, DIFF_ENCLOSE_LICON_END, height - DIFF_ENCLOSE_LICON_END)
     for index, cut in enumerate(cuts):
         elements[f"licon{index}"] = cut
     bottom = cuts[0].bbox[0][1] - li_below

@@ -59,7 +59,8 @@ class Deck:
 
 
 def bit_cell_rows(specification):
-    return [row for row in specification.rows if row.cell == "kr_miller" and row.figure.split(".")[0] in BENCHES]
+    """Rows of the bit cell that the table names, each judged by a bench of the sizing decks"""
+    return [row for row in specification.rows if row.cell is not None and row.figure.split(".")[0] in BENCHES]
 
 
 def _temperatures(specification, corner) -> list[float]:

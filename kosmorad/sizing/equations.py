@@ -269,18 +269,12 @@ def critical_charge_fc(node: float, vdd: float, restore_ua: float, tau_rise_ps: 
     raise ArithmeticError(f"the critical charge did not settle in {ITERATIONS} iterations")
 
 
-def first_cut(spec, wiring_ff: float) -> FirstCut:
-    """First cut of kr_miller from the specification
-
-    wiring_ff is the wiring on Q, with any part of it that runs to QB
-    counted twice.
-    """
+def _device_cut(spec) -> dict:
+    """Widths from the read and write rows, with the figures that set them"""
     read = spec.corner(READ_CORNER)
     write = spec.corner(WRITE_CORNER)
-    strike = spec.corner(QCRIT_CORNER)
     read_key = (read.process, read.temp)
     write_key = (write.process, write.temp)
-    strike_key = (strike.process, strike.temp)
     threshold, linear_k, saturation_k = (devices.THRESHOLD_V, devices.LINEAR_K_UA_PER_V2,
                                          devices.SATURATION_K_UA_PER_V2)
 
@@ -310,6 +304,28 @@ def first_cut(spec, wiring_ff: float) -> FirstCut:
     # trip point at the largest ratio
     write_node = inverter_threshold_v(write.vdd, n_threshold, p_threshold, n_saturation, p_saturation,
                                       pull_down / pass_gate, ratio)
+    return dict(pass_gate=pass_gate, pull_down=pull_down, pull_up=pull_up, beta_ratio=beta, pull_up_ratio=ratio,
+                used_ratio=used_ratio, read_threshold_v=read_threshold, read_bump_v=bump, word_line_v=word_line,
+                write_node_v=write_node)
+
+
+def widths(spec) -> tuple[float, float, float]:
+    """Pass-gate, pull-down and pull-up widths of the first cut, um, for a cell with or without a capacitor"""
+    cut = _device_cut(spec)
+    return cut["pass_gate"], cut["pull_down"], cut["pull_up"]
+
+
+def first_cut(spec, wiring_ff: float) -> FirstCut:
+    """First cut of kr_miller from the specification
+
+    wiring_ff is the wiring on Q, with any part of it that runs to QB
+    counted twice.
+    """
+    cut = _device_cut(spec)
+    pass_gate, pull_down, pull_up = cut["pass_gate"], cut["pull_down"], cut["pull_up"]
+    strike = spec.corner(QCRIT_CORNER)
+    strike_key = (strike.process, strike.temp)
+    threshold, linear_k = devices.THRESHOLD_V, devices.LINEAR_K_UA_PER_V2
 
     # node capacitance without the coupling capacitor
     vdd = strike.vdd
@@ -337,9 +353,7 @@ def first_cut(spec, wiring_ff: float) -> FirstCut:
     charge = node * vdd / 2
     restore_time = restoring_time_ps(qcrit, restore, acceptance.qcrit_tau_rise_ps, acceptance.qcrit_tau_fall_ps)
     return FirstCut(
-        pass_gate=pass_gate, pull_down=pull_down, pull_up=pull_up, capm_w=capm_w, capm_l=capm_l,
-        beta_ratio=beta, pull_up_ratio=ratio, used_ratio=used_ratio,
-        read_threshold_v=read_threshold, read_bump_v=bump, word_line_v=word_line, write_node_v=write_node,
+        capm_w=capm_w, capm_l=capm_l, **cut,
         gate_ff=gates, junction_ff=junction, wiring_ff=wiring_ff, coupling_ff=coupling, node_ff=node,
         node_charge_fc=charge, restore_ua=restore, restore_time_ps=restore_time,
         restore_fc=qcrit - charge, qcrit_fc=qcrit, qcrit_target_fc=target,

@@ -1,4 +1,4 @@
-"""Sizing engine: differential evolution over the three widths of kr_miller"""
+"""Sizing engine: differential evolution over the three widths of a bit cell"""
 
 from __future__ import annotations
 
@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy
 from scipy.optimize import differential_evolution
 
-from .. import design
+from .. import cells, design
 from ..devices import GRID_UM, LENGTH_UM, MIN_WIDTH_UM
 from ..kit import SimulationError
 from ..layout import geometry
@@ -71,14 +71,14 @@ class Candidate:
         return f"pass gate {self.pass_gate:.3f}, pull-down {self.pull_down:.3f}, pull-up {self.pull_up:.3f} um"
 
 
-def design_point(cell: str, candidate: Candidate, capm: tuple[float, float]) -> design.DesignPoint:
-    """The design point of a candidate with its capm, every length at 0.5 um"""
+def design_point(cell: str, candidate: Candidate, capm: tuple[float, float] | None) -> design.DesignPoint:
+    """The design point of a candidate with its capm, if any, every length at 0.5 um"""
     return design.DesignPoint(
         cell=cell,
         pass_gate=design.Device(candidate.pass_gate, LENGTH_UM),
         pull_down=design.Device(candidate.pull_down, LENGTH_UM),
         pull_up=design.Device(candidate.pull_up, LENGTH_UM),
-        capacitor=design.Capacitor(*capm),
+        capacitor=None if capm is None else design.Capacitor(*capm),
     )
 
 
@@ -95,7 +95,7 @@ class Evaluation:
 
     @property
     def feasible(self) -> bool:
-        return self.error is None and self.capm is not None and not self.shortfalls
+        return self.error is None and self.area_um2 is not None and not self.shortfalls
 
     @property
     def objective(self) -> float:
@@ -109,31 +109,51 @@ class Evaluation:
 
 @dataclass(frozen=True)
 class Limits:
-    """Guarded limits that a candidate must meet at every place"""
+    """Guarded limits that a candidate must meet at every place, None where the table binds nothing"""
 
-    hold_mv: float
-    read_mv: float
-    write_mv: float
-    qcrit_fc: float
-    flip_ns: float
+    hold_mv: float | None
+    read_mv: float | None
+    write_mv: float | None
+    qcrit_fc: float | None
+    flip_ns: float | None
 
     @classmethod
     def from_spec(cls, specification, guard: dict[str, float]) -> "Limits":
-        def guarded(name):
-            return specification.row(name).minimum * (1 + guard[name] / 100)
+        """Guard the binding rows of the table; a stretch row is measured, never guarded"""
+        binding = {row.name: row for row in specification.rows if not row.stretch}
 
+        def guarded(name):
+            if name not in binding:
+                return None
+            if name not in guard:
+                raise SizingError(f"no guard band for row {name}")
+            return binding[name].minimum * (1 + guard[name] / 100)
+
+        charges = [value for value in (guarded("qcrit_q"), guarded("qcrit_qb")) if value is not None]
+        write_time = binding.get("write_time")
         return cls(
             hold_mv=guarded("hold_snm"),
             read_mv=guarded("read_snm"),
             write_mv=guarded("write_margin"),
-            qcrit_fc=max(guarded("qcrit_q"), guarded("qcrit_qb")),
-            flip_ns=specification.row("write_time").maximum - WORD_LINE_MARGIN_NS,
+            qcrit_fc=max(charges, default=None),
+            flip_ns=None if write_time is None else write_time.maximum - WORD_LINE_MARGIN_NS,
         )
+
+    def benches(self) -> tuple[str, ...]:
+        """Benches of the sizing decks: those of the guarded rows, and the leakage that is always printed"""
+        wanted = {"hold": self.hold_mv, "read": self.read_mv, "write": self.write_mv, "qcrit": self.qcrit_fc,
+                  "leakage": 0.0, "flip": self.flip_ns}
+        return tuple(name for name in batch.BENCHES if wanted[name] is not None)
 
 
 def default_guard(specification) -> dict[str, float]:
-    """The agreement limit as the guard band of every row, until an agreement run gives its own"""
-    return {name: specification.acceptance.agreement_pct for name in specification.acceptance.agreement_rows}
+    """The agreement limit as the guard band of every binding row, until an agreement run gives its own"""
+    return {name: specification.acceptance.agreement_pct for name in binding_rows(specification)}
+
+
+def binding_rows(specification) -> list[str]:
+    """Agreement rows that the engine guards, which leaves out every stretch row"""
+    return [name for name in specification.acceptance.agreement_rows if not specification.row(name).stretch]
 
 
 def read_drop_scale(candidate: Candidate, reference: Candidate) -> float:
@@ -173,19 +193,19 @@ def headrooms(figures: dict[str, dict[str, float]], limits: Limits, drops: dict[
     """
     found = {}
     for label, values in figures.items():
-        if "hold.snm_mv" in values:
+        if "hold.snm_mv" in values and limits.hold_mv is not None:
             found[f"hold {label}"] = values["hold.snm_mv"] / limits.hold_mv - 1
-        if "read.snm_mv" in values:
+        if "read.snm_mv" in values and limits.read_mv is not None:
             if label not in drops:
                 raise SizingError(f"no read drop at {label}")
             found[f"read {label}"] = (values["read.snm_mv"] - drops[label] * scale) / limits.read_mv - 1
-        if "write.margin_mv" in values:
+        if "write.margin_mv" in values and limits.write_mv is not None:
             found[f"write {label}"] = values["write.margin_mv"] / limits.write_mv - 1
         for node in ("q", "qb"):
             key = f"qcrit.{node}_held"
-            if key in values:
+            if key in values and limits.qcrit_fc is not None:
                 found[f"qcrit {node} {label}"] = 1.0 if values[key] > 0.5 else -1.0
-        if "flip.flip_ns" in values:
+        if "flip.flip_ns" in values and limits.flip_ns is not None:
             found[f"flip {label}"] = 1 - values["flip.flip_ns"] / limits.flip_ns
     return found
 
@@ -230,10 +250,15 @@ def widest_passing(options: list, index: int, passes) -> int:
 
 
 class Engine:
-    """Evaluates candidates on the evaluation netlist over every corner and crossing"""
+    """Evaluates candidates on the evaluation netlist over every corner and crossing
+
+    A cell with a capacitor and a guarded critical charge takes the least capm
+    that holds the strike; any other cell is evaluated as drawn.
+    """
 
     def __init__(self, specification, point, wiring, pool: batch.Pool, folder: Path, limits: Limits,
                  drop: dict[tuple[str, float], float], reference: Candidate, crossings: bool = True, log=print):
+        self.cell = cells.named(point.cell)
         self.specification = specification
         self.point = point
         self.wiring = wiring
@@ -241,13 +266,16 @@ class Engine:
         self.folder = Path(folder)
         self.limits = limits
         self.reference = reference
-        self.decks = batch.decks(specification, crossings)
-        self.drops = read_drops(self.decks, drop)
+        self.decks = batch.decks(specification, crossings, limits.benches())
+        self.drops = read_drops(self.decks, drop) if limits.read_mv is not None else {}
         self.log = log
         self.cache: dict[Candidate, Evaluation] = {}
         self._lock = threading.Lock()
         self._pending: dict[Candidate, threading.Event] = {}
         self._netlists = 0
+        self.capacitor_search = self.cell.capacitor and limits.qcrit_fc is not None
+        if not self.capacitor_search:
+            return
 
         # Strike deck of the capacitor search
         qcrit_decks = batch.decks(specification, crossings, ("qcrit",))
@@ -258,6 +286,9 @@ class Engine:
         self.strike_deck = batch.Deck(corner.name, corner.conditions, (place,))
 
         # Lone-cell write deck of the capacitor widening
+        self.flip_deck = None
+        if limits.flip_ns is None:
+            return
         flip_decks = batch.decks(specification, False, ("flip",))
         corner = next(deck for deck in flip_decks if deck.name == batch.FLIP_CORNER)
         place = next(p for p in corner.places if "flip" in p.benches)
@@ -267,7 +298,7 @@ class Engine:
     def evaluations(self) -> int:
         return len(self.cache)
 
-    def point_for(self, candidate: Candidate, capm: tuple[float, float]) -> design.DesignPoint:
+    def point_for(self, candidate: Candidate, capm: tuple[float, float] | None) -> design.DesignPoint:
         return design_point(self.point.cell, candidate, capm)
 
     def _netlist(self, point) -> Path:
@@ -322,21 +353,28 @@ class Engine:
     def _evaluate(self, candidate: Candidate) -> Evaluation:
         result = Evaluation(candidate)
         try:
-            options = capacitor.sequence(candidate.pass_gate, candidate.pull_down, candidate.pull_up)
+            if self.capacitor_search:
+                options = capacitor.sequence(candidate.pass_gate, candidate.pull_down, candidate.pull_up)
+            else:
+                result.area_um2 = self._area(candidate, None)
         except geometry.GeometryError as error:
             result.error = f"not drawable: {error}"
             return result
         try:
-            # Take the least capm that holds the strike, widen it in the same outline, then run every deck
-            index = least_passing(options, lambda capm: self.holds_strike(candidate, capm))
-            if index is None:
-                result.capm = None
-                result.area_um2 = self._area(candidate, options[-1])
-                result.shortfalls["capacitor"] = 1.0
-                return result
-            index = widest_passing(options, index, lambda capm: self.writes_in_time(candidate, capm))
-            result.capm = options[index]
-            result.area_um2 = self._area(candidate, result.capm)
+            if self.capacitor_search:
+                # Take the least capm that holds the strike, widen it in the same outline
+                index = least_passing(options, lambda capm: self.holds_strike(candidate, capm))
+                if index is None:
+                    result.capm = None
+                    result.area_um2 = self._area(candidate, options[-1])
+                    result.shortfalls["capacitor"] = 1.0
+                    return result
+                if self.flip_deck is not None:
+                    index = widest_passing(options, index, lambda capm: self.writes_in_time(candidate, capm))
+                result.capm = options[index]
+                result.area_um2 = self._area(candidate, result.capm)
+
+            # Run every deck
             point = self.point_for(candidate, result.capm)
             futures = [self._run(point, deck, self.limits.qcrit_fc, SEARCH_STEP_V) for deck in self.decks]
             for future in futures:
@@ -349,10 +387,9 @@ class Engine:
         result.shortfalls.update(shortfalls(result.figures, self.limits, self.drops, scale))
         return result
 
-    @staticmethod
-    def _area(candidate: Candidate, capm: tuple[float, float]) -> float:
-        shape = geometry.bitcell(candidate.pass_gate, candidate.pull_down, candidate.pull_up, *capm)
-        return shape.area_um2
+    def _area(self, candidate: Candidate, capm: tuple[float, float] | None) -> float:
+        widths = (candidate.pass_gate, candidate.pull_down, candidate.pull_up)
+        return self.cell.shape(widths, capm).area_um2
 
     def evaluate_many(self, candidates: list[Candidate]) -> list[Evaluation]:
         """Evaluate a population at once, so that every worker stays busy"""

@@ -1,4 +1,4 @@
-"""Sizing run of kr_miller: first cut, evolution, Monte Carlo of the finalists and the predicted figures"""
+"""Sizing run of a bit cell: first cut, evolution, Monte Carlo of the finalists and the predicted figures"""
 
 from __future__ import annotations
 
@@ -8,13 +8,21 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import design, render, spec
+from .. import cells, design, render, spec
 from ..kit import SimulationError
-from ..layout import geometry
-from . import batch, evaluation, firstcut, montecarlo, optimiser
+from . import batch, equations, evaluation, firstcut, montecarlo, optimiser
 
 GUARD = Path("design") / "guard_band.toml"
 FOLDER = Path("build") / "size"
+
+
+def guard_path(cell: cells.Cell) -> Path:
+    """Guard bands of a cell, kr_miller's in design/guard_band.toml"""
+    return GUARD if cell is cells.MILLER else Path("design") / f"{cell.name}.guard_band.toml"
+
+
+def run_folder(cell: cells.Cell) -> Path:
+    return FOLDER if cell is cells.MILLER else FOLDER / cell.name
 
 # Rows whose figures the design point predicts, each from the bench that prints it
 PREDICTED = {
@@ -33,31 +41,41 @@ class Outcome:
     area_um2: float
     predicted: dict[str, dict[str, float]]
     samples: int
-    flip_ns: float
+    flip_ns: float | None
     start: optimiser.Candidate
-    start_capm: tuple[float, float]
+    start_capm: tuple[float, float] | None
     guard: dict[str, float]
     guard_source: str
 
 
-def load_guard(root: Path, specification) -> tuple[dict[str, float], str]:
-    """Guard band of each agreement row, percent, from the last agreement run or the agreement limit"""
-    path = root / GUARD
+def load_guard(root: Path, specification, cell: cells.Cell = cells.MILLER) -> tuple[dict[str, float], str]:
+    """Guard band of each binding agreement row, percent, from the cell's last agreement run or the agreement limit"""
+    relative = guard_path(cell)
+    path = root / relative
     if not path.is_file():
         return optimiser.default_guard(specification), f"the {specification.acceptance.agreement_pct:g} % agreement limit"
     table = spec.Table(path, spec.read_toml(path, optimiser.SizingError), error=optimiser.SizingError)
     guard = {}
-    for name in specification.acceptance.agreement_rows:
+    for name in optimiser.binding_rows(specification):
         value = table.number(name)
         if value < 0:
             table.fail(name, f"a guard band of {value:g} % is negative")
         guard[name] = value
-    return guard, GUARD.as_posix()
+    return guard, relative.as_posix()
 
 
-def start_point(specification) -> tuple[optimiser.Candidate, tuple[float, float]]:
+def start_point(specification, cell: cells.Cell = cells.MILLER) -> tuple[optimiser.Candidate, tuple[float, float] | None]:
+    """Widths of the first cut, with its capm for a cell that has one"""
+    if not cell.capacitor:
+        return optimiser.Candidate(*equations.widths(specification)), None
     cut = firstcut.compute(specification)
     return optimiser.Candidate(cut.pass_gate, cut.pull_down, cut.pull_up), (cut.capm_w, cut.capm_l)
+
+
+def predicted_rows(specification) -> dict[str, str]:
+    """Rows whose figures the design point predicts, with their figures, as the table holds them"""
+    names = {row.name for row in specification.rows}
+    return {name: figure for name, figure in PREDICTED.items() if name in names}
 
 
 def predict(specification, point, wiring, pool: batch.Pool, folder: Path,
@@ -70,7 +88,11 @@ def predict(specification, point, wiring, pool: batch.Pool, folder: Path,
     """
     netlist = folder / "netlists" / "predicted.spice"
     evaluation.write(point, wiring, "kosmorad size", netlist)
-    decks = batch.decks(specification, crossings=False, benches_run=("hold", "write", "qcrit", "flip"))
+    rows = predicted_rows(specification)
+    timed = any(row.name == "write_time" for row in specification.rows)
+    benches = tuple(figure.split(".")[0] for figure in rows.values())
+    decks = batch.decks(specification, crossings=False,
+                        benches_run=tuple(dict.fromkeys(benches)) + (("flip",) if timed else ()))
     futures = []
     for deck in decks:
         text = batch.text(specification, point, "kosmorad size", deck)
@@ -78,19 +100,19 @@ def predict(specification, point, wiring, pool: batch.Pool, folder: Path,
     if spreads is None:
         spreads = montecarlo.run(specification, point, netlist, pool, log=lambda text: log(f"size: {text}"))
 
-    predicted: dict[str, dict[str, float]] = {name: {} for name in PREDICTED}
+    predicted: dict[str, dict[str, float]] = {name: {} for name in rows}
     flip_ns = None
     for deck, future in futures:
         figures = future.result()
         for place in deck.places:
             values = figures[place.label]
-            for name, figure in PREDICTED.items():
+            for name, figure in rows.items():
                 row = specification.row(name)
                 if place.corner in row.corners and place.temp in (row.temps or (place.temp,)):
                     predicted[name][f"{place.corner} {place.temp:g}"] = values[figure]
             if "flip.flip_ns" in values:
                 flip_ns = values["flip.flip_ns"]
-    if flip_ns is None:
+    if timed and flip_ns is None:
         raise SimulationError("the prediction gave no lone-cell write time")
     predicted["read_snm"] = {f"{spread.corner} {spread.temp:g}": spread.margin for spread in spreads.values()}
     samples = len(next(iter(spreads.values())).values)
@@ -130,39 +152,47 @@ def read_drop(specification, point, netlist: Path, pool: batch.Pool, log=print) 
     return drop
 
 
-def _setting(root: Path, workers: int | None, log):
-    specification = spec.load(root)
-    point = design.load(root / design.DEFAULT)
-    wiring = evaluation.load_wiring(root / evaluation.WIRING)
-    guard, guard_source = load_guard(root, specification)
+def _setting(root: Path, cell: cells.Cell, workers: int | None, log):
+    specification = spec.load(root, cell.limits)
+    wiring = evaluation.load_wiring(root / cell.wiring)
+    guard, guard_source = load_guard(root, specification, cell)
     workers = workers or os.cpu_count() or 1
-    log(f"size: {workers} workers in {FOLDER}, guard bands from {guard_source}")
-    return specification, point, wiring, guard, guard_source, workers
+    log(f"size: {cell.name}, {workers} workers in {run_folder(cell)}, guard bands from {guard_source}")
+    return specification, wiring, guard, guard_source, workers
+
+
+def _limits_text(limits: optimiser.Limits) -> str:
+    shown = [("hold", limits.hold_mv, ".1f", "mV"), ("read", limits.read_mv, ".1f", "mV"),
+             ("write", limits.write_mv, ".1f", "mV"), ("critical charge", limits.qcrit_fc, ".2f", "fC"),
+             ("lone-cell write time", limits.flip_ns, ".2f", "ns")]
+    return ", ".join(f"{name} {value:{form}} {unit}" for name, value, form, unit in shown if value is not None)
+
+
+def _capm_text(capm: tuple[float, float] | None) -> str:
+    return "" if capm is None else f", capm {capm[0]:.3f} x {capm[1]:.3f} um"
 
 
 def run(root: Path, seed: int = optimiser.SEED, budget: int = optimiser.BUDGET, workers: int | None = None,
-        log=print) -> Outcome:
-    """Size kr_miller from the first cut and return the chosen point with its predicted figures"""
+        cell: cells.Cell = cells.MILLER, log=print) -> Outcome:
+    """Size a bit cell from the first cut and return the chosen point with its predicted figures"""
     began = time.monotonic()
     root = Path(root)
-    specification, point, wiring, guard, guard_source, workers = _setting(root, workers, log)
+    specification, wiring, guard, guard_source, workers = _setting(root, cell, workers, log)
     limits = optimiser.Limits.from_spec(specification, guard)
-    folder = root / FOLDER
-    log(f"size: seed {seed}, budget {budget} evaluations; guarded limits hold {limits.hold_mv:.1f} mV, "
-        f"read {limits.read_mv:.1f} mV, write {limits.write_mv:.1f} mV, critical charge {limits.qcrit_fc:.2f} fC, "
-        f"lone-cell write time {limits.flip_ns:.2f} ns")
+    folder = root / run_folder(cell)
+    log(f"size: seed {seed}, budget {budget} evaluations; guarded limits {_limits_text(limits)}")
 
     with batch.Pool(folder, workers) as pool:
         # Start from the equations
-        start, start_capm = start_point(specification)
-        log(f"size: first cut {start.label()}, capm {start_capm[0]:.3f} x {start_capm[1]:.3f} um")
-        first = optimiser.design_point(point.cell, start, start_capm)
+        start, start_capm = start_point(specification, cell)
+        log(f"size: first cut {start.label()}{_capm_text(start_capm)}")
+        first = optimiser.design_point(cell.name, start, start_capm)
         netlist = folder / "netlists" / "start.spice"
         evaluation.write(first, wiring, "kosmorad size", netlist)
         drop = read_drop(specification, first, netlist, pool, log)
 
         # Evolve the widths
-        engine = optimiser.Engine(specification, point, wiring, pool, folder, limits, drop, start, log=log)
+        engine = optimiser.Engine(specification, first, wiring, pool, folder, limits, drop, start, log=log)
         found = optimiser.search(engine.evaluate_many, start, seed=seed, budget=budget, log=log)
         log(f"size: {engine.evaluations} distinct candidates of {found.asked} asked for, in "
             f"{found.progress.generation} generations and the pattern search")
@@ -174,8 +204,7 @@ def run(root: Path, seed: int = optimiser.SEED, budget: int = optimiser.BUDGET, 
             trial = engine.point_for(finalist.candidate, finalist.capm)
             path = folder / "netlists" / "finalist.spice"
             evaluation.write(trial, wiring, "kosmorad size", path)
-            log(f"size: finalist {finalist.candidate.label()}, capm {finalist.capm[0]:.3f} x {finalist.capm[1]:.3f} um, "
-                f"{finalist.area_um2:.4f} um2")
+            log(f"size: finalist {finalist.candidate.label()}{_capm_text(finalist.capm)}, {finalist.area_um2:.4f} um2")
             trial_spreads = montecarlo.run(specification, trial, path, pool, log=lambda text: log(f"size: finalist {text}"))
             least = montecarlo.worst(trial_spreads)
             if least.margin >= limits.read_mv:
@@ -188,20 +217,21 @@ def run(root: Path, seed: int = optimiser.SEED, budget: int = optimiser.BUDGET, 
         sized = engine.point_for(chosen.candidate, chosen.capm)
         predicted, samples, flip_ns = predict(specification, sized, wiring, pool, folder, spreads, log)
 
-    log(f"size: chose {chosen.candidate.label()}, capm {chosen.capm[0]:.3f} x {chosen.capm[1]:.3f} um, "
+    log(f"size: chose {chosen.candidate.label()}{_capm_text(chosen.capm)}, "
         f"{chosen.area_um2:.4f} um2, after {engine.evaluations} evaluations in {time.monotonic() - began:.0f} s")
     return Outcome(sized, chosen.area_um2, predicted, samples, flip_ns, start, start_capm, guard, guard_source)
 
 
-def replay(root: Path, workers: int | None = None, log=print) -> Outcome:
+def replay(root: Path, workers: int | None = None, cell: cells.Cell = cells.MILLER, log=print) -> Outcome:
     """Predict the figures of the committed design point again, as the sizing run wrote them"""
     root = Path(root)
-    specification, point, wiring, guard, guard_source, workers = _setting(root, workers, log)
-    start, start_capm = start_point(specification)
-    shape = geometry.bitcell(point.pass_gate.w_um, point.pull_down.w_um, point.pull_up.w_um,
-                             point.capacitor.w_um, point.capacitor.l_um)
-    with batch.Pool(root / FOLDER, workers) as pool:
-        predicted, samples, flip_ns = predict(specification, point, wiring, pool, root / FOLDER, log=log)
+    specification, wiring, guard, guard_source, workers = _setting(root, cell, workers, log)
+    point = design.load(root / cell.point)
+    start, start_capm = start_point(specification, cell)
+    shape = cell.point_shape(point)
+    folder = root / run_folder(cell)
+    with batch.Pool(folder, workers) as pool:
+        predicted, samples, flip_ns = predict(specification, point, wiring, pool, folder, log=log)
     return Outcome(point, shape.area_um2, predicted, samples, flip_ns, start, start_capm, guard, guard_source)
 
 
@@ -214,6 +244,7 @@ def write(outcome: Outcome, specification, path: Path | str) -> Path:
         rows.append((name, row.unit, places))
     point = outcome.point
     text = render.template("sized_point.toml.j2").render(
+        cell=point.cell,
         point=point, area=outcome.area_um2, start=outcome.start, start_capm=outcome.start_capm,
         guard=outcome.guard, guard_source=outcome.guard_source, flip_ns=outcome.flip_ns,
         samples=outcome.samples, rows=rows,
