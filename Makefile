@@ -96,9 +96,9 @@ datasheet: $(STAMP)
 datasheet-check: $(STAMP)
 	$(PYTHON) -m kosmorad datasheet --out build/datasheet --against doc/datasheet.md
 
-# crossings study outside CI, into build/crossings and doc/crossings.md, about an hour on 8 cores
+# CELL's crossings study outside CI, into build/crossings and doc/crossings.md
 crossings: build extract
-	$(PYTHON) -m kosmorad crossings $(if $(WORKERS),--workers $(WORKERS))
+	$(PYTHON) -m kosmorad crossings --cell $(CELL) $(if $(WORKERS),--workers $(WORKERS))
 
 # every view that sign-off reads, from the committed design point
 build: netlist layout benches views

@@ -255,7 +255,8 @@ def run_crossings(arguments):
     if arguments.report:
         crossings.write(root)
     else:
-        crossings.run(root, workers=arguments.workers, parts=tuple(arguments.part or crossings.PARTS))
+        crossings.run(root, workers=arguments.workers, parts=tuple(arguments.part) if arguments.part else None,
+                      cell=_cell(arguments))
 
 
 def run_flip_rows(arguments):
@@ -309,9 +310,12 @@ def main(argv=None):
         if name == "schematic-row":
             command.add_argument("row", help="a row of the specification, such as hold_snm")
         if name == "crossings":
-            command.add_argument("--report", action="store_true", help="only write the report from build/crossings")
+            command.add_argument("--report", action="store_true",
+                                 help="only write the report from every cell's study in build/crossings")
             command.add_argument("--part", action="append", choices=crossings.PARTS,
                                  help="run only this part again, keeping the others (may repeat)")
+            command.add_argument("--cell", default=cells.DEFAULT, choices=tuple(crossings.STUDIES),
+                                 help=f"bit cell whose study runs (default: {cells.DEFAULT})")
         if name in CELL_COMMANDS:
             command.add_argument("--cell", default=cells.DEFAULT, choices=tuple(cells.CELLS),
                                  help=f"bit cell (default: {cells.DEFAULT})")

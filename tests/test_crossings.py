@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from kosmorad import results
+from kosmorad import cells, results, spec
 from kosmorad.studies import crossings
 from kosmorad.studies.crossings import CrossingsError
 
@@ -18,6 +18,11 @@ RUN = {"command": "signoff run", "date": "2026-12-24", "commit": "aaaaaaa", "sec
 @pytest.fixture(scope="module")
 def corners():
     return crossings.corners_of(ROOT)
+
+
+@pytest.fixture(scope="module")
+def base_specification():
+    return spec.load(ROOT, cells.BASE.limits)
 
 
 def expected(specification, row, corners):
@@ -44,6 +49,18 @@ def test_wiring_scales_both_ways_and_leaves_the_mim():
         assert scaled.after_ff == pytest.approx(total)
         assert "XC QB Q sky130_fd_pr__cap_mim_m3_1 w=2.35 l=1.0" in scaled.text.splitlines()
         assert "Cw2 Q VSS 3.000000e-15" not in scaled.text
+
+
+def test_wiring_without_a_mim_scales_every_capacitor():
+    text = (CASES / "wiring_base.spice").read_text()
+    scaled = crossings.scale_wiring(text, 1.15)
+    print(scaled.count, scaled.before_ff, scaled.after_ff)
+    assert scaled.count == 3
+    assert scaled.before_ff == pytest.approx(6.0) and scaled.after_ff == pytest.approx(6.9)
+    lines = scaled.text.splitlines()
+    assert "X0 QB Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.645 l=0.5" in lines
+    assert "Rw0 Q Q__n1 47.998" in lines
+    assert "Cw2 Q__n1 VSS 3.450000e-15" in lines
 
 
 def test_wiring_scale_one_keeps_every_value():
@@ -134,9 +151,10 @@ def test_figures_off_the_crossings_are_left_out(specification, corners):
 
 # the study's files
 
-def study_copy(tmp_path, specification, corners):
-    """A complete study folder with one figure at every expected place"""
-    study = tmp_path / "crossings"
+def study_copy(tmp_path, specification, corners, study=None, cell="kr_miller"):
+    """A complete study folder with one figure at every expected place of the parts of its table"""
+    study = study or tmp_path / "crossings"
+    parts = crossings.parts_of(specification)
     header = ",".join(results.HEADER)
 
     def write(path, lines):
@@ -149,7 +167,7 @@ def study_copy(tmp_path, specification, corners):
         if row.name in ("read_snm", "write_time"):
             continue
         if wanted is None:
-            run_lines.append(f"{row.name},the bounding box of kr_miller,18.0393,{row.unit},layout")
+            run_lines.append(f"{row.name},the bounding box of {cell},18.0393,{row.unit},layout")
             continue
         for name, temp in sorted(wanted):
             where = name if row.temps == () else f"{name} temp={temp:g}"
@@ -160,12 +178,13 @@ def study_copy(tmp_path, specification, corners):
         write(study / "read" / name / results.VALUES,
               [f'read_snm,"{name} temp={corner.temp:g}, 3sigma of 40 samples",{value},mV,layout'
                for value in (210.0, 300.0)])
-    for name in crossings.WRITE_TIME_CORNERS:
-        write(study / "write_time" / name / results.VALUES, [f"write_time,{name},0.6,ns,layout"])
+    if "write_time" in parts:
+        for name in crossings.WRITE_TIME_CORNERS:
+            write(study / "write_time" / name / results.VALUES, [f"write_time,{name},0.6,ns,layout"])
     write(study / "wiring" / results.VALUES,
           [f'{row},"sf_hot temp=125, wiring {scale:g}",{40 * scale},fC,layout'
            for row in ("qcrit_q", "qcrit_qb") for scale in crossings.WIRING_SCALES])
-    (study / crossings.RUNS).write_text(json.dumps({part: RUN for part in ("run", "read", "write_time", "wiring")}))
+    (study / crossings.RUNS).write_text(json.dumps({part: RUN for part in parts}))
     return study
 
 
@@ -241,3 +260,144 @@ def test_wiring_line_without_a_scale_fails(tmp_path, specification, corners):
 
 def test_unknown_part_fails(tmp_path):
     assert_refused(lambda: crossings.run(tmp_path, parts=("read", "hold")), "no part hold")
+
+
+# kr_base
+
+def test_each_table_has_its_parts(specification, base_specification):
+    assert crossings.parts_of(specification) == crossings.PARTS
+    assert crossings.parts_of(base_specification) == ("run", "read", "wiring"), "kr_base has no write_time row"
+
+
+def test_base_study_adds_the_crossings_of_kr_miller(corners):
+    study = crossings.STUDIES["kr_base"]
+    assert crossings.corners_of(ROOT, study.config) == corners
+    assert study.folder == crossings.STUDY / "kr_base"
+    assert study.output.as_posix() == "build/signoff/base_crossings"
+
+
+def project_copy(tmp_path):
+    """A project root with the tables and the study configurations"""
+    root = tmp_path / "project"
+    for name in ("miller.limits.toml", "base.limits.toml", "acceptance.toml", "crossings.toml", "base_crossings.toml"):
+        (root / "signoff").mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / "signoff" / name, root / "signoff" / name)
+    (root / "doc").mkdir()
+    return root
+
+
+def both_studies(tmp_path, specification, base_specification, corners):
+    root = project_copy(tmp_path)
+    study_copy(tmp_path, specification, corners, root / crossings.STUDY)
+    study_copy(tmp_path, base_specification, corners, root / crossings.STUDIES["kr_base"].folder, "kr_base")
+    return root
+
+
+def test_write_time_is_skipped_for_a_table_without_its_row(tmp_path, monkeypatch):
+    root = project_copy(tmp_path)
+    commands = []
+
+    # Stand in for signoff, writing what each of its commands leaves
+    def fake_signoff(root_, arguments, log=print):
+        commands.append(arguments)
+        log(f"fake signoff {' '.join(arguments)}")
+        name = "base_crossings" if arguments[0] == "run" else f"base_crossings.sim.{arguments[2]}"
+        folder = root_ / "build" / "signoff" / name
+        (folder / "spec").mkdir(parents=True, exist_ok=True)
+        (folder / "report.json").write_text("{}")
+        (folder / results.VALUES).write_text(",".join(results.HEADER) + "\n")
+        return 1.0
+
+    monkeypatch.setattr(crossings, "signoff", fake_signoff)
+    monkeypatch.setattr(crossings, "wiring_runs", lambda *arguments, **keywords: [])
+    monkeypatch.setattr(crossings, "write", lambda root_, log=print: root_ / crossings.REPORT)
+    logged = []
+    crossings.run(root, workers=1, cell=cells.BASE, log=lambda line: (print(line), logged.append(line)))
+
+    assert commands, "the study ran no signoff command"
+    assert all(arguments[1] == "signoff/base_crossings.toml" for arguments in commands)
+    assert all(arguments[-2:] == ["-j", "1"] for arguments in commands), "signoff holds to the workers asked for"
+    assert not any("write_time" in arguments for arguments in commands)
+    assert any("skipping the part write_time" in line for line in logged)
+    folder = root / crossings.STUDIES["kr_base"].folder
+    assert set(json.loads((folder / crossings.RUNS).read_text())) == {"run", "read", "wiring"}
+    assert len([path for path in (folder / "read").iterdir() if path.is_dir()]) == 22
+    assert not (folder / "write_time").exists()
+
+
+def test_write_time_asked_of_kr_base_fails():
+    assert_refused(lambda: crossings.run(ROOT, parts=("write_time",), cell=cells.BASE),
+                   "base.limits.toml", "no write_time row")
+
+
+def test_report_gives_kr_base_after_kr_miller(tmp_path, specification, base_specification, corners):
+    root = both_studies(tmp_path, specification, base_specification, corners)
+    text = crossings.write(root).read_text()
+    miller, _, base = text.partition("\n## kr_base\n")
+    assert base, "the report has no kr_base part"
+
+    # kr_miller's part keeps its verdicts
+    assert "| cell_area_stretch | at most 25 um2 | 18.04 um2 |" in miller and "met (stretch goal)" in miller
+    assert "No row misses at any crossing." in miller
+
+    # kr_base's part, its stretch rows measured and no write_time row
+    print(base)
+    assert "| qcrit_q | at least 25 fC | 1000 fC | ff_3v0_cold | 3.0 | -40 | 975 fC (3900.0 %) | 44 of 44 | " \
+           "measured, gates nothing | run |" in base
+    assert "The table of kr_base has no write_time row, so its study runs no timed write." in base
+    assert "| write_time |" not in base
+    assert "| sf_3v0_hot | 3.0 | 125 | 210 mV | 10 mV (5.0 %) | met |" in base, "the read row at each crossing"
+    assert "| qcrit_qb | sf_hot temp=125 | 1.15 | 46 fC | 21 fC | +15.0 % |" in base
+    assert "every extracted capacitor of kr_base by 0.85 and 1.15" in base
+    assert "No row of kr_base misses at any crossing." in base
+
+
+def test_stretch_row_past_its_limit_is_measured_not_missed(base_specification, corners):
+    lines = every_place(base_specification, corners, "qcrit_q", 40.0)
+    lines[2] = (lines[2][0], 12.0, "run")
+    rows = crossings.crossed(base_specification, corners, {"qcrit_q": lines})
+    found = next(each for each in rows if each.line.row.name == "qcrit_q")
+    table = "\n".join(crossings._rows_table([found], stretch_measured=True))
+    print(table)
+    assert found.line.value == 12.0 and not found.miss
+    assert "| measured, gates nothing |" in table
+    assert "met" not in table.replace("measured", "")
+
+
+def test_stretch_row_without_a_place_is_a_miss(base_specification, corners):
+    lines = every_place(base_specification, corners, "qcrit_qb", 40.0)[1:]
+    rows = crossings.crossed(base_specification, corners, {"qcrit_qb": lines})
+    found = next(each for each in rows if each.line.row.name == "qcrit_qb")
+    table = "\n".join(crossings._rows_table([found], stretch_measured=True))
+    assert found.miss and "| 1 places not measured, a miss |" in table
+
+
+def test_missing_base_study_fails(tmp_path, specification, base_specification, corners):
+    root = both_studies(tmp_path, specification, base_specification, corners)
+    shutil.rmtree(root / crossings.STUDIES["kr_base"].folder)
+    assert_refused(lambda: crossings.write(root), "kr_base", "runs.json", "make crossings CELL=kr_base")
+    assert not (root / crossings.REPORT).exists(), "no report without the kr_base study"
+
+
+def test_garbled_base_study_fails(tmp_path, specification, base_specification, corners):
+    root = both_studies(tmp_path, specification, base_specification, corners)
+    folder = root / crossings.STUDIES["kr_base"].folder
+    path = folder / "read" / "ss_3v0_hot" / results.VALUES
+    path.write_text(path.read_text().replace("210.0,mV", "21O.0,mV"))
+    assert_refused(lambda: crossings.write(root), "kr_base", "ss_3v0_hot", "21O.0")
+    (folder / crossings.RUNS).write_text(json.dumps({"run": RUN, "read": RUN}))
+    assert_refused(lambda: crossings.write(root), "kr_base", "no complete record", "wiring")
+
+
+def test_base_study_without_its_read_runs_fails(tmp_path, specification, base_specification, corners):
+    root = both_studies(tmp_path, specification, base_specification, corners)
+    shutil.rmtree(root / crossings.STUDIES["kr_base"].folder / "read")
+    assert_refused(lambda: crossings.write(root), "kr_base", "no run of the part 'read'")
+
+
+def test_crossings_that_differ_between_studies_fail(tmp_path, specification, base_specification, corners):
+    root = both_studies(tmp_path, specification, base_specification, corners)
+    path = root / "signoff" / "base_crossings.toml"
+    path.write_text(path.read_text().replace('name = "tt_3v6_hot"\nprocess = "tt"\nvdd = 3.6',
+                                             'name = "tt_3v6_hot"\nprocess = "tt"\nvdd = 3.5'))
+    assert_refused(lambda: crossings.write(root), "different crossing corners")

@@ -1,6 +1,6 @@
 # kosmorad
 
-kosmorad sizes, draws and signs off `kr_miller`, a radiation-tolerant 6T SRAM bit cell on the SKY130 thick-oxide devices `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at 3.3 V. The cell has nMOS pass gates and a `cap_mim_m3_1` coupling capacitor between its storage nodes Q and QB, drawn over a zone of flat ground above the pull-ups, where no edge of the front-end layers or met1 lies under it. A sizing engine finds the smallest cell that meets the table at every corner, crossing and Monte Carlo sample, and writes it into the design point `design/kr_miller.toml` with the figure that it predicts for every bit-cell row. The netlist, the layout and the bench decks are written from that design point, together with the mirrored 4x4 block and the 8x8 and 16x16 arrays of the cell, and the `signoff` command checks every layout after Magic R-C extraction against the locked specification in `signoff/miller.limits.toml`.
+kosmorad sizes, draws and signs off `kr_miller`, a radiation-tolerant 6T SRAM bit cell on the SKY130 thick-oxide devices `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at 3.3 V. The cell has nMOS pass gates and a `cap_mim_m3_1` coupling capacitor between its storage nodes Q and QB, drawn over a zone of flat ground above the pull-ups, where no edge of the front-end layers or met1 lies under it. A sizing engine finds the smallest cell that meets the table at every corner, crossing and Monte Carlo sample, and writes it into the design point `design/kr_miller.toml` with the figure that it predicts for every bit-cell row. The netlist, the layout and the bench decks are written from that design point, together with the mirrored 4x4 block and the 8x8 and 16x16 arrays of the cell, and the `signoff` command checks every layout after Magic R-C extraction against the locked specification in `signoff/miller.limits.toml`. The same engine sizes `kr_base`, the plain cell without the capacitor that the study compares with, and `signoff/base.toml` signs it off against its own table.
 
 ## Getting started
 
@@ -11,21 +11,21 @@ make size    # main job: size the cell, write the design point, then its netlist
 make test    # unit tests, after signoff extract has written the extracted cell and arrays
 ```
 
-`make size` is the long job, and the sizing engine's Results give its run time. `make signoff` builds the netlist, the layout and the bench decks from the committed design point and runs `signoff run signoff/miller.toml`. The other targets of the sizing engine are these.
+`make size` is the long job, and the sizing engine's Results give its run time. The targets size and build kr_miller unless you name another cell, as in `make size CELL=kr_base`. `make signoff` builds the netlist, the layout and the bench decks from the committed design point and runs `signoff run signoff/miller.toml`. The other targets of the sizing engine are these.
 
 | Target | Does |
 |---|---|
 | `make predict` | predicts the figures of the committed design point again and rewrites it, which CI does to hold the file to its source |
-| `make agree` | holds the predicted figures to those of the last `signoff run` |
+| `make agree` | holds the predicted figures of every sized cell to those of its last `signoff run` |
 | `make mc SAMPLES=N` | runs the read-margin Monte Carlo of the committed design point with N samples a corner |
-| `make wiring` | extracts kr_miller and writes its wiring into `design/wiring.toml` |
+| `make wiring` | extracts the cell and writes its wiring, kr_miller's into `design/wiring.toml` |
 | `make firstcut` | writes the first cut from the hand equations into `design/firstcut.toml` |
 | `make benchmark` | times the sizing decks against one deck a bench and writes `doc/benchmark.md` |
 | `make step-check` | runs every array bench at 10 ps and at its own largest step at ss_hot and compares the figures, about 20 min |
 | `make views` | writes the symbols, their test schematics and the LEFs into `build/` |
 | `make verilog` | replays the pattern bench on the behavioural model of kr_miller_8x8 |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` |
-| `make crossings` | runs the crossings study outside CI and writes `doc/crossings.md`, about 20 min on 6 cores |
+| `make crossings` | runs the cell's crossings study outside CI and writes `doc/crossings.md` once both cells' studies have run, about 34 min for kr_miller and 7 min for kr_base on 3 workers |
 | `make flip-rows` | finds the row count at which an opposite bit line flips a read at every corner and temperature, and writes `doc/flip_rows.md` |
 
 ## Tools
@@ -141,6 +141,47 @@ The spines keep 0.07 um from the outline, half the met2 spacing, so that two arr
 | kr_miller_16x16 | 1792 | 1645.1 fF |
 
 The planted fault `bitline_join_layout` joins BLB0 and BLB1 of the 4x4 with a met2 bridge in the layout only, and lvs fails it with "the ports BLB0 and BLB1 are shorted".
+
+## The plain cell kr_base
+
+kr_base is the plain 6T cell that the study compares its hardened cells with. It has nMOS pass gates and no capacitor, and it is kr_miller's device stack with the n-tap strip right above the pull-ups in place of the zone of flat ground. Its ports, their metals and its mirroring are those of kr_miller. The pull-up sources reach the n-tap on an li strap across the 0.27 um between the p-diffusion and the tap, so the cell draws nothing above met2, and Q and QB are ports on met2 pads over their contacts. Its own locked table, `signoff/base.limits.toml`, binds the hold, read and write margins and the area, and keeps the critical charge as a stretch row, which `signoff` measures and reports and which gates nothing.
+
+You size, build and sign it off with the same targets as kr_miller, naming the cell.
+
+```
+make size CELL=kr_base      # writes design/kr_base.toml and its views
+make signoff-base           # builds every cell and runs signoff run signoff/base.toml
+```
+
+The engine reads kr_base's rows from its own table. With no write_time row it bounds no write time, with no capacitor it runs no capacitor search, and it guards the stretch rows of critical charge never. The cell's wiring is in `design/kr_base.wiring.toml` and its guard bands in `design/kr_base.guard_band.toml`, which `kosmorad wiring --cell kr_base` and `kosmorad agree --cell kr_base --guard` write. `kosmorad.layout.geometry.base_cell` gives its outline, and `kosmorad.cells` names the files of each cell.
+
+### Sizing and sign-off of kr_base
+
+The guard bands came from `signoff run` and `make agree` on kr_base drawn at kr_miller's widths, 3 % for the hold margin and the 2 % floor for the read and write margins. `make size CELL=kr_base` with seed 1 then chose a 0.42 um pass gate, a 0.645 um pull-down and a 0.42 um pull-up, all 0.5 um long, the same widths as kr_miller. It ran 356 distinct candidates in 13 generations and the pattern search, in 660 s of engine time and 11.0 min in all on this 8-core machine with nothing else running. The cell is 3.830 um wide and 3.730 um high, 14.286 um2 a bit. As for kr_miller, the smallest finalist, with a 0.635 um pull-down and a 0.425 um pull-up at 14.267 um2, reached the guarded read limit of 204.0 mV in the Monte Carlo at sf_hot without clearing it, so the run chose the next one.
+
+`signoff run signoff/base.toml`, on the working tree that became the commit adding kr_base, passed drc, lvs, pex, the LEF, the rebuilt views, every binding row and its planted fault. These are its worst figures on the extracted cell, and `make agree` found all 45 places within 2.8 % of their prediction.
+
+| Row | Limit | Predicted | Measured | Corner and temperature |
+|---|---|---|---|---|
+| hold_snm | at least 600 mV | 886.9 mV | 903.7 mV | sf_hot, 125 °C |
+| read_snm | at least 200 mV, mean less 3 sigma of 40 samples | 207.0 mV | 205.5 mV | sf_hot, 125 °C |
+| write_margin | at least 400 mV | 1265.3 mV | 1287.1 mV | fs_cold, -40 °C |
+| qcrit_q, qcrit_qb (stretch) | at least 25 fC | 17.73 fC | 17.66 fC | sf_hot, 125 °C |
+| cell_area | at most 35 um2 | 14.286 um2 | 14.286 um2 | bounding box |
+
+Without a capacitor both storage nodes hold the same charge at every place. `make agree` prints the critical charge of each place, since `signoff` notes only the worst of a stretch row, and CI runs it.
+
+| Corner | -40 °C | 125 °C |
+|---|---|---|
+| tt | 18.75 fC | 18.05 fC |
+| ss_hot | 18.36 fC | 17.73 fC |
+| ff_cold | 19.22 fC | 18.36 fC |
+| sf_hot | 18.28 fC | 17.66 fC |
+| fs_cold | 19.14 fC | 18.36 fC |
+
+At sf_hot and 125 °C kr_miller holds 40.31 fC at QB in its datasheet, so its MIM and the zone under it buy 22.65 fC for 3.753 um2 a bit, about 6.0 fC for each um2.
+
+The planted fault `narrow_pulldown` of `signoff/base.toml` narrows kr_base's pull-down as the one of kr_miller does. `make narrow-pulldown CELL=kr_base` found sf_hot the worst read corner and 0.61 um the widest failing pull-down, at 188.9 mV on the schematic, and wrote `tests/faults/base_narrow_pulldown.patch`. `signoff run` caught it at 194.1 mV on the extracted cell.
 
 ## Sizing engine
 
@@ -451,7 +492,7 @@ CI writes the datasheet again into `build/datasheet/` after its own `signoff run
 
 ## Crossings study
 
-`make crossings` runs each row of kr_miller and the shortest benches of its arrays once at the crossings that the supply and temperature ranges allow, and writes the report Crossings study of kr_miller and its arrays, in `doc/`. CI does not run it. `signoff/crossings.toml` includes `signoff/miller.toml` and adds 22 corners. Each process corner runs at 3.0 V and 3.6 V and at -40 °C and 125 °C, with the R and C corner that the table gives that process. sf at 125 °C with high R and C and fs at -40 °C with low R and C set the passives against the devices. The study has four parts, and it copies what each `signoff` command leaves into `build/crossings/` before the next command empties that folder.
+`make crossings` runs each row of kr_miller and the shortest benches of its arrays once at the crossings that the supply and temperature ranges allow, `make crossings CELL=kr_base` does the same for kr_base, and each writes the report Crossings study of kr_miller, its arrays and kr_base, in `doc/`, once both studies have run. CI does not run it. `signoff/crossings.toml` includes `signoff/miller.toml` and adds 22 corners. Each process corner runs at 3.0 V and 3.6 V and at -40 °C and 125 °C, with the R and C corner that the table gives that process. sf at 125 °C with high R and C and fs at -40 °C with low R and C set the passives against the devices. The study has four parts, and it copies what each `signoff` command leaves into `build/crossings/` before the next command empties that folder.
 
 | Part | Command | What it covers |
 |---|---|---|
@@ -464,7 +505,9 @@ CI writes the datasheet again into `build/datasheet/` after its own `signoff run
 
 The wiring part scales every capacitor line of the netlist that `signoff extract` wrote, and leaves the MIM subcircuit alone. Its run at scale 1 and sf_hot gave 40.47 fC at Q and 40.31 fC at QB, the figures of `signoff run` there.
 
-`make crossings` on commit 624372e, with the read part run again on commit 898af06 at each crossing's own temperature and the wiring part on commit c83362c, found every row met at every crossing. It took 952 s for the run part, 172 s for the read part, 28 s for write_time and 4 s for the wiring, on 6 of the 8 cores.
+kr_base's study runs from `signoff/base_crossings.toml`, which includes `signoff/base.toml` and repeats the 22 corners, and keeps its runs in `build/crossings/kr_base/`. Its table has no write_time row, so it skips that part, and its critical charge is a stretch row that the report gives as measured and gating nothing.
+
+`kosmorad crossings --workers 3` and `kosmorad crossings --cell kr_base --workers 3`, on the working tree that became the commit adding kr_base, found every row of both cells met at every crossing. On 3 workers kr_miller's study took 1712 s for the run part, 258 s for the read part, 25 s for write_time and 5 s for the wiring, and kr_base's 110 s, 280 s and 4 s. These are kr_miller's worst figures.
 
 | Row | Worst over the crossings | Place | Margin |
 |---|---|---|---|
@@ -478,6 +521,19 @@ The wiring part scales every capacitor line of the netlist that `signoff extract
 | reduced_bl_delay | 3.304 % | sf, 3.0 V, 125 °C | 6.696 % |
 
 With the wiring at 0.85 of its extracted value, the critical charge at sf, 3.0 V and 125 °C fell 3.0 % to 35.31 fC at QB, and at 1.15 it rose by the same share. The read margin is the row that the crossings press hardest, and the lowest supply at sf and 125 °C takes it 0.8 mV under its figure at 3.3 V.
+
+Every worst figure of kr_miller equals that of the study's earlier run on commit 624372e. Two places of the reduced model's delay error moved, 3.27 % to 3.258 % at ff, 3.0 V and 125 °C and 3.17 % to 3.161 % at ss, 3.0 V and 125 °C, and a `signoff sim` of those two corners gave 3.27 % and 3.17 % again. The extracted 16x16 netlists of the two runs have the same count of lines but other node names, which may order the nodes differently for the solver, though no run has shown that this is the cause.
+
+These are kr_base's worst figures. Both cells have the same transistors, and the MIM does not enter a DC butterfly, so kr_base's margins lie within 0.2 mV of kr_miller's at every crossing.
+
+| Row | Worst over the crossings | Place | Margin |
+|---|---|---|---|
+| hold_snm | 852 mV | sf, 3.0 V, 125 °C | 252 mV |
+| read_snm | 204.8 mV | sf, 3.0 V, 125 °C | 4.8 mV |
+| write_margin | 1123 mV | fs, 3.0 V, -40 °C | 723 mV |
+| qcrit_q, qcrit_qb (stretch) | 15.86 fC | sf, 3.0 V, 125 °C | -9.14 fC |
+
+With the wiring at 0.85, kr_base's critical charge at sf, 3.0 V and 125 °C fell 4.0 % to 15.23 fC, and at 1.15 it rose 3.9 % to 16.48 fC. Without a MIM the kit's R and C corners move nothing in kr_base, so the wiring scale is the only parasitic spread that it sees.
 
 ## Continuous integration
 
@@ -506,9 +562,9 @@ Every package that the specification names is served by the package registry: la
 | Path | Holds |
 |---|---|
 | `kosmorad/` | the package, in the rooms below |
-| `design/` | the committed design point, its first cut, the wiring of the last extraction and the guard bands of the last agreement run |
+| `design/` | the committed design points of kr_miller and kr_base, kr_miller's first cut, and each cell's wiring of its last extraction and guard bands of its last agreement run |
 | `cells/` | schematic netlists, generated and committed |
-| `signoff/` | the sign-off configuration, the locked copies and the pending list |
+| `signoff/` | the sign-off configurations of kr_miller, kr_base and the crossings study, the locked copies and the pending list |
 | `tests/` | unit tests, with the rendered bench decks and the second-simulation decks in `tests/cases/`, files that `signoff run` wrote in `tests/fixtures/`, and the planted faults in `tests/faults/` |
 | `xschem/`, `lef/` | the symbols with their test schematics and the LEFs, generated and committed |
 | `verilog/` | the behavioural model of kr_miller_8x8 |
@@ -518,10 +574,10 @@ The package keeps what every stage reads at its top and groups the rest by stage
 
 | Room | Holds |
 |---|---|
-| `kosmorad/` | the command line, the specification reader, the reader of the sign-off's figures, the design point, the device facts, the kit's paths with the ngspice runner, the schematic netlist, and the Jinja2 templates of the benches and the sizing decks |
+| `kosmorad/` | the command line, the cells and their files, the specification reader, the reader of the sign-off's figures, the design point, the device facts, the kit's paths with the ngspice runner, the schematic netlist, and the Jinja2 templates of the benches and the sizing decks |
 | `kosmorad/sizing/` | the hand equations, the first cut, the evaluation netlist, the batch decks and their worker pool, the optimiser, the Monte Carlo, the drawable capacitors and the sizing run |
 | `kosmorad/benches/` | the bench decks, the bench runner and the butterfly margin |
-| `kosmorad/layout/` | the laygo2 technology, the geometry function, the bit-cell and array generators, the GDS writer, the kit-rule check and the run of the kit's full deck |
+| `kosmorad/layout/` | the laygo2 technology, the geometry functions, the generators of both bit cells and of the arrays, the GDS writer, the kit-rule check and the run of the kit's full deck |
 | `kosmorad/studies/` | the agreement study, the benchmark, the pull-down search, the schematic row check, the time-step check, the lumped word line and the crossings study |
 | `kosmorad/reduced/` | the dummy wiring, the pass-gate terminal runs, the model generator, the reduced bench and the flip-row study |
 | `kosmorad/views/` | the symbol and LEF writers, the replay of the pattern bench on the behavioural model, and the datasheet with its plots |
