@@ -537,19 +537,20 @@ With the wiring at 0.85, kr_base's critical charge at sf, 3.0 V and 125 °C fell
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, runs the unit tests, predicts the figures of the committed design point again, builds and extracts every view, runs the kit-rule check and `signoff run signoff/miller.toml`, holds the predicted figures to the sign-off, writes the datasheet again and holds it to the committed one, and prints `signoff/pending`. It prints the seconds since its start at each stage. A fresh clone of the commit that gave the array benches their own largest steps passed it with an empty HOME under `taskset -c 0,1` in 1258 s, with nothing else running on those two cores.
+`.ci/run` installs what it uses, runs the unit tests, predicts the figures of both committed design points again, builds and extracts every view, runs the kit-rule check, `signoff run signoff/miller.toml` and `signoff run signoff/base.toml`, holds the predicted figures of both cells to their sign-off, writes the datasheet again and holds it to the committed one, and prints `signoff/pending`. It keeps the status of each check and prints the seconds since its start at each stage. A fresh clone of the commit that ran the crossings study on kr_base passed it with an empty HOME under `taskset -c 0,1` in 1558 s, with nothing else running on the machine.
 
 | Stage | Time |
 |---|---|
-| system and Python packages | 31 s |
-| unit tests, 638 of them | 175 s |
-| prediction of the design point | 52 s |
-| build and extraction | 15 s |
-| kit rules | 20 s |
-| `signoff run`, of which spec 468 s and faults 494 s | 963 s |
-| agreement | 2 s |
+| system and Python packages | 27 s |
+| unit tests, 789 of them | 197 s |
+| prediction of both design points | 106 s |
+| build and extraction | 26 s |
+| kit rules | 25 s |
+| `signoff run` of kr_miller, of which spec 472 s and faults 506 s | 980 s |
+| `signoff run` of kr_base, of which spec 83 s and faults 98 s | 181 s |
+| agreement and datasheet | 16 s |
 
-The slowest unit tests are the lumped flip-row check (21 s), the two dummy-column runs on the extracted 16x16 (21 and 20 s) and the capacitor search of the sizing engine (12 s). In the faults check `signoff` runs the pattern row of the dead_cell fault at five corners one after another.
+The slowest unit tests are the lumped flip-row check (23 s), the two dummy-column runs on the extracted 16x16 (19 and 18 s) and the capacitor search of the sizing engine (13 s). In the faults check `signoff` runs the pattern row of the dead_cell fault at five corners one after another.
 
 ## Layout path
 
