@@ -406,6 +406,15 @@ def test_only_the_run_line_may_differ():
     assert datasheet.differences(BUILT, other) == []
 
 
+def test_the_lock_verdict_may_differ_but_not_its_line():
+    # a clone with no lock beside it gives n/a, where the committed run compared the lock
+    built = BUILT + "| lock | n/a | 0 of 0 |\n| drc | pass | 4 of 4 |\n"
+    committed = BUILT + "| lock | pass | 3 of 3 |\n| drc | pass | 4 of 4 |\n"
+    assert datasheet.differences(built, committed) == []
+    assert len(datasheet.differences(built, committed.replace("| drc | pass", "| drc | fail"))) == 1
+    assert datasheet.differences(built, BUILT + "| drc | pass | 4 of 4 |\n") != []
+
+
 def test_a_changed_figure_differs():
     found = datasheet.differences(BUILT, BUILT.replace("903.6 mV", "903.7 mV"))
     print(found)

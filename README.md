@@ -488,7 +488,7 @@ For each row the writer takes the place nearest the limit in the values table, t
 
 The writer finds the squares of a butterfly on its own, along the diagonal every 0.25 mV, and not with the bench's post script. Each replay runs the deck that `signoff` left in its run folder, beside the netlist copy there, with only its control block changed as the table says. It runs without `.spiceinit` and without a time limit, as `signoff` ran it.
 
-CI writes the datasheet again into `build/datasheet/` after its own `signoff run` with `make datasheet-check`, and fails when a line differs from the committed datasheet, the line that names the run aside. The numbers of the reduced_bl_delay row may differ by 1 %. `signoff extract` numbers the nodes of the extracted 16x16 differently from run to run, and over five sign-off runs of one design (four in CI and one on this machine) that row's figures moved by up to 0.63 % at a corner. Every other figure repeated to its last digit in those runs.
+CI writes the datasheet again into `build/datasheet/` after its own `signoff run` with `make datasheet-check`, and fails when a line differs from the committed datasheet, the line that names the run aside. The lock check's line is held by its name alone, because `signoff` compares the lock only where the clone has one beside it and reports the check as not applicable elsewhere. The numbers of the reduced_bl_delay row may differ by 1 %. `signoff extract` numbers the nodes of the extracted 16x16 differently from run to run, and over five sign-off runs of one design (four in CI and one on this machine) that row's figures moved by up to 0.63 % at a corner. Every other figure repeated to its last digit in those runs.
 
 ## Crossings study
 
@@ -522,7 +522,7 @@ kr_base's study runs from `signoff/base_crossings.toml`, which includes `signoff
 
 With the wiring at 0.85 of its extracted value, the critical charge at sf, 3.0 V and 125 °C fell 3.0 % to 35.31 fC at QB, and at 1.15 it rose by the same share. The read margin is the row that the crossings press hardest, and the lowest supply at sf and 125 °C takes it 0.8 mV under its figure at 3.3 V.
 
-Every worst figure of kr_miller equals that of the study's earlier run on commit 624372e. Two places of the reduced model's delay error moved, 3.27 % to 3.258 % at ff, 3.0 V and 125 °C and 3.17 % to 3.161 % at ss, 3.0 V and 125 °C, and a `signoff sim` of those two corners gave 3.27 % and 3.17 % again. The extracted 16x16 netlists of the two runs have the same count of lines but other node names, which may order the nodes differently for the solver, though no run has shown that this is the cause.
+Every worst figure of kr_miller equals that of the study's earlier run on commit 624372e. Two places of the reduced model's delay error moved, 3.27 % to 3.258 % at ff, 3.0 V and 125 °C and 3.17 % to 3.161 % at ss, 3.0 V and 125 °C, and a `signoff sim` of those two corners gave 3.27 % and 3.17 % again. The extracted 16x16 netlists of the two runs have the same count of lines but other node names, as the Datasheet section describes for the sign-off runs, though no run has shown that the names cause the change.
 
 These are kr_base's worst figures. Both cells have the same transistors, and the MIM does not enter a DC butterfly, so kr_base's margins lie within 0.2 mV of kr_miller's at every crossing.
 
