@@ -21,6 +21,7 @@ class Cell:
     capacitor: bool
     arrays: tuple[str, ...]
     wiring: Path
+    guard: Path
 
     @property
     def limits(self) -> Path:
@@ -57,6 +58,12 @@ class Cell:
         return top if self is MILLER else top / self.name
 
     @property
+    def size_folder(self) -> Path:
+        """Run folder of the sizing engine, kr_miller's at the top"""
+        top = Path("build") / "size"
+        return top if self is MILLER else top / self.name
+
+    @property
     def committed_benches(self) -> Path:
         top = Path("tests") / "cases" / "benches"
         return top if self is MILLER else top / self.name
@@ -81,8 +88,10 @@ class Cell:
 
 
 MILLER = Cell("kr_miller", "miller", capacitor=True,
-              arrays=("kr_miller_4x4", "kr_miller_8x8", "kr_miller_16x16"), wiring=Path("design") / "wiring.toml")
-BASE = Cell("kr_base", "base", capacitor=False, arrays=(), wiring=Path("design") / "kr_base.wiring.toml")
+              arrays=("kr_miller_4x4", "kr_miller_8x8", "kr_miller_16x16"), wiring=Path("design") / "wiring.toml",
+              guard=Path("design") / "guard_band.toml")
+BASE = Cell("kr_base", "base", capacitor=False, arrays=(), wiring=Path("design") / "kr_base.wiring.toml",
+            guard=Path("design") / "kr_base.guard_band.toml")
 CELLS = {cell.name: cell for cell in (MILLER, BASE)}
 DEFAULT = MILLER.name
 

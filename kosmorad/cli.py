@@ -16,14 +16,10 @@ from .views import datasheet, lef, symbol, verilog
 from .views.plots import PlotError
 from .views.ports import ViewError
 
-DESIGN_POINT = Path("design") / "kr_miller.toml"
 FIRSTCUT = firstcut.FIRSTCUT
 CELLS = Path("cells")
-SCHEMATIC = CELLS / "kr_miller.spice"
 GDS = Path("build") / "gds"
-LAYOUT = GDS / "kr_miller.gds"
 BENCHES = Path("build") / "benches"
-COMMITTED_BENCHES = Path("tests") / "cases" / "benches"
 VIEWS = Path("build")
 
 
@@ -92,15 +88,11 @@ def run_schematic_row(arguments):
     print(f"schematic-row: {arguments.row} met at every corner on {schematic.NETLIST}")
 
 
-def cell_geometry(point):
-    return cells.named(point.cell).point_shape(point)
-
-
 def run_layout(arguments):
     root = _root(arguments)
     sized = _cell(arguments)
     point = design.load(root / sized.point)
-    shape = cell_geometry(point)
+    shape = sized.point_shape(point)
     cell = bitcell.draw(shape) if sized.capacitor else bitcell.draw_base(shape)
     gds.write(cell, root / sized.layout)
     print(f"layout: wrote {sized.layout}, {shape.width / 1000:.3f} x {shape.height / 1000:.3f} um")
@@ -187,7 +179,7 @@ def _rebuild(arguments):
     run_views(arguments)
     arguments.out = "."
     run_views(arguments)
-    shape = cell_geometry(design.load(root / sized.point))
+    shape = sized.point_shape(design.load(root / sized.point))
     capm = "" if shape.capm is None else f", capm {shape.capm.width / 1000:.3f} x {shape.capm.height / 1000:.3f} um"
     print(f"size: {sized.name} is {shape.width / 1000:.3f} x {shape.height / 1000:.3f} um, "
           f"{shape.area_um2:.3f} um2 a bit{capm}")
@@ -199,7 +191,7 @@ def run_mc(arguments):
     specification = _specification(arguments)
     point = design.load(root / sized.point)
     wiring = evaluation.load_wiring(root / sized.wiring)
-    folder = root / size.run_folder(sized)
+    folder = root / sized.size_folder
     path = folder / "netlists" / "committed.spice"
     evaluation.write(point, wiring, sized.point.as_posix(), path)
     workers = arguments.workers or os.cpu_count() or 1
@@ -215,7 +207,7 @@ def run_mc(arguments):
 def run_agree(arguments):
     root = _root(arguments)
     sized = _cell(arguments)
-    guard = root / size.guard_path(sized) if arguments.guard else None
+    guard = root / sized.guard if arguments.guard else None
     if agreement.run(root, guard_path=guard, cell=sized) != 0:
         raise agreement.AgreementError("a predicted figure lies outside the agreement limit")
 

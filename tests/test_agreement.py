@@ -1,7 +1,6 @@
 """Agreement study tests"""
 
 import dataclasses
-import shutil
 from pathlib import Path
 
 import pytest
@@ -9,6 +8,9 @@ import pytest
 from kosmorad import cells, spec
 from kosmorad.studies import agreement
 from kosmorad.studies.agreement import AgreementError, Gap
+
+import helpers
+from helpers import copy_changed
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "agreement"
@@ -20,14 +22,7 @@ LIMIT = 15
 
 def signoff_copy(tmp_path, file, old=None, new=None):
     """Copy the sign-off fixture, changing one text in one of its files"""
-    folder = tmp_path / "signoff"
-    shutil.copytree(SIGNOFF, folder)
-    if old is not None:
-        path = folder / file
-        text = path.read_text()
-        assert old in text, f"{old!r} is not in {file}"
-        path.write_text(text.replace(old, new))
-    return folder
+    return copy_changed(SIGNOFF, tmp_path / "signoff", file if old is not None else None, old, new)
 
 
 def point_copy(tmp_path, old, new):
@@ -50,11 +45,7 @@ def one_place(predicted, measured):
 
 
 def assert_refused(call, *fragments):
-    with pytest.raises(AgreementError) as caught:
-        call()
-    print(f"refused: {caught.value}")
-    for fragment in fragments:
-        assert fragment in str(caught.value)
+    helpers.assert_refused(AgreementError, call, *fragments)
 
 
 def run_logged(**paths):
@@ -324,10 +315,13 @@ def test_a_place_without_a_gap_gives_no_guard_band():
 BASE_CASES = CASES / "base"
 
 
+def run_base(point=BASE_CASES / "kr_base.toml", signoff_dir=BASE_CASES / "signoff", log=print, **options):
+    return agreement.run(ROOT, point_path=point, signoff_dir=signoff_dir, log=log, cell=cells.BASE, **options)
+
+
 def test_stretch_rows_are_compared_without_a_sign_off_item():
     lines = []
-    code = agreement.run(ROOT, point_path=BASE_CASES / "kr_base.toml", signoff_dir=BASE_CASES / "signoff",
-                         log=lines.append, cell=cells.BASE)
+    code = run_base(log=lines.append)
     print("\n".join(lines))
     assert code == 0
     assert "agree: qcrit_q, qcrit_qb judged by no limit, compared from the values table" in lines
@@ -339,36 +333,33 @@ def test_stretch_row_past_the_limit_misses(tmp_path):
     point = tmp_path / "kr_base.toml"
     point.write_text(text.replace('[predicted.qcrit_qb]\n"tt -40" = 20.0', '[predicted.qcrit_qb]\n"tt -40" = 22.2'))
     lines = []
-    code = agreement.run(ROOT, point_path=point, signoff_dir=BASE_CASES / "signoff", log=lines.append, cell=cells.BASE)
+    code = run_base(point, log=lines.append)
     print("\n".join(lines))
     assert code == 1
     assert "agree: qcrit_qb worst gap 15.51 % at tt -40 C" in "\n".join(lines)
 
 
 def test_stretch_row_without_values_is_refused(tmp_path):
-    folder = tmp_path / "signoff"
-    shutil.copytree(BASE_CASES / "signoff", folder)
+    folder = copy_changed(BASE_CASES / "signoff", tmp_path / "signoff")
     values = folder / agreement.VALUES
     values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
                               if not line.startswith("qcrit_qb,")))
     with pytest.raises(AgreementError, match="no line for row qcrit_qb"):
-        agreement.run(ROOT, point_path=BASE_CASES / "kr_base.toml", signoff_dir=folder, log=print, cell=cells.BASE)
+        run_base(signoff_dir=folder)
 
 
 def test_binding_row_without_item_is_still_refused(tmp_path):
-    folder = tmp_path / "signoff"
-    shutil.copytree(BASE_CASES / "signoff", folder)
+    folder = copy_changed(BASE_CASES / "signoff", tmp_path / "signoff")
     report = folder / agreement.REPORT
     report.write_text("".join(line for line in report.read_text().splitlines(keepends=True)
                               if '"name": "read_snm"' not in line))
     with pytest.raises(AgreementError, match="no item for row read_snm"):
-        agreement.run(ROOT, point_path=BASE_CASES / "kr_base.toml", signoff_dir=folder, log=print, cell=cells.BASE)
+        run_base(signoff_dir=folder)
 
 
 def test_guard_bands_leave_out_the_stretch_rows(tmp_path):
     guard = tmp_path / "kr_base.guard_band.toml"
-    code = agreement.run(ROOT, point_path=BASE_CASES / "kr_base.toml", signoff_dir=BASE_CASES / "signoff",
-                         log=print, guard_path=guard, cell=cells.BASE)
+    code = run_base(guard_path=guard)
     assert code == 0
     names = [line.split(" = ")[0] for line in guard.read_text().splitlines() if " = " in line]
     assert names == ["hold_snm", "read_snm", "write_margin"]
@@ -376,12 +367,10 @@ def test_guard_bands_leave_out_the_stretch_rows(tmp_path):
 
 @pytest.mark.parametrize("figure, says", [("25.0", "meets"), ("24.99", "misses")])
 def test_every_place_of_a_stretch_row_is_printed_against_its_limit(tmp_path, figure, says):
-    folder = tmp_path / "signoff"
-    shutil.copytree(BASE_CASES / "signoff", folder)
-    values = folder / agreement.VALUES
-    values.write_text(values.read_text().replace("qcrit_q,tt temp=-40,19.2188", f"qcrit_q,tt temp=-40,{figure}"))
+    folder = copy_changed(BASE_CASES / "signoff", tmp_path / "signoff", agreement.VALUES,
+                          "qcrit_q,tt temp=-40,19.2188", f"qcrit_q,tt temp=-40,{figure}")
     lines = []
-    agreement.run(ROOT, point_path=BASE_CASES / "kr_base.toml", signoff_dir=folder, log=lines.append, cell=cells.BASE)
+    run_base(signoff_dir=folder, log=lines.append)
     print("\n".join(lines))
     printed = [line for line in lines if line.startswith(("agree: qcrit_q at ", "agree: qcrit_qb at "))]
     assert len(printed) == 4

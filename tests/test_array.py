@@ -5,8 +5,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from kosmorad import design, netlist
-from kosmorad.cli import cell_geometry
+from kosmorad import cells, design, netlist
 from kosmorad.layout import array, bitcell, gds, tech
 from kosmorad.layout.geometry import Box
 
@@ -16,7 +15,7 @@ NAMES = list(array.SIZES)
 
 @pytest.fixture(scope="module")
 def cell():
-    shape = cell_geometry(design.load(ROOT / "design" / "kr_miller.toml"))
+    shape = cells.MILLER.point_shape(design.load(ROOT / cells.MILLER.point))
     return shape, bitcell.draw(shape)
 
 

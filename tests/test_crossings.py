@@ -10,6 +10,8 @@ from kosmorad import cells, results, spec
 from kosmorad.studies import crossings
 from kosmorad.studies.crossings import CrossingsError
 
+import helpers
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "crossings"
 RUN = {"command": "signoff run", "date": "2026-12-24", "commit": "aaaaaaa", "seconds": 1}
@@ -30,11 +32,7 @@ def expected(specification, row, corners):
 
 
 def assert_refused(call, *fragments):
-    with pytest.raises(CrossingsError) as caught:
-        call()
-    print(f"refused: {caught.value}")
-    for fragment in fragments:
-        assert fragment in str(caught.value)
+    helpers.assert_refused(CrossingsError, call, *fragments)
 
 
 # wiring
@@ -137,7 +135,7 @@ def test_figure_just_past_its_limit_misses(specification, corners):
 def test_place_without_a_figure_is_not_measured_and_a_miss(specification, corners):
     lines = every_place(specification, corners, "hold_snm", 1000.0)[1:]
     found = worst_hold(specification, corners, lines)
-    assert found.miss and found.verdict == "1 places not measured, a miss"
+    assert found.miss and found.verdict == "1 place not measured, a miss"
     found = worst_hold(specification, corners, [])
     assert found.miss and found.line.value is None and found.verdict == "not measured, a miss"
 
@@ -343,7 +341,7 @@ def test_report_gives_kr_base_after_kr_miller(tmp_path, specification, base_spec
     # kr_base's part, its stretch rows measured and no write_time row
     print(base)
     assert "| qcrit_q | at least 25 fC | 1000 fC | ff_3v0_cold | 3.0 | -40 | 975 fC (3900.0 %) | 44 of 44 | " \
-           "measured, gates nothing | run |" in base
+           "met (stretch goal) | run |" in base
     assert "The table of kr_base has no write_time row, so its study runs no timed write." in base
     assert "| write_time |" not in base
     assert "| sf_3v0_hot | 3.0 | 125 | 210 mV | 10 mV (5.0 %) | met |" in base, "the read row at each crossing"
@@ -352,24 +350,23 @@ def test_report_gives_kr_base_after_kr_miller(tmp_path, specification, base_spec
     assert "No row of kr_base misses at any crossing." in base
 
 
-def test_stretch_row_past_its_limit_is_measured_not_missed(base_specification, corners):
+def test_stretch_row_past_its_limit_is_not_met_and_no_miss(base_specification, corners):
     lines = every_place(base_specification, corners, "qcrit_q", 40.0)
     lines[2] = (lines[2][0], 12.0, "run")
     rows = crossings.crossed(base_specification, corners, {"qcrit_q": lines})
     found = next(each for each in rows if each.line.row.name == "qcrit_q")
-    table = "\n".join(crossings._rows_table([found], stretch_measured=True))
+    table = "\n".join(crossings._rows_table([found]))
     print(table)
     assert found.line.value == 12.0 and not found.miss
-    assert "| measured, gates nothing |" in table
-    assert "met" not in table.replace("measured", "")
+    assert "| not met (stretch goal, gates nothing) |" in table
 
 
 def test_stretch_row_without_a_place_is_a_miss(base_specification, corners):
     lines = every_place(base_specification, corners, "qcrit_qb", 40.0)[1:]
     rows = crossings.crossed(base_specification, corners, {"qcrit_qb": lines})
     found = next(each for each in rows if each.line.row.name == "qcrit_qb")
-    table = "\n".join(crossings._rows_table([found], stretch_measured=True))
-    assert found.miss and "| 1 places not measured, a miss |" in table
+    table = "\n".join(crossings._rows_table([found]))
+    assert found.miss and "| 1 place not measured, a miss |" in table
 
 
 def test_missing_base_study_fails(tmp_path, specification, base_specification, corners):

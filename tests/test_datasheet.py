@@ -15,6 +15,8 @@ from kosmorad.views import datasheet, plots
 from kosmorad.views.datasheet import DatasheetError, Line
 from kosmorad.views.plots import PlotError, Waves
 
+from helpers import assert_refused, copy_changed
+
 ROOT = Path(__file__).resolve().parents[1]
 SIGNOFF = ROOT / "tests" / "fixtures" / "signoff"
 CASES = ROOT / "tests" / "cases" / "datasheet"
@@ -25,14 +27,7 @@ SUPPLY = 3.3
 
 def signoff_copy(tmp_path, file=None, old=None, new=None):
     """Copy the sign-off fixture, changing one text in one of its files"""
-    folder = tmp_path / "signoff"
-    shutil.copytree(SIGNOFF, folder)
-    if file is not None:
-        path = folder / file
-        text = path.read_text()
-        assert old in text, f"{old!r} is not in {file}"
-        path.write_text(text.replace(old, new))
-    return folder
+    return copy_changed(SIGNOFF, tmp_path / "signoff", file, old, new)
 
 
 def measure(folder, specification):
@@ -40,14 +35,6 @@ def measure(folder, specification):
     report = results.report(report_path, DatasheetError)
     return {line.row.name: line for line in
             datasheet.lines(specification, report, datasheet.places(folder, specification), report_path)}
-
-
-def assert_refused(error, call, *fragments):
-    with pytest.raises(error) as caught:
-        call()
-    print(f"refused: {caught.value}")
-    for fragment in fragments:
-        assert fragment in str(caught.value)
 
 
 def line_at(specification, name, value):

@@ -10,7 +10,6 @@ import klayout.db as kdb
 import pytest
 
 from kosmorad import cells, design
-from kosmorad.cli import DESIGN_POINT, cell_geometry
 from kosmorad.layout import bitcell, fulldeck, gds, kitrules, tech
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -427,7 +426,7 @@ def mirrored_block(path, name, shape, folder):
 
 @pytest.fixture(scope="module")
 def committed_cell(tmp_path_factory):
-    shape = cell_geometry(design.load(ROOT / DESIGN_POINT))
+    shape = cells.MILLER.point_shape(design.load(ROOT / cells.MILLER.point))
     path = gds.write(bitcell.draw(shape), tmp_path_factory.mktemp("gds") / "kr_miller.gds")
     return shape, path
 

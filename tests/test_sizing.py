@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from kosmorad import design
+from kosmorad import cells, design
 from kosmorad.sizing import optimiser, size
 from kosmorad.studies import agreement
 from kosmorad.layout import geometry
@@ -18,7 +18,7 @@ STEP_ONE_WIDTHS_UM = (0.42, 0.84, 0.42)
 def _root_with_guard(tmp_path, text):
     (tmp_path / "design").mkdir()
     if text is not None:
-        (tmp_path / size.GUARD).write_text(text)
+        (tmp_path / cells.MILLER.guard).write_text(text)
     return tmp_path
 
 

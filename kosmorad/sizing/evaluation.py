@@ -212,17 +212,12 @@ def load_wiring(path: Path | str) -> Wiring:
     return Wiring(**values)
 
 
-def cell_shape(point):
-    """Geometry of the drawn cell, as the layout command builds it"""
-    return cells.named(point.cell).point_shape(point)
-
-
 def netlist(point, wiring: Wiring, source: str) -> str:
     """The subcircuit of the point's cell with junction geometry and lumped wiring"""
     return render.template("bitcell_eval.spice.j2").render(
         source=source, cell=point.cell, nfet=devices.NFET, pfet=devices.PFET, mim=devices.MIM,
         pass_gate=point.pass_gate, pull_down=point.pull_down, pull_up=point.pull_up,
-        capacitor=point.capacitor, junction=diffusions(cell_shape(point)), wiring=wiring,
+        capacitor=point.capacitor, junction=diffusions(cells.named(point.cell).point_shape(point)), wiring=wiring,
     )
 
 

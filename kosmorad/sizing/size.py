@@ -12,18 +12,6 @@ from .. import cells, design, render, spec
 from ..kit import SimulationError
 from . import batch, equations, evaluation, firstcut, montecarlo, optimiser
 
-GUARD = Path("design") / "guard_band.toml"
-FOLDER = Path("build") / "size"
-
-
-def guard_path(cell: cells.Cell) -> Path:
-    """Guard bands of a cell, kr_miller's in design/guard_band.toml"""
-    return GUARD if cell is cells.MILLER else Path("design") / f"{cell.name}.guard_band.toml"
-
-
-def run_folder(cell: cells.Cell) -> Path:
-    return FOLDER if cell is cells.MILLER else FOLDER / cell.name
-
 # Rows whose figures the design point predicts, each from the bench that prints it
 PREDICTED = {
     "hold_snm": "hold.snm_mv",
@@ -50,7 +38,7 @@ class Outcome:
 
 def load_guard(root: Path, specification, cell: cells.Cell = cells.MILLER) -> tuple[dict[str, float], str]:
     """Guard band of each binding agreement row, percent, from the cell's last agreement run or the agreement limit"""
-    relative = guard_path(cell)
+    relative = cell.guard
     path = root / relative
     if not path.is_file():
         return optimiser.default_guard(specification), f"the {specification.acceptance.agreement_pct:g} % agreement limit"
@@ -157,7 +145,7 @@ def _setting(root: Path, cell: cells.Cell, workers: int | None, log):
     wiring = evaluation.load_wiring(root / cell.wiring)
     guard, guard_source = load_guard(root, specification, cell)
     workers = workers or os.cpu_count() or 1
-    log(f"size: {cell.name}, {workers} workers in {run_folder(cell)}, guard bands from {guard_source}")
+    log(f"size: {cell.name}, {workers} workers in {cell.size_folder}, guard bands from {guard_source}")
     return specification, wiring, guard, guard_source, workers
 
 
@@ -179,7 +167,7 @@ def run(root: Path, seed: int = optimiser.SEED, budget: int = optimiser.BUDGET, 
     root = Path(root)
     specification, wiring, guard, guard_source, workers = _setting(root, cell, workers, log)
     limits = optimiser.Limits.from_spec(specification, guard)
-    folder = root / run_folder(cell)
+    folder = root / cell.size_folder
     log(f"size: seed {seed}, budget {budget} evaluations; guarded limits {_limits_text(limits)}")
 
     with batch.Pool(folder, workers) as pool:
@@ -229,7 +217,7 @@ def replay(root: Path, workers: int | None = None, cell: cells.Cell = cells.MILL
     point = design.load(root / cell.point)
     start, start_capm = start_point(specification, cell)
     shape = cell.point_shape(point)
-    folder = root / run_folder(cell)
+    folder = root / cell.size_folder
     with batch.Pool(folder, workers) as pool:
         predicted, samples, flip_ns = predict(specification, point, wiring, pool, folder, log=log)
     return Outcome(point, shape.area_um2, predicted, samples, flip_ns, start, start_capm, guard, guard_source)

@@ -6,8 +6,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import cells, design, results, spec
-from ..results import REPORT, SIGNOFF, VALUES, WHERE
+from .. import cells, results, spec
+from ..results import REPORT, VALUES, WHERE
 from ..spec import Specification, Table, read_toml
 
 MEASURED = ("pass", "fail")

@@ -47,9 +47,6 @@ PART_ROWS = {"run": (), "read": ("read_snm",), "write_time": ("write_time",),
 PART_NAMES = {"run": "signoff run", "read": "read Monte Carlo", "write_time": "timed write",
               "wiring": "critical charge with the wiring scaled"}
 
-# Verdict of a stretch row that a cell's table measures only
-MEASURED = "measured, gates nothing"
-
 # Rows whose figure the report also gives at every crossing: the thin read margin (R18) and the model's error
 DETAILED = ("read_snm", "reduced_bl_delay")
 
@@ -330,7 +327,7 @@ class Crossed:
         if self.line.value is None:
             return "not measured, a miss"
         if self.missing:
-            return f"{self.missing} places not measured, a miss"
+            return f"{_count(self.missing, 'place')} not measured, a miss"
         return self.line.verdict
 
 
@@ -533,16 +530,8 @@ def text(specification: Specification, corners: dict[str, spec.Corner], rows: li
         if block == "kr_miller":
             found += _wiring(specification, wiring, cells.MILLER)
 
-    misses = [each for each in rows if each.miss]
-    found += ["## Misses", ""]
-    if misses:
-        found += [f"{_count(len(misses), 'row')} of the table miss at the crossings, and kosmorad:study:crossings "
-                  "stays in signoff/pending.", "",
-                  *table(["Row", "Worst", "Place", "Verdict"],
-                         [[each.line.row.name, figure_text(each.line.value, each.line.row.unit), each.line.where or "",
-                           each.verdict] for each in misses]), ""]
-    else:
-        found += ["No row misses at any crossing.", ""]
+    found += ["## Misses", "", *_misses(rows, "of the table", ", and kosmorad:study:crossings stays in signoff/pending",
+                                       "No row misses at any crossing.")]
 
     found += ["## Runs", "", *_runs_table(runs), ""]
     return "\n".join(found)
@@ -563,7 +552,7 @@ def cell_text(outcome: Outcome) -> list[str]:
         about.append(f"{_names(stretch)} {'is a stretch row' if len(stretch) == 1 else 'are stretch rows'}. The "
                      "study measures them at every crossing and they gate nothing, so a figure past the limit is no "
                      "miss, while a place without a figure still is.")
-    found = [f"## {cell.name}", "", " ".join(about), "", *_rows_table(outcome.rows, stretch_measured=True), ""]
+    found = [f"## {cell.name}", "", " ".join(about), "", *_rows_table(outcome.rows), ""]
 
     for each in outcome.rows:
         if each.line.row.name in DETAILED:
@@ -571,32 +560,33 @@ def cell_text(outcome: Outcome) -> list[str]:
     if "wiring" in own:
         found += _wiring(outcome.specification, outcome.wiring, cell)
 
-    misses = [each for each in outcome.rows if each.miss]
-    found += [f"### Misses of {cell.name}", ""]
-    if misses:
-        found += [f"{_count(len(misses), 'row')} of the table of {cell.name} miss at the crossings.", "",
-                  *table(["Row", "Worst", "Place", "Verdict"],
-                         [[each.line.row.name, figure_text(each.line.value, each.line.row.unit), each.line.where or "",
-                           each.verdict] for each in misses]), ""]
-    else:
-        found += [f"No row of {cell.name} misses at any crossing.", ""]
+    found += [f"### Misses of {cell.name}", "",
+              *_misses(outcome.rows, f"of the table of {cell.name}", "", f"No row of {cell.name} misses at any crossing.")]
     found += [f"### Runs of {cell.name}", "", *_runs_table(outcome.runs), ""]
     return found
 
 
-def _rows_table(rows: list[Crossed], stretch_measured: bool = False) -> list[str]:
-    """Worst place of each row; a stretch row reads as measured where asked, unless a place lacks its figure"""
+def _rows_table(rows: list[Crossed]) -> list[str]:
+    """Worst place of each row"""
     header = ["Row", "Limit", "Worst", "Corner", "VDD (V)", "Temperature (°C)", "Margin", "Places", "Verdict", "Run"]
     lines = []
     for each in rows:
-        verdict = each.verdict
-        if stretch_measured and each.line.row.stretch and each.line.value is not None and not each.missing:
-            verdict = MEASURED
         lines.append([each.line.row.name, limit_text(each.line.row), figure_text(each.line.value, each.line.row.unit),
                       each.line.corner or (each.line.where or ""), "" if each.vdd is None else f"{each.vdd:.1f}",
                       "" if each.line.temp is None else f"{each.line.temp:g}", margin_text(each.line),
-                      f"{each.measured} of {each.expected}", verdict, each.run])
+                      f"{each.measured} of {each.expected}", each.verdict, each.run])
     return table(header, lines)
+
+
+def _misses(rows: list[Crossed], table_name: str, consequence: str, none: str) -> list[str]:
+    """Rows that miss at the crossings, or the sentence that says none does"""
+    misses = [each for each in rows if each.miss]
+    if not misses:
+        return [none, ""]
+    return [f"{_count(len(misses), 'row')} {table_name} miss at the crossings{consequence}.", "",
+            *table(["Row", "Worst", "Place", "Verdict"],
+                   [[each.line.row.name, figure_text(each.line.value, each.line.row.unit), each.line.where or "",
+                     each.verdict] for each in misses]), ""]
 
 
 def _runs_table(runs: dict) -> list[str]:

@@ -505,7 +505,7 @@ CI writes the datasheet again into `build/datasheet/` after its own `signoff run
 
 The wiring part scales every capacitor line of the netlist that `signoff extract` wrote, and leaves the MIM subcircuit alone. Its run at scale 1 and sf_hot gave 40.47 fC at Q and 40.31 fC at QB, the figures of `signoff run` there.
 
-kr_base's study runs from `signoff/base_crossings.toml`, which includes `signoff/base.toml` and repeats the 22 corners, and keeps its runs in `build/crossings/kr_base/`. Its table has no write_time row, so it skips that part, and its critical charge is a stretch row that the report gives as measured and gating nothing.
+kr_base's study runs from `signoff/base_crossings.toml`, which includes `signoff/base.toml` and repeats the 22 corners, and keeps its runs in `build/crossings/kr_base/`. Its table has no write_time row, so it skips that part, and its critical charge is a stretch row, which the report gives as not met, as the datasheet words a stretch goal, and which gates nothing.
 
 `kosmorad crossings --workers 3` and `kosmorad crossings --cell kr_base --workers 3`, on the working tree that became the commit adding kr_base, found every row of both cells met at every crossing. On 3 workers kr_miller's study took 1712 s for the run part, 258 s for the read part, 25 s for write_time and 5 s for the wiring, and kr_base's 110 s, 280 s and 4 s. These are kr_miller's worst figures.
 

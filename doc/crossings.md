@@ -158,8 +158,8 @@ The study of kr_base runs from signoff/base_crossings.toml, which adds the same 
 | hold_snm | at least 600 mV | 852 mV | sf_3v0_cold | 3.0 | 125 | 252 mV (42.0 %) | 44 of 44 | met | run |
 | read_snm | at least 200 mV | 204.8 mV | sf_3v0_hot | 3.0 | 125 | 4.774 mV (2.4 %) | 22 of 22 | met | read |
 | write_margin | at least 400 mV | 1123 mV | fs_3v0_cold | 3.0 | -40 | 723 mV (180.7 %) | 44 of 44 | met | run |
-| qcrit_q | at least 25 fC | 15.86 fC | sf_3v0_cold | 3.0 | 125 | -9.141 fC (-36.6 %) | 44 of 44 | measured, gates nothing | run |
-| qcrit_qb | at least 25 fC | 15.86 fC | sf_3v0_cold | 3.0 | 125 | -9.141 fC (-36.6 %) | 44 of 44 | measured, gates nothing | run |
+| qcrit_q | at least 25 fC | 15.86 fC | sf_3v0_cold | 3.0 | 125 | -9.141 fC (-36.6 %) | 44 of 44 | not met (stretch goal, gates nothing) | run |
+| qcrit_qb | at least 25 fC | 15.86 fC | sf_3v0_cold | 3.0 | 125 | -9.141 fC (-36.6 %) | 44 of 44 | not met (stretch goal, gates nothing) | run |
 | cell_area | at most 35 um2 | 14.29 um2 | the bounding box of kr_base |  |  | 20.71 um2 (59.2 %) | 1 of 1 | met | run |
 
 ### read_snm at each crossing
