@@ -1,4 +1,4 @@
-# kosmorad: sizing, layout and sign-off of the kr_miller and kr_base bit cells
+# kosmorad: sizing, layout and sign-off of the kr_miller, kr_base and kr_ppass bit cells
 
 PYTHON_BASE ?= python3
 VENV ?= .venv
@@ -9,14 +9,16 @@ CELLS := kr_miller kr_miller_4x4 kr_miller_8x8 kr_miller_16x16
 
 # bit cell of the sizing commands, and every bit cell that make build draws
 CELL ?= kr_miller
-SIZED := kr_miller kr_base
+SIZED := kr_miller kr_base kr_ppass
 BASE_CONFIG := signoff/base.toml
 BASE_CELLS := kr_base
+PPASS_CONFIG := signoff/ppass.toml
+PPASS_CELLS := kr_ppass
 
 # run a kosmorad command once for each bit cell
 each = for cell in $(SIZED); do $(PYTHON) -m kosmorad $(1) --cell $$cell || exit 1; done
 
-.PHONY: setup size predict mc agree signoff-base wiring step-check flip-rows benchmark firstcut netlist layout benches narrow-pulldown hold-schematic \
+.PHONY: setup size predict mc agree signoff-base signoff-ppass wiring step-check flip-rows benchmark firstcut netlist layout benches narrow-pulldown hold-schematic \
 	views verilog datasheet datasheet-check crossings build extract kit-rules signoff test clean
 
 # install the package and its test tools into a local venv
@@ -107,10 +109,11 @@ build: netlist layout benches views
 extract: netlist layout
 	signoff extract $(CONFIG) $(CELLS)
 	signoff extract $(BASE_CONFIG) $(BASE_CELLS)
+	signoff extract $(PPASS_CONFIG) $(PPASS_CELLS)
 
 # kit rules that neither DRC deck holds and the kit's full deck, on every built layout, with the open rows of signoff/pending
 kit-rules: $(STAMP)
-	$(PYTHON) -m kosmorad.layout.kitrules $(CELLS:%=build/gds/%.gds) $(BASE_CELLS:%=build/gds/%.gds)
+	$(PYTHON) -m kosmorad.layout.kitrules $(CELLS:%=build/gds/%.gds) $(BASE_CELLS:%=build/gds/%.gds) $(PPASS_CELLS:%=build/gds/%.gds)
 
 # extract too, because the reduced bench refuses an extraction older than its layout
 signoff: build extract
@@ -119,6 +122,10 @@ signoff: build extract
 # kr_base's sign-off, which CI runs after kr_miller's
 signoff-base: build extract
 	signoff run $(BASE_CONFIG)
+
+# kr_ppass's sign-off, which CI runs after kr_base's
+signoff-ppass: build extract
+	signoff run $(PPASS_CONFIG)
 
 test: $(STAMP) extract
 	$(PYTHON) -m pytest -q --durations=10

@@ -5,11 +5,30 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from .layout import geometry
+from .layout import geometry, ppass
 
 
 class CellError(ValueError):
     """A cell that kosmorad does not know"""
+
+
+@dataclass(frozen=True)
+class WordLine:
+    """Word-line levels of a cell as shares of vdd, and the level where the write bench's ramp ends"""
+
+    asserted: float
+    deasserted: float
+    write_end: float
+
+    @property
+    def active_low(self) -> bool:
+        return self.asserted < self.deasserted
+
+
+ACTIVE_HIGH = WordLine(asserted=1.0, deasserted=0.0, write_end=1.0)
+
+# Run the write ramp on to -vdd/2, since a pMOS pass gate may flip the cell only below 0 V (design review R28)
+ACTIVE_LOW = WordLine(asserted=0.0, deasserted=1.0, write_end=-0.5)
 
 
 @dataclass(frozen=True)
@@ -22,6 +41,12 @@ class Cell:
     arrays: tuple[str, ...]
     wiring: Path
     guard: Path
+    word_line: WordLine = ACTIVE_HIGH
+    pass_device: str = "nfet"
+
+    @property
+    def word_line_port(self) -> str:
+        return "WLB" if self.word_line.active_low else "WL"
 
     @property
     def limits(self) -> Path:
@@ -77,6 +102,8 @@ class Cell:
             return geometry.bitcell(*widths, *capm, lengths)
         if capm is not None:
             raise geometry.GeometryError(f"{self.name} has no capacitor, and a capm is given")
+        if self is PPASS:
+            return ppass.geometry(*widths, lengths)
         return geometry.base_cell(*widths, lengths)
 
     def point_shape(self, point) -> geometry.CellGeometry:
@@ -92,7 +119,9 @@ MILLER = Cell("kr_miller", "miller", capacitor=True,
               guard=Path("design") / "guard_band.toml")
 BASE = Cell("kr_base", "base", capacitor=False, arrays=(), wiring=Path("design") / "kr_base.wiring.toml",
             guard=Path("design") / "kr_base.guard_band.toml")
-CELLS = {cell.name: cell for cell in (MILLER, BASE)}
+PPASS = Cell("kr_ppass", "ppass", capacitor=False, arrays=(), wiring=Path("design") / "kr_ppass.wiring.toml",
+             guard=Path("design") / "kr_ppass.guard_band.toml", word_line=ACTIVE_LOW, pass_device="pfet")
+CELLS = {cell.name: cell for cell in (MILLER, BASE, PPASS)}
 DEFAULT = MILLER.name
 
 

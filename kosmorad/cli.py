@@ -10,7 +10,7 @@ from .benches import arrays, cell, readout
 from .kit import KitError, SimulationError
 from .sizing import batch, evaluation, firstcut, montecarlo, optimiser, size
 from .studies import agreement, benchmark, crossings, narrow, schematic, step
-from .layout import array, bitcell, gds, geometry
+from .layout import array, bitcell, gds, geometry, ppass
 from .reduced import bench as reduced_bench, flip, model as reduced_model, place as reduced_place, wiring as reduced_wiring
 from .views import datasheet, lef, symbol, verilog
 from .views.plots import PlotError
@@ -93,7 +93,10 @@ def run_layout(arguments):
     sized = _cell(arguments)
     point = design.load(root / sized.point)
     shape = sized.point_shape(point)
-    cell = bitcell.draw(shape) if sized.capacitor else bitcell.draw_base(shape)
+    if sized is cells.PPASS:
+        cell = ppass.draw(shape)
+    else:
+        cell = bitcell.draw(shape) if sized.capacitor else bitcell.draw_base(shape)
     gds.write(cell, root / sized.layout)
     print(f"layout: wrote {sized.layout}, {shape.width / 1000:.3f} x {shape.height / 1000:.3f} um")
 
@@ -151,8 +154,8 @@ def run_size(arguments):
     sized = _cell(arguments)
     specification = _specification(arguments)
     outcome = size.run(root, seed=arguments.seed, budget=arguments.budget, workers=arguments.workers, cell=sized)
-    size.write(outcome, specification, root / sized.point)
-    print(f"size: wrote {sized.point}")
+    size.replace(outcome, specification, root / sized.point)
+    print(f"size: wrote {sized.point}, case {outcome.case!r}")
     _rebuild(arguments)
 
 

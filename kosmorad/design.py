@@ -39,6 +39,7 @@ class DesignPoint:
     pull_down: Device
     pull_up: Device
     capacitor: Capacitor | None
+    word_line: cells.WordLine = cells.ACTIVE_HIGH
     extra: dict[str, Any] = field(default_factory=dict)
 
 
@@ -56,9 +57,10 @@ def load(path: Path | str | None = None) -> DesignPoint:
 
     # Read the capacitor of a cell that has one
     try:
-        has_capacitor = cells.named(cell).capacitor
+        known_cell = cells.named(cell)
     except cells.CellError as error:
         top.fail("cell", str(error))
+    has_capacitor = known_cell.capacitor
     capacitor = None
     table = top.table("capacitor", required=has_capacitor)
     if table is not None and not has_capacitor:
@@ -67,10 +69,25 @@ def load(path: Path | str | None = None) -> DesignPoint:
         width, length = _sizes(table, {"w_um": MIN_CAPM_UM, "l_um": MIN_CAPM_UM}, "capacitor")
         capacitor = Capacitor(width, length)
 
+    word_line = _word_line(top.table("word_line"), known_cell)
+
     # Keep further tables unchecked
-    known = {"cell", "capacitor", *DEVICES}
+    known = {"cell", "capacitor", "word_line", *DEVICES}
     extra = {key: value for key, value in top.data.items() if key not in known}
-    return DesignPoint(cell, capacitor=capacitor, extra=extra, **devices)
+    return DesignPoint(cell, capacitor=capacitor, word_line=word_line, extra=extra, **devices)
+
+
+def _word_line(table: Table, cell: cells.Cell) -> cells.WordLine:
+    """Word-line levels of the point, which must be those of its cell"""
+    names = [name for name in cells.WordLine.__dataclass_fields__]
+    for key in table.data:
+        if key not in names:
+            table.fail(key, f"unknown key, the word line holds {', '.join(names)}")
+    levels = cells.WordLine(*(table.number(name) for name in names))
+    if levels != cell.word_line:
+        expected = ", ".join(f"{name} {getattr(cell.word_line, name):g}" for name in names)
+        table.fail("asserted", f"{cell.name} has its word line at {expected} times vdd")
+    return levels
 
 
 def _sizes(table: Table, least: dict[str, float], what: str) -> tuple[float, float]:

@@ -13,7 +13,7 @@ SUFFIX = ".sp"
 # DC sweep of a forced storage node
 SWEEP_STEP_V = 0.005
 
-# Word-line ramp of the write bench, slow against the cell's own time constants
+# Word-line ramp of the write bench, slow against the cell's own time constants, in ns a vdd of swing
 SETTLE_NS = 1
 RAMP_NS = 1000
 WRITE_STEP_PS = 200
@@ -29,12 +29,16 @@ BRACKET_STEPS = 8
 def context(specification, point, source: str) -> dict:
     """Values that the templates read"""
     acceptance = specification.acceptance
+    word_line = point.word_line
     return {
         "source": source,
         "cell": point.cell,
         "step_v": SWEEP_STEP_V,
         "settle_ns": SETTLE_NS,
-        "ramp_ns": RAMP_NS,
+        "ramp_ns": ramp_ns(word_line),
+        "wl_asserted": _plain(word_line.asserted),
+        "wl_deasserted": _plain(word_line.deasserted),
+        "wl_write_end": _plain(word_line.write_end),
         "tau_rise_ps": _plain(acceptance.qcrit_tau_rise_ps),
         "tau_fall_ps": _plain(acceptance.qcrit_tau_fall_ps),
         "resolution_fc": _plain(acceptance.qcrit_resolution_fc),
@@ -45,6 +49,11 @@ def context(specification, point, source: str) -> dict:
         "write_step_ps": WRITE_STEP_PS,
         "qcrit_step_ps": QCRIT_STEP_PS,
     }
+
+
+def ramp_ns(word_line) -> float:
+    """Length of the write ramp, at one slope whatever its swing"""
+    return _plain(RAMP_NS * abs(word_line.write_end - word_line.deasserted))
 
 
 def _plain(value: float) -> int | float:

@@ -99,18 +99,20 @@ def decks(specification, crossings: bool = True, benches_run: tuple[str, ...] = 
     return found
 
 
-def levels(specification) -> dict[str, dict[str, float]]:
+def levels(specification, point) -> dict[str, dict[str, float]]:
     """Parameters of the shared bench fixture for each bench, seconds and fractions of vdd"""
-    base = {"bl_level": 1, "wl_level": 0, "wl_rise": 0, "wl_start": 1e-9, "wl_edge": 1e-9,
+    word_line = point.word_line
+    base = {"bl_level": 1, "wl_level": word_line.deasserted, "wl_rise": 0, "wl_start": 1e-9, "wl_edge": 1e-9,
             "start_q": 1, "charge_q": 0, "charge_qb": 0}
     edge = specification.acceptance.word_line_edge_ps * 1e-12
     return {
         "base": base,
         "hold": base,
-        "read": {**base, "wl_level": 1},
-        "write": {**base, "bl_level": 0, "wl_rise": 1, "wl_start": cell.SETTLE_NS * 1e-9,
-                  "wl_edge": cell.RAMP_NS * 1e-9},
-        "flip": {**base, "bl_level": 0, "wl_rise": 1, "wl_start": FLIP_START_NS * 1e-9, "wl_edge": edge},
+        "read": {**base, "wl_level": word_line.asserted},
+        "write": {**base, "bl_level": 0, "wl_rise": word_line.write_end - word_line.deasserted,
+                  "wl_start": cell.SETTLE_NS * 1e-9, "wl_edge": cell.ramp_ns(word_line) * 1e-9},
+        "flip": {**base, "bl_level": 0, "wl_rise": word_line.asserted - word_line.deasserted,
+                 "wl_start": FLIP_START_NS * 1e-9, "wl_edge": edge},
     }
 
 
@@ -118,7 +120,7 @@ def text(specification, point, source: str, deck: Deck, check_fc: float | None =
     """Render one sizing deck; check_fc turns the critical-charge search into one strike of that charge"""
     values = cell.context(specification, point, source)
     values.update(
-        deck_name=deck.name, places=deck.places, levels=levels(specification), check_fc=check_fc,
+        deck_name=deck.name, places=deck.places, levels=levels(specification, point), check_fc=check_fc,
         flip_start_ns=FLIP_START_NS, flip_stop_ns=FLIP_STOP_NS, flip_step_ps=FLIP_STEP_PS,
     )
     values.update(changes)

@@ -127,9 +127,11 @@ def piece_net(piece: str) -> str:
 
 
 def wiring_from_extraction(path: Path | str, cell: str = CELL) -> Wiring:
-    """Lump the wiring capacitors of Magic's extraction of a bit cell, fF"""
+    """Lump the wiring capacitors of Magic's extraction of a bit cell, fF, its word line into wl_ff"""
     path = Path(path)
     lines = _lines(path)
+    word_line = cells.named(cell).word_line_port
+    nets = tuple(word_line if net == "WL" else net for net in NETS)
 
     # keep the cell's own lines
     starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]]
@@ -143,7 +145,7 @@ def wiring_from_extraction(path: Path | str, cell: str = CELL) -> Wiring:
 
     # sum each capacitor into its nets, the MIM is an X device
     # Skip the Rw resistors, shorting them all moves the extraction's tt qcrit at Q by 0.08 fC of 53 fC
-    totals = {net: 0.0 for net in NETS}
+    totals = {net: 0.0 for net in nets}
     coupling = 0.0
     seen = set()
     for line in body:
@@ -168,10 +170,10 @@ def wiring_from_extraction(path: Path | str, cell: str = CELL) -> Wiring:
             if net in totals:
                 totals[net] += farads * 1e15
 
-    missing = [net for net in NETS if net not in seen]
+    missing = [net for net in nets if net not in seen]
     if missing:
         raise EvaluationError(f"{path}: no wiring capacitor on net {', '.join(missing)}")
-    lumped = {f"{net.lower()}_ff": round(totals[net], DIGITS) for net in NETS}
+    lumped = {f"{net.lower()}_ff": round(totals[word_line if net == "WL" else net], DIGITS) for net in NETS}
     return Wiring(coupling_ff=round(coupling, DIGITS), **lumped)
 
 
@@ -214,10 +216,15 @@ def load_wiring(path: Path | str) -> Wiring:
 
 def netlist(point, wiring: Wiring, source: str) -> str:
     """The subcircuit of the point's cell with junction geometry and lumped wiring"""
+    cell = cells.named(point.cell)
+    shape = cell.point_shape(point)
+    junction = shape.junctions() if hasattr(shape, "junctions") else diffusions(shape)
+    pass_model, pass_bulk = (devices.PFET, "VDD") if cell.pass_device == "pfet" else (devices.NFET, "VSS")
     return render.template("bitcell_eval.spice.j2").render(
         source=source, cell=point.cell, nfet=devices.NFET, pfet=devices.PFET, mim=devices.MIM,
         pass_gate=point.pass_gate, pull_down=point.pull_down, pull_up=point.pull_up,
-        capacitor=point.capacitor, junction=diffusions(cells.named(point.cell).point_shape(point)), wiring=wiring,
+        capacitor=point.capacitor, junction=junction, wiring=wiring, word_line=cell.word_line_port,
+        pass_model=pass_model, pass_bulk=pass_bulk,
     )
 
 

@@ -1,7 +1,8 @@
-"""Sizing engine: differential evolution over the three widths of a bit cell"""
+"""Sizing engine: differential evolution over the widths and searched lengths of a bit cell"""
 
 from __future__ import annotations
 
+import dataclasses
 import math
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -18,6 +19,8 @@ from ..layout import geometry
 from . import batch, capacitor, evaluation
 
 DEVICES = ("pass_gate", "pull_down", "pull_up")
+LENGTHS = ("pass_gate_length", "pull_up_length")
+VARIABLES = DEVICES + LENGTHS
 BOUNDS_UM = {"pass_gate": (MIN_WIDTH_UM, 1.0), "pull_down": (MIN_WIDTH_UM, 1.6), "pull_up": (MIN_WIDTH_UM, 1.0)}
 
 POPULATION = 30
@@ -48,6 +51,10 @@ WORD_LINE_MARGIN_NS = 0.3
 # Place of the capacitor search, the worst for critical charge (architecture, Sizing engine)
 QCRIT_CORNER = "sf_hot"
 
+# Constraint of a search held to the table's area row, and the largest cell of a lifted search (design review R25)
+AREA = "area"
+LIFTED_AREA_UM2 = 80.0
+
 
 class SizingError(RuntimeError):
     """A sizing run that ends without a design point"""
@@ -55,31 +62,65 @@ class SizingError(RuntimeError):
 
 @dataclass(frozen=True)
 class Candidate:
+    """Widths and the lengths that a search may change, um; the pull-down keeps 0.5 um"""
+
     pass_gate: float
     pull_down: float
     pull_up: float
+    pass_gate_length: float = LENGTH_UM
+    pull_up_length: float = LENGTH_UM
 
     @classmethod
-    def from_steps(cls, steps) -> "Candidate":
-        widths = [round(round(float(step)) * GRID_UM, 6) for step in steps]
-        return cls(*widths)
+    def from_steps(cls, steps, space: "Space | None" = None) -> "Candidate":
+        space = WIDTHS if space is None else space
+        values = {name: round(round(float(step)) * GRID_UM, 6) for name, step in zip(space.variables, steps)}
+        return cls(**values)
 
-    def steps(self) -> list[int]:
-        return [round(width / GRID_UM) for width in (self.pass_gate, self.pull_down, self.pull_up)]
+    def steps(self, space: "Space | None" = None) -> list[int]:
+        space = WIDTHS if space is None else space
+        return [round(getattr(self, name) / GRID_UM) for name in space.variables]
+
+    @property
+    def lengths(self) -> tuple[float, float, float]:
+        return (self.pass_gate_length, LENGTH_UM, self.pull_up_length)
 
     def label(self) -> str:
-        return f"pass gate {self.pass_gate:.3f}, pull-down {self.pull_down:.3f}, pull-up {self.pull_up:.3f} um"
+        def device(width, length):
+            return f"{width:.3f}" if length == LENGTH_UM else f"{width:.3f}/{length:.3f}"
+        return (f"pass gate {device(self.pass_gate, self.pass_gate_length)}, pull-down {self.pull_down:.3f}, "
+                f"pull-up {device(self.pull_up, self.pull_up_length)} um")
+
+
+@dataclass(frozen=True)
+class Space:
+    """Variables that one search changes, with their bounds in um; the others keep 0.5 um lengths"""
+
+    name: str
+    variables: tuple[str, ...]
+    bounds_um: tuple[tuple[float, float], ...]
+
+    def steps(self) -> list[tuple[int, int]]:
+        return [(round(low / GRID_UM), round(high / GRID_UM)) for low, high in self.bounds_um]
+
+
+WIDTHS = Space("widths", DEVICES, tuple(BOUNDS_UM[name] for name in DEVICES))
 
 
 def design_point(cell: str, candidate: Candidate, capm: tuple[float, float] | None) -> design.DesignPoint:
-    """The design point of a candidate with its capm, if any, every length at 0.5 um"""
+    """The design point of a candidate with its capm, if any"""
     return design.DesignPoint(
         cell=cell,
-        pass_gate=design.Device(candidate.pass_gate, LENGTH_UM),
+        pass_gate=design.Device(candidate.pass_gate, candidate.pass_gate_length),
         pull_down=design.Device(candidate.pull_down, LENGTH_UM),
-        pull_up=design.Device(candidate.pull_up, LENGTH_UM),
+        pull_up=design.Device(candidate.pull_up, candidate.pull_up_length),
         capacitor=None if capm is None else design.Capacitor(*capm),
+        word_line=cells.named(cell).word_line,
     )
+
+
+def candidate_of(point: design.DesignPoint) -> Candidate:
+    return Candidate(point.pass_gate.w_um, point.pull_down.w_um, point.pull_up.w_um,
+                     point.pass_gate.l_um, point.pull_up.l_um)
 
 
 @dataclass
@@ -159,7 +200,7 @@ def binding_rows(specification) -> list[str]:
 def read_drop_scale(candidate: Candidate, reference: Candidate) -> float:
     """Pelgrom scaling of the read margin's drop under mismatch with the pull-down and pass-gate areas"""
     def spread(c):
-        return 1 / c.pull_down + 1 / c.pass_gate
+        return 1 / (c.pull_down * LENGTH_UM) + 1 / (c.pass_gate * c.pass_gate_length)
     return math.sqrt(spread(candidate) / spread(reference))
 
 
@@ -259,6 +300,7 @@ class Engine:
     def __init__(self, specification, point, wiring, pool: batch.Pool, folder: Path, limits: Limits,
                  drop: dict[tuple[str, float], float], reference: Candidate, crossings: bool = True, log=print):
         self.cell = cells.named(point.cell)
+        self.area_bound_um2: float | None = None
         self.specification = specification
         self.point = point
         self.wiring = wiring
@@ -357,6 +399,9 @@ class Engine:
                 options = capacitor.sequence(candidate.pass_gate, candidate.pull_down, candidate.pull_up)
             else:
                 result.area_um2 = self._area(candidate, None)
+                if self.area_bound_um2 is not None and result.area_um2 > LIFTED_AREA_UM2:
+                    raise geometry.GeometryError(f"{result.area_um2:.2f} um2 is over the lifted "
+                                                 f"{LIFTED_AREA_UM2:g} um2 bound")
         except geometry.GeometryError as error:
             result.error = f"not drawable: {error}"
             return result
@@ -389,12 +434,19 @@ class Engine:
 
     def _area(self, candidate: Candidate, capm: tuple[float, float] | None) -> float:
         widths = (candidate.pass_gate, candidate.pull_down, candidate.pull_up)
-        return self.cell.shape(widths, capm).area_um2
+        return self.cell.shape(widths, capm, candidate.lengths).area_um2
 
     def evaluate_many(self, candidates: list[Candidate]) -> list[Evaluation]:
-        """Evaluate a population at once, so that every worker stays busy"""
+        """Evaluate a population at once, so that every worker stays busy, each against the area bound"""
         with ThreadPoolExecutor(max_workers=max(1, len(candidates))) as threads:
-            return list(threads.map(self.evaluate, candidates))
+            return [bounded(result, self.area_bound_um2) for result in threads.map(self.evaluate, candidates)]
+
+
+def bounded(result: Evaluation, area_bound_um2: float | None) -> Evaluation:
+    """The evaluation with its area held to a bound as one more constraint, None for no bound"""
+    if area_bound_um2 is None or result.area_um2 is None or result.area_um2 <= area_bound_um2:
+        return result
+    return dataclasses.replace(result, shortfalls={**result.shortfalls, AREA: result.area_um2 / area_bound_um2 - 1})
 
 
 @dataclass
@@ -422,16 +474,16 @@ class Progress:
         return self.unchanged >= STALL_GENERATIONS
 
 
-def bounds_in_steps() -> list[tuple[int, int]]:
-    return [(round(low / GRID_UM), round(high / GRID_UM)) for low, high in (BOUNDS_UM[name] for name in DEVICES)]
+def bounds_in_steps(space: Space = WIDTHS) -> list[tuple[int, int]]:
+    return space.steps()
 
 
-def first_population(start: Candidate, size: int, seed: int) -> numpy.ndarray:
+def first_population(start: Candidate, size: int, seed: int, space: Space = WIDTHS) -> numpy.ndarray:
     """The start and members drawn around it, on the grid and inside the bounds"""
     generator = numpy.random.default_rng(seed)
-    bounds = numpy.array(bounds_in_steps(), dtype=float)
-    middle = numpy.array(start.steps(), dtype=float)
-    members = middle * (1 + generator.uniform(-SPREAD, SPREAD, size=(size, len(DEVICES))))
+    bounds = numpy.array(space.steps(), dtype=float)
+    middle = numpy.array(start.steps(space), dtype=float)
+    members = middle * (1 + generator.uniform(-SPREAD, SPREAD, size=(size, len(space.variables))))
     members[0] = middle
     return numpy.clip(numpy.round(members), bounds[:, 0], bounds[:, 1])
 
@@ -446,10 +498,11 @@ class Search:
     REFINE_STEPS grid steps from the best until none helps or the budget is spent.
     """
 
-    def __init__(self, evaluate_many, budget: int = BUDGET, log=print):
+    def __init__(self, evaluate_many, budget: int = BUDGET, log=print, space: Space = WIDTHS):
         self.evaluate_many = evaluate_many
         self.budget = budget
         self.log = log
+        self.space = space
         self.asked = 0
         self.best: Evaluation | None = None
         self.progress = Progress()
@@ -466,14 +519,15 @@ class Search:
         return self.best.area_um2 if self.best is not None and self.best.feasible else math.inf
 
     def evolve(self, start: Candidate, seed: int = SEED, population: int = POPULATION):
-        size = max(1, population // len(DEVICES))
-        members = size * len(DEVICES)
+        dimensions = len(self.space.variables)
+        size = max(1, population // dimensions)
+        members = size * dimensions
         generations = self.budget // members - 1
         if generations < 1:
             raise SizingError(f"a budget of {self.budget} evaluations is less than two generations of {members}")
 
         def objective(steps):
-            candidates = [Candidate.from_steps(column) for column in numpy.atleast_2d(steps).T]
+            candidates = [self._candidate(column) for column in numpy.atleast_2d(steps).T]
             return numpy.array([result.objective for result in self._evaluate(candidates)])
 
         def after_generation(intermediate_result):
@@ -488,26 +542,29 @@ class Search:
             return stop
 
         differential_evolution(
-            objective, bounds_in_steps(), init=first_population(start, members, seed), rng=seed, maxiter=generations,
-            tol=0, atol=0, polish=False, updating="deferred", vectorized=True, integrality=[True] * len(DEVICES),
-            callback=after_generation,
+            objective, self.space.steps(), init=first_population(start, members, seed, self.space), rng=seed,
+            maxiter=generations, tol=0, atol=0, polish=False, updating="deferred", vectorized=True,
+            integrality=[True] * dimensions, callback=after_generation,
         )
+
+    def _candidate(self, steps) -> Candidate:
+        return Candidate.from_steps(steps, self.space)
 
     def refine(self):
         if self.best is None or not self.best.feasible:
             self.log("size: no candidate meets every constraint, nothing to refine")
             return
-        bounds = bounds_in_steps()
+        bounds = self.space.steps()
         for size in REFINE_STEPS:
             while self.asked < self.budget:
-                here = self.best.candidate.steps()
+                here = self.best.candidate.steps(self.space)
                 around = []
-                for axis in range(len(DEVICES)):
+                for axis in range(len(self.space.variables)):
                     for sign in (-1, 1):
                         steps = list(here)
                         steps[axis] += sign * size
                         if bounds[axis][0] <= steps[axis] <= bounds[axis][1]:
-                            around.append(Candidate.from_steps(steps))
+                            around.append(self._candidate(steps))
                 before = self.best
                 self._evaluate(around[: self.budget - self.asked])
                 self.log(f"size: pattern step of {size * GRID_UM * 1000:g} nm, evaluations {self.asked}, "
@@ -517,16 +574,16 @@ class Search:
 
 
 def search(evaluate_many, start: Candidate, seed: int = SEED, budget: int = BUDGET,
-           population: int = POPULATION, log=print) -> Search:
+           population: int = POPULATION, log=print, space: Space = WIDTHS, required: bool = True) -> Search:
     """Evolve from the start, refine the best, and return the search with its best and counts
 
-    A search that spends its budget without a feasible candidate ends with
-    a SizingError that names the nearest one.
+    A required search that spends its budget without a feasible candidate
+    ends with a SizingError that names the nearest one.
     """
-    run = Search(evaluate_many, budget, log)
+    run = Search(evaluate_many, budget, log, space)
     run.evolve(start, seed, population)
     run.refine()
-    if run.best is None or not run.best.feasible:
+    if required and (run.best is None or not run.best.feasible):
         raise SizingError(f"no feasible candidate in {run.asked} evaluations; {nearest(run.best)}")
     return run
 
@@ -541,6 +598,8 @@ def nearest(result: Evaluation | None, shown: int = 3) -> str:
     for key, value in sorted(result.shortfalls.items(), key=lambda item: (-item[1], item[0]))[:shown]:
         if key == "capacitor":
             misses.append("no drawable capm holds the guarded critical charge")
+        elif key == AREA:
+            misses.append(f"the area bound by {value:.1%}")
         elif key.startswith("qcrit "):
             misses.append(f"{key} flips")
         else:
@@ -562,5 +621,95 @@ def least_headroom(result: Evaluation, limits: Limits, drops: dict[str, float], 
 def finalists(evaluations: list[Evaluation], headroom, count: int = FINALISTS) -> list[Evaluation]:
     """The smallest feasible candidates, the one with the most headroom first among equal areas"""
     feasible = [result for result in evaluations if result.feasible]
-    feasible.sort(key=lambda result: (round(result.area_um2, 6), -headroom(result), result.candidate.steps()))
+    feasible.sort(key=lambda result: (round(result.area_um2, 6), -headroom(result),
+                                      result.candidate.steps(Space("all", VARIABLES, ()))))
     return feasible[:count]
+
+
+# Cases of a design point, as the engine writes them
+FEASIBLE = "feasible"
+AREA_LIFTED = "area lifted"
+LEAST_VIOLATING = "least violating"
+
+# Rows of the table that each constraint stands for
+ROW_OF = {"hold": "hold_snm", "read": "read_snm", "write": "write_margin", "qcrit": "qcrit_q", "capacitor": "qcrit_q",
+          "flip": "write_time", AREA: "cell_area"}
+
+
+@dataclass
+class Attempt:
+    """One recorded search space with its nearest candidate within the table"""
+
+    space: Space
+    evaluations: int
+    nearest: Evaluation
+    smallest_lifted: Evaluation | None
+
+
+@dataclass
+class Reach:
+    """The attempts of a cell, the case that the engine found and the candidate that it chose"""
+
+    attempts: list[Attempt]
+    case: str
+    chosen: Evaluation
+    lifted: Search | None = None
+
+    def missed_rows(self) -> list[str]:
+        """Rows that the chosen candidate misses, in the table's order of ROW_OF"""
+        missed = {ROW_OF[key.split(" ")[0]] for key in self.chosen.shortfalls}
+        if self.case == AREA_LIFTED:
+            missed.add(ROW_OF[AREA])
+        return [row for row in ROW_OF.values() if row in missed]
+
+
+def within(candidate: Candidate, space: Space) -> bool:
+    """True when a candidate keeps 0.5 um on every length that the space does not search"""
+    return all(getattr(candidate, name) == LENGTH_UM for name in LENGTHS if name not in space.variables)
+
+
+def _best(results, area_bound_um2: float | None) -> Evaluation | None:
+    """The least objective of some evaluations against an area bound"""
+    held = [bounded(result, area_bound_um2) for result in results]
+    return min(held, key=lambda result: (result.objective, result.candidate.steps(Space("all", VARIABLES, ()))),
+               default=None)
+
+
+def reach(engine: Engine, start: Candidate, spaces: list[Space], area_um2: float, budget: int,
+          lifted_budget: int, seed: int = SEED, log=print) -> Reach:
+    """Search each space within the table's area, then with the area lifted where none was feasible
+
+    Each attempt starts from the nearest candidate of the one before. A point
+    that meets the table in any attempt is chosen as the smallest such. Else
+    the smallest that meets every other row up to LIFTED_AREA_UM2 is chosen,
+    or else the least-violating candidate that was drawn.
+    """
+    attempts = []
+    here = start
+    for space in spaces:
+        log(f"size: attempt {len(attempts) + 1}, {space.name}, within {area_um2:g} um2")
+        engine.area_bound_um2 = area_um2
+        found = search(engine.evaluate_many, here, seed=seed, budget=budget, log=log, space=space, required=False)
+        lifted = _best([result for candidate, result in engine.cache.items() if within(candidate, space)],
+                       LIFTED_AREA_UM2)
+        attempts.append(Attempt(space, found.asked, found.best, lifted if lifted and lifted.feasible else None))
+        log(f"size: attempt {len(attempts)} ends, {nearest(found.best)}" if not found.best.feasible else
+            f"size: attempt {len(attempts)} meets the table at {found.best.area_um2:.4f} um2")
+        here = found.best.candidate
+
+    # choose within the table where any attempt met it
+    feasible = [attempt.nearest for attempt in attempts if attempt.nearest.feasible]
+    if feasible:
+        chosen = min(feasible, key=lambda result: result.area_um2)
+        return Reach(attempts, FEASIBLE, chosen)
+
+    # lift the area bound from the least-violating candidate so far
+    engine.area_bound_um2 = LIFTED_AREA_UM2
+    begin = _best(engine.cache.values(), LIFTED_AREA_UM2)
+    log(f"size: nothing meets the table within {area_um2:g} um2, searching up to {LIFTED_AREA_UM2:g} um2 "
+        f"from {begin.candidate.label()}")
+    lifted = search(engine.evaluate_many, begin.candidate, seed=seed, budget=lifted_budget, log=log,
+                    space=spaces[-1], required=False)
+    best = _best(list(engine.cache.values()), LIFTED_AREA_UM2)
+    case = AREA_LIFTED if best.feasible else LEAST_VIOLATING
+    return Reach(attempts, case, best, lifted)

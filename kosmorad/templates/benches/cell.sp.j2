@@ -24,7 +24,7 @@ Rforce_q force_q q 1e15
 Vforce_qb force_qb 0 0
 Rforce_qb force_qb qb 1e15
 
-* strikes, drawing current out of the node
+* strikes, drawing current out of the node, each charge the peak-scale current times the difference of the time constants
 Istrike_q q 0 exp(0 {charge_q * 1e-15 / {{ (tau_fall_ps - tau_rise_ps) }}e-12} {{ strike_ps }}p {{ tau_rise_ps }}p {{ strike_ps }}p {{ tau_fall_ps }}p)
 Istrike_qb qb 0 exp(0 {charge_qb * 1e-15 / {{ (tau_fall_ps - tau_rise_ps) }}e-12} {{ strike_ps }}p {{ tau_rise_ps }}p {{ strike_ps }}p {{ tau_fall_ps }}p)
 

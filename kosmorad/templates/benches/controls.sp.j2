@@ -8,6 +8,7 @@ option temp=$&{{ temperature }}{% endif %}{% endmacro %}
 
 {% macro butterfly(prefix="", temperature="", values={}) -%}
 {{ setup(values, temperature) }}
+* force Q and then QB through its port, kosmorad.benches.butterfly fitting the squares
 * sweep Q, read QB
 alter rforce_q = 1m
 dc vforce_q 0 $&supply {{ step_v }}
@@ -31,7 +32,12 @@ meas tran start_qb find v(qb) at=$&settle
 echo "write start: q $&start_q V, qb $&start_qb V"
 if (start_q > 0.9 * supply) & (start_qb < 0.1 * supply)
   meas tran trip find v(wl) when v(q)=v(qb)
-  let margin = (supply - trip) * 1000
+  * margin from the asserted level to the trip, negative past it
+{%- if wl_asserted > wl_deasserted %}
+  let margin = (supply * {{ wl_asserted }} - trip) * 1000
+{%- else %}
+  let margin = (trip - supply * {{ wl_asserted }}) * 1000
+{%- endif %}
   echo "{{ prefix }}margin_mv = $&margin"
 else
   echo "write: the cell did not start with Q at 1, no figure"
@@ -41,7 +47,7 @@ end
 {% macro qcrit_search(prefix="", temperature="") -%}
 {% for node, other, state in (("q", "qb", 1), ("qb", "q", 0)) %}
 
-* search at {{ node | upper }}
+* search at {{ node | upper }}, doubling to a flip and then bisecting, an upset being {{ node | upper }} under vdd/2 {{ upset_ns }} ns after the strike
 alterparam start_q = {{ state }}
 alterparam charge_{{ other }} = 0
 let lower = 0

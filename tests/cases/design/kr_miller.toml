@@ -18,5 +18,10 @@ l_um = 0.5
 w_um = 1.2
 l_um = 2.0
 
+
+[word_line]
+asserted = 1.0
+deasserted = 0.0
+write_end = 1.0
 [predicted]
 unchecked = "kept as read"
