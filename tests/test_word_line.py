@@ -66,9 +66,9 @@ def test_the_sizing_deck_sets_each_bench_to_the_levels_of_its_cell(name):
 
 
 def test_the_margin_is_the_distance_from_the_asserted_level_for_both_polarities():
-    for name, sign in (("kr_miller", "(supply * 1 - trip)"), ("kr_ppass", "(trip - supply * 0)")):
+    for name, margin in (("kr_miller", "(supply - trip) * 1000"), ("kr_ppass", "trip * 1000")):
         specification, point = load(name)
-        assert f"let margin = {sign} * 1000" in cell.deck("write", specification, point, "test")
+        assert f"let margin = {margin}" in cell.deck("write", specification, point, "test")
 
 
 def test_a_point_whose_word_line_is_not_its_cell_s_is_refused(tmp_path):

@@ -33,7 +33,11 @@ echo "write start: q $&start_q V, qb $&start_qb V"
 if (start_q > 0.9 * supply) & (start_qb < 0.1 * supply)
   meas tran trip find v(wl) when v(q)=v(qb)
   * margin from the asserted level to the trip, negative past it
-{%- if wl_asserted > wl_deasserted %}
+{%- if wl_asserted == 1 and wl_deasserted == 0 %}
+  let margin = (supply - trip) * 1000
+{%- elif wl_asserted == 0 and wl_deasserted == 1 %}
+  let margin = trip * 1000
+{%- elif wl_asserted > wl_deasserted %}
   let margin = (supply * {{ wl_asserted }} - trip) * 1000
 {%- else %}
   let margin = (trip - supply * {{ wl_asserted }}) * 1000
