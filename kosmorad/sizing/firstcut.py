@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from .. import devices, render
+from .. import cells, devices, render
 from . import equations
 
 # Keep firstcut.snap, other modules call it
@@ -31,6 +31,7 @@ def write(spec, path):
         read_margin_mv=spec.row("read_snm").minimum, write_margin_mv=spec.row("write_margin").minimum,
         qcrit_limit_fc=spec.row("qcrit_q").minimum, guard_pct=spec.acceptance.agreement_pct,
         tau_fall_ps=spec.acceptance.qcrit_tau_fall_ps, least_width=devices.MIN_WIDTH_UM,
+        word_line=cells.MILLER.word_line,
     )
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
