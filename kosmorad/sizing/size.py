@@ -287,8 +287,8 @@ def run(root: Path, seed: int = optimiser.SEED, budget: int = optimiser.BUDGET, 
     log(f"size: chose {chosen.candidate.label()}{_capm_text(chosen.capm)}, "
         f"{chosen.area_um2:.4f} um2, after {engine.evaluations} evaluations in {time.monotonic() - began:.0f} s")
     if found is not None:
-        marks = f", out of reach on {', '.join(out_of_reach)}" if out_of_reach else ""
-        log(f"size: wrote the case {case!r}{marks}")
+        marked = f", out of reach on {', '.join(out_of_reach)}" if out_of_reach else ""
+        log(f"size: wrote the case {case!r}{marked}")
     records = () if found is None else tuple(record(attempt) for attempt in found.attempts)
     return Outcome(sized, chosen.area_um2, predicted, samples, flip_ns, start, start_capm, guard, guard_source,
                    case, tuple(out_of_reach), records)
@@ -300,8 +300,10 @@ def attempts(specification, engine: optimiser.Engine, cell: cells.Cell, start: o
     area = specification.row("cell_area").maximum
     found = optimiser.reach(engine, start, spaces(cell), area, ATTEMPT_BUDGET, LIFTED_BUDGET, seed, log)
     for number, attempt in enumerate(found.attempts, 1):
-        log(f"size: attempt {number}, {attempt.space.name}: {attempt.evaluations} evaluations, "
-            f"{optimiser.nearest(attempt.nearest)}, {attempt.nearest.area_um2:.4f} um2")
+        best = attempt.nearest
+        outcome = (f"meets the table at {best.candidate.label()}" if best.feasible else optimiser.nearest(best))
+        log(f"size: attempt {number}, {attempt.space.name}: {attempt.evaluations} evaluations, {outcome}, "
+            f"{best.area_um2:.4f} um2")
     return found
 
 
@@ -362,9 +364,10 @@ def recorded(point: design.DesignPoint, path: Path) -> tuple[str, tuple[str, ...
         attempt = spec.Table(path, data, f"attempt[{index}]", design.DesignError)
         nearest = attempt.table("nearest")
         lifted = attempt.table("smallest_lifted", required=False)
+        shortfalls = attempt.table("shortfalls")
         records.append(Record(
             attempt.text("space"), attempt.texts("variables"), attempt.whole("evaluations"), _candidate(nearest),
-            attempt.number("area_um2"), {key: float(value) for key, value in attempt.table("shortfalls").data.items()},
+            attempt.number("area_um2"), {key: shortfalls.number(key) for key in shortfalls.data},
             None if lifted is None else _candidate(lifted), attempt.number("smallest_lifted_um2", required=False)))
     return case, tuple(out_of_reach), tuple(records)
 
