@@ -18,7 +18,7 @@ PPASS_CELLS := kr_ppass
 # run a kosmorad command once for each bit cell
 each = for cell in $(SIZED); do $(PYTHON) -m kosmorad $(1) --cell $$cell || exit 1; done
 
-.PHONY: setup size predict mc agree signoff-base signoff-ppass wiring step-check flip-rows benchmark firstcut netlist layout benches narrow-pulldown hold-schematic \
+.PHONY: setup size predict mc agree signoff-base signoff-ppass wiring step-check flip-rows benchmark firstcut netlist layout benches narrow-pulldown contest hold-schematic \
 	views verilog datasheet datasheet-check crossings build extract kit-rules signoff test clean
 
 # install the package and its test tools into a local venv
@@ -81,6 +81,10 @@ hold-schematic: $(STAMP)
 # pull-down width for CELL's narrow_pulldown fault, a search of a few minutes
 narrow-pulldown: $(STAMP)
 	$(PYTHON) -m kosmorad narrow-pulldown --cell $(CELL)
+
+# read and write margins of kr_ppass and its pass-gate and pull-down neighbours, into doc/ppass_contest.md
+contest: $(STAMP)
+	$(PYTHON) -m kosmorad contest --cell kr_ppass $(if $(WORKERS),--workers $(WORKERS))
 
 # symbols, test schematics and LEFs into build/, from the schematics and the layouts
 views: netlist layout

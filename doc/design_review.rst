@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows the findings R1 to R10 of the design review of the kosmorad plan, R11 and R14 to R18 of its second round, after the sizing engine landed, R19 to R23 and R26 of its third round, before the arrays, R27 of its fourth round, before kr_base, and R35 of its fifth round, before the comparison of the strategies. Each row gives the failing case that the review worked, its severity, what the project does about it, and the test or run that now covers it. A finding whose test comes with a later step names that step. The steps are the project's issues: Step 1 draws kr_miller, Step 2 writes the bit-cell benches, Step 3 the sizing engine, Step 4 the arrays, Step 4b the array benches, Step 5 the reduced model, Step 7 the crossings study and Step 8 kr_base, and the repair of the array benches' time step came after Step 5.
+This table follows the findings R1 to R10 of the design review of the kosmorad plan, R11 to R18 of its second round, after the sizing engine landed, R19 to R23 of its third round, before the arrays, R24 to R28 of its fourth round, before kr_base, kr_ppass and the crossings, and R35 of its fifth round, before the comparison of the strategies. Each row gives the failing case that the review worked, its severity, what the project does about it, and the test or run that now covers it. A finding whose test comes with a later step names that step. The steps are the project's issues: Step 1 draws kr_miller, Step 2 writes the bit-cell benches, Step 3 the sizing engine, Step 4 the arrays, Step 4b the array benches, Step 5 the reduced model, Step 7 the crossings study, Step 8 kr_base and Step 9 kr_ppass, and the repair of the array benches' time step came after Step 5.
 
 .. list-table::
    :header-rows: 1
@@ -67,6 +67,16 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
      - high
      - A lobe counts only as a run of one sign between two crossings of the curves. A span end closes a run only where the curves meet there within 1 mV, so a pair with one crossing gives 0 mV on its open side. The sizing decks take the margin from the same function.
      - ``tests/test_butterfly.py``: ``test_a_pair_that_crosses_once_gives_zero``, ``test_a_pair_just_bistable_keeps_its_small_lobes`` with its margin worked by hand, ``test_a_pair_that_meets_only_at_a_corner_gives_zero`` in both orders, ``test_curves_that_stop_short_of_their_corner_meet_within_a_millivolt`` on either side of the limit, and ``test_the_extracted_cell_closes_its_widest_gaps``, which holds the hold and read margins of the extracted kr_miller at the ten places of each equal to the old widest gaps, also with a tenth of the 1 mV meeting limit. The read row of kr_base and kr_ppass comes with those cells.
+   * - R12
+     - The bench fixture drove the word line at 0 for hold and qcrit and at vdd for read, and the write printed vdd less the trip. On kr_ppass's active-low WLB, hold would measure a read, qcrit would strike with the pass gates on, and a flip at WLB = 163 mV would print 3137 mV and pass.
+     - high
+     - The design point's ``[word_line]`` table gives the asserted and deasserted levels as shares of vdd and the write ramp's end, and ``design.load`` refuses a point whose table is missing or differs from its cell's. The fixture takes those levels, and the write margin is the distance from the asserted level to the flip.
+     - ``tests/test_word_line.py``: ``test_each_deck_holds_the_word_line_of_its_cell`` renders the hold, read, write, qcrit and leakage decks of kr_miller, kr_base and kr_ppass and checks each bench's levels, ``test_the_sizing_deck_sets_each_bench_to_the_levels_of_its_cell`` does the same for the sizing deck, and ``test_the_margin_is_the_distance_from_the_asserted_level_for_both_polarities`` and the two refusal tests hold the margin line and the table (Step 9). In ``signoff run signoff/ppass.toml`` the hold, read, write and qcrit rows of the extracted kr_ppass run with those decks.
+   * - R13
+     - With 0.5 um lengths no kr_ppass within 35 um2 meets both its write and its read row, and a longer pull-up was thought to open a window.
+     - high
+     - The engine searches the pull-up's length for kr_ppass, and its geometry function draws it. A cell with no feasible point keeps its rows pending with the best figure and the evidence.
+     - ``kosmorad size --cell kr_ppass`` (report Sizing of kr_ppass, Attempts) ran its first attempt with 0.5 um lengths, whose nearest candidate at 28.967 um2 misses write by 36.4 %, and its second with the pull-up's length searched. ``tests/test_reach.py::test_each_attempt_space_stays_inside_the_area_at_its_bounds`` holds the searched bounds, and ``ppass:spec:cell_area`` in ``signoff/pending`` carries the best figure (Step 9).
    * - R14
      - The drawn cell broke three foundry rules that neither sign-off deck holds. capm.10 found edges of poly, diffusion, li and met1 under the capm. The thick-oxide n+ diffusion sat 0.34 um from the n-well against the 0.43 um of hvdifftap.18 and .24. The p-tap strip ran to the edges of hvi, which hvdifftap.22 asks to enclose it by 0.18 um.
      - high
@@ -117,6 +127,16 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
      - low
      - ``.ci/run`` keeps the status of ``make kit-rules`` as it does for ``make agree`` and ``signoff run``, and prints the pending list whatever they return.
      - ``.ci/run``, read once after the change. In a clone with the ``npc_enclosure`` patch applied, the part of ``.ci/run`` from ``make build`` on ran past the failing check through ``signoff run`` and ``make agree`` to the printed pending list, and ended with status 1.
+   * - R24
+     - R13's window gives its read margin only as a nominal figure. Mismatch takes it to 173.9 mV at fs and 125 °C, and along the 35 um2 edge the write at sf and -40 °C and the read at fs and 125 °C or at ff and -40 °C are never met together.
+     - high
+     - kr_ppass's table holds the read row at both temperatures, and its engine runs the read Monte Carlo at every corner and temperature of that table, guarding fs at 125 °C and ff at -40 °C with the others. The engine records three attempts.
+     - ``design/kr_ppass.toml`` holds the three attempts, and the report Sizing of kr_ppass gives them with the figures of ``signoff run signoff/ppass.toml`` at all ten places. The extracted point's read margin is least at fs_cold and 125 °C, 203.9 mV, and the row is met there at 37.978 um2 (Step 9).
+   * - R25
+     - A sizing run with no feasible candidate ended with an error and no design point, so kr_ppass would have had no netlist, layout or bench, and its drc, lvs, pex and lef items could never have cleared.
+     - high
+     - Where no attempt is feasible within the table, the engine searches with the area bound lifted to 80 um2 and writes the smallest point that meets every other binding row, marked out of reach on its area row, or else the least-violating drawn candidate with every missed row marked. ``kosmorad size`` refuses to write a marked point over a feasible one and names the case that it wrote.
+     - ``tests/test_reach.py`` runs the engine on model tables: ``test_a_contest_that_no_size_meets_writes_the_least_violating_point_with_its_misses`` and ``test_a_contest_met_only_above_the_area_row_writes_the_lifted_point_marked_on_area`` check the point, its marks and its three records, ``test_the_written_point_gives_back_its_case_marks_and_attempts`` reads them back, and ``test_a_marked_point_never_replaces_a_feasible_one`` holds the refusal. In CI, ``signoff run signoff/ppass.toml`` passes drc, lvs and pex of kr_ppass's drawn point (Step 9).
    * - R26
      - A pattern run of the extracted 8x8 at a 10 ps step takes about 10 min a corner with the default solver, and with the dead_cell fault the pattern row runs at every corner twice, so CI would not fit 60 minutes on 2 cores.
      - high
@@ -127,6 +147,11 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
      - medium
      - The capacitor search runs only for a cell with a capacitor and a binding critical-charge row, and a candidate without a capm is feasible when it meets every guarded row. Each cell in ``kosmorad.cells`` has its own geometry function, ``geometry.bitcell`` for kr_miller and ``geometry.base_cell`` for kr_base, each holding the gate lengths that it draws.
      - ``tests/test_optimiser.py::test_a_model_cell_without_a_capacitor_is_sized_as_drawn`` and ``test_a_candidate_without_a_capm_is_feasible_unless_its_capacitor_search_missed``, ``tests/test_design.py`` for a kr_base point with and without a capacitor, the ``kr_base`` tests of ``tests/test_geometry.py`` and ``tests/test_layout.py``, and ``make size CELL=kr_base`` (Step 8).
+   * - R28
+     - The kr_ppass write bench ramped WLB from vdd to 0 V, but many pMOS-pass sizes flip only below 0 V, so most of the search space gave no figure instead of a failing one.
+     - medium
+     - The ramp continues to -vdd/2 at the same slope, and a cell that flips below 0 V prints a negative margin.
+     - ``tests/test_word_line.py``: ``test_the_write_ramp_keeps_one_slope_whatever_its_swing`` renders the kr_ppass write deck, ``test_a_flip_below_0_v_prints_a_negative_margin`` runs it at kr_miller's widths with pMOS pass gates, and ``test_a_negative_write_margin_misses_the_400_mv_row`` holds that margin against the row (Step 9).
    * - R35
      - CI on 2 cores took 46.4 min with the arrays alone, because the pattern bench held its largest internal step to the 50 ps print step and the dead_cell fault runs the pattern row at five corners one after another. kr_base and kr_ppass would take CI past 60 min.
      - high

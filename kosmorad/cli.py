@@ -9,7 +9,7 @@ from . import cells, design, netlist, spec
 from .benches import arrays, cell, readout
 from .kit import KitError, SimulationError
 from .sizing import batch, evaluation, firstcut, montecarlo, optimiser, size
-from .studies import agreement, benchmark, crossings, narrow, schematic, step
+from .studies import agreement, benchmark, contest, crossings, narrow, schematic, step
 from .layout import array, bitcell, gds, geometry, ppass
 from .reduced import bench as reduced_bench, flip, model as reduced_model, place as reduced_place, wiring as reduced_wiring
 from .views import datasheet, lef, symbol, verilog
@@ -258,12 +258,18 @@ def run_flip_rows(arguments):
     flip.write(_root(arguments), workers=arguments.workers)
 
 
+def run_contest(arguments):
+    contest.run(_root(arguments), workers=arguments.workers, sized=_cell(arguments))
+
+
 COMMANDS = {
     "firstcut": (run_firstcut, "write the first-cut design point"),
     "netlist": (run_netlist, "write the schematic netlists of the cell and its arrays from the design point"),
     "layout": (run_layout, "draw the bit cell and its arrays from the design point"),
     "benches": (run_benches, "render the bench decks of the bit cell and of the 8x8 array"),
     "narrow-pulldown": (run_narrow, "find the pull-down width that fails the read row and write its fault patch"),
+    "contest": (run_contest, "read and write margins of the point and its pass-gate and pull-down neighbours, "
+                "into doc/ppass_contest.md"),
     "schematic-row": (run_schematic_row, "hold one bit-cell row on the schematic netlist"),
     "size": (run_size, "size the cell from the first cut, write the design point, then rebuild its views"),
     "predict": (run_predict, "predict the figures of the committed design point again and rebuild its views"),
@@ -311,10 +317,14 @@ def main(argv=None):
                                  help="run only this part again, keeping the others (may repeat)")
             command.add_argument("--cell", default=cells.DEFAULT, choices=tuple(crossings.STUDIES),
                                  help=f"bit cell whose study runs (default: {cells.DEFAULT})")
+        if name == "contest":
+            pmos = tuple(known.name for known in cells.CELLS.values() if known.pass_device == "pfet")
+            command.add_argument("--cell", default=cells.PPASS.name, choices=pmos,
+                                 help=f"bit cell with pMOS pass gates (default: {cells.PPASS.name})")
         if name in CELL_COMMANDS:
             command.add_argument("--cell", default=cells.DEFAULT, choices=tuple(cells.CELLS),
                                  help=f"bit cell (default: {cells.DEFAULT})")
-        if name in ("size", "predict", "mc", "flip-rows", "crossings"):
+        if name in ("size", "predict", "mc", "flip-rows", "crossings", "contest"):
             command.add_argument("--workers", type=int, help="ngspice workers (default: one a core)")
         if name == "step-check":
             command.add_argument("--corner", default=step.CORNER, help=f"corner (default: {step.CORNER})")
@@ -335,7 +345,7 @@ def main(argv=None):
             evaluation.EvaluationError, benchmark.BenchmarkError, array.ArrayError, readout.ReadoutError,
             reduced_bench.BenchError, reduced_model.ModelError, reduced_wiring.WiringError, flip.FlipError,
             reduced_place.PlaceError, ViewError, datasheet.DatasheetError, PlotError,
-            crossings.CrossingsError, cells.CellError) as error:
+            crossings.CrossingsError, cells.CellError, contest.ContestError) as error:
         print(f"kosmorad {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

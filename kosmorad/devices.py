@@ -69,6 +69,31 @@ JUNCTION_SF = {
     PFET: {"area": (0.8081, 0.3396, 0.6587), "side": (0.1091, 0.2468, 1.0), "gate_side": (0.1613, 0.81, 3.0)},
 }
 
+# pfet sizes where the combined library's drive per width jumps near its bin
+# edges, as widths and lengths in um, both ends held. Measured with ngspice at
+# tt, ff and sf at -40 C and at fs and ss at 125 C, on a 0.01 to 0.02 um width
+# step, Idsat at 3.3 V: a size counts where its drive per width differs by more
+# than 5 % from the mean of the widths 0.3 um either side, or by more than 3 %
+# from the line between 1.9 and 4.1 um. At 3.05/0.5 um and ff, -40 C the drive
+# per width is 12 times that at 4.1 um, and the peak has gone at 0.53 um.
+PFET_MODEL_WINDOWS = (
+    ((2.30, 3.70), (0.50, 0.525)),
+    ((0.72, 1.36), (0.78, 3.00)),
+    ((0.72, 3.20), (1.90, 2.10)),
+)
+
+
+def model_window(device: str, w_um: float, l_um: float) -> tuple | None:
+    """The window of PFET_MODEL_WINDOWS that holds a size, None for a size the models hold smoothly"""
+    if device != PFET:
+        return None
+    for widths, lengths in PFET_MODEL_WINDOWS:
+        inside = [low - 1e-9 <= value <= high + 1e-9 for value, (low, high) in ((w_um, widths), (l_um, lengths))]
+        if all(inside):
+            return widths, lengths
+    return None
+
+
 FIGURE = re.compile(r"^idsat(\d+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 

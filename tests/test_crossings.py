@@ -1,12 +1,13 @@
 """Crossings study tests"""
 
+import dataclasses
 import json
 import shutil
 from pathlib import Path
 
 import pytest
 
-from kosmorad import cells, results, spec
+from kosmorad import cells, cli, results, spec
 from kosmorad.studies import crossings
 from kosmorad.studies.crossings import CrossingsError
 
@@ -25,6 +26,11 @@ def corners():
 @pytest.fixture(scope="module")
 def base_specification():
     return spec.load(ROOT, cells.BASE.limits)
+
+
+@pytest.fixture(scope="module")
+def ppass_specification():
+    return spec.load(ROOT, cells.PPASS.limits)
 
 
 def expected(specification, row, corners):
@@ -277,29 +283,33 @@ def test_base_study_adds_the_crossings_of_kr_miller(corners):
 def project_copy(tmp_path):
     """A project root with the tables and the study configurations"""
     root = tmp_path / "project"
-    for name in ("miller.limits.toml", "base.limits.toml", "acceptance.toml", "crossings.toml", "base_crossings.toml"):
+    for name in ("miller.limits.toml", "base.limits.toml", "ppass.limits.toml", "acceptance.toml", "crossings.toml",
+                 "base_crossings.toml", "ppass_crossings.toml"):
         (root / "signoff").mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / "signoff" / name, root / "signoff" / name)
     (root / "doc").mkdir()
     return root
 
 
-def both_studies(tmp_path, specification, base_specification, corners):
+def every_study(tmp_path, specification, base_specification, ppass_specification, corners):
     root = project_copy(tmp_path)
     study_copy(tmp_path, specification, corners, root / crossings.STUDY)
     study_copy(tmp_path, base_specification, corners, root / crossings.STUDIES["kr_base"].folder, "kr_base")
+    study_copy(tmp_path, ppass_specification, corners, root / crossings.STUDIES["kr_ppass"].folder, "kr_ppass")
     return root
 
 
-def test_write_time_is_skipped_for_a_table_without_its_row(tmp_path, monkeypatch):
-    root = project_copy(tmp_path)
+def fake_study(monkeypatch, root, cell, workers=1):
+    """Run a cell's study with signoff, the wiring runs and the report stood in for, and return the commands and log"""
     commands = []
+    logged = []
 
     # Stand in for signoff, writing what each of its commands leaves
     def fake_signoff(root_, arguments, log=print):
         commands.append(arguments)
         log(f"fake signoff {' '.join(arguments)}")
-        name = "base_crossings" if arguments[0] == "run" else f"base_crossings.sim.{arguments[2]}"
+        stem = Path(arguments[1]).stem
+        name = stem if arguments[0] == "run" else f"{stem}.sim.{arguments[2]}"
         folder = root_ / "build" / "signoff" / name
         (folder / "spec").mkdir(parents=True, exist_ok=True)
         (folder / "report.json").write_text("{}")
@@ -309,8 +319,13 @@ def test_write_time_is_skipped_for_a_table_without_its_row(tmp_path, monkeypatch
     monkeypatch.setattr(crossings, "signoff", fake_signoff)
     monkeypatch.setattr(crossings, "wiring_runs", lambda *arguments, **keywords: [])
     monkeypatch.setattr(crossings, "write", lambda root_, log=print: root_ / crossings.REPORT)
-    logged = []
-    crossings.run(root, workers=1, cell=cells.BASE, log=lambda line: (print(line), logged.append(line)))
+    crossings.run(root, workers=workers, cell=cell, log=lambda line: (print(line), logged.append(line)))
+    return commands, logged
+
+
+def test_write_time_is_skipped_for_a_table_without_its_row(tmp_path, monkeypatch):
+    root = project_copy(tmp_path)
+    commands, logged = fake_study(monkeypatch, root, cells.BASE)
 
     assert commands, "the study ran no signoff command"
     assert all(arguments[1] == "signoff/base_crossings.toml" for arguments in commands)
@@ -328,8 +343,9 @@ def test_write_time_asked_of_kr_base_fails():
                    "base.limits.toml", "no write_time row")
 
 
-def test_report_gives_kr_base_after_kr_miller(tmp_path, specification, base_specification, corners):
-    root = both_studies(tmp_path, specification, base_specification, corners)
+def test_report_gives_kr_base_after_kr_miller(tmp_path, specification, base_specification, ppass_specification,
+                                               corners):
+    root = every_study(tmp_path, specification, base_specification, ppass_specification, corners)
     text = crossings.write(root).read_text()
     miller, _, base = text.partition("\n## kr_base\n")
     assert base, "the report has no kr_base part"
@@ -369,15 +385,15 @@ def test_stretch_row_without_a_place_is_a_miss(base_specification, corners):
     assert found.miss and "| 1 place not measured, a miss |" in table
 
 
-def test_missing_base_study_fails(tmp_path, specification, base_specification, corners):
-    root = both_studies(tmp_path, specification, base_specification, corners)
+def test_missing_base_study_fails(tmp_path, specification, base_specification, ppass_specification, corners):
+    root = every_study(tmp_path, specification, base_specification, ppass_specification, corners)
     shutil.rmtree(root / crossings.STUDIES["kr_base"].folder)
     assert_refused(lambda: crossings.write(root), "kr_base", "runs.json", "make crossings CELL=kr_base")
     assert not (root / crossings.REPORT).exists(), "no report without the kr_base study"
 
 
-def test_garbled_base_study_fails(tmp_path, specification, base_specification, corners):
-    root = both_studies(tmp_path, specification, base_specification, corners)
+def test_garbled_base_study_fails(tmp_path, specification, base_specification, ppass_specification, corners):
+    root = every_study(tmp_path, specification, base_specification, ppass_specification, corners)
     folder = root / crossings.STUDIES["kr_base"].folder
     path = folder / "read" / "ss_3v0_hot" / results.VALUES
     path.write_text(path.read_text().replace("210.0,mV", "21O.0,mV"))
@@ -386,15 +402,122 @@ def test_garbled_base_study_fails(tmp_path, specification, base_specification, c
     assert_refused(lambda: crossings.write(root), "kr_base", "no complete record", "wiring")
 
 
-def test_base_study_without_its_read_runs_fails(tmp_path, specification, base_specification, corners):
-    root = both_studies(tmp_path, specification, base_specification, corners)
+def test_base_study_without_its_read_runs_fails(tmp_path, specification, base_specification, ppass_specification,
+                                                corners):
+    root = every_study(tmp_path, specification, base_specification, ppass_specification, corners)
     shutil.rmtree(root / crossings.STUDIES["kr_base"].folder / "read")
     assert_refused(lambda: crossings.write(root), "kr_base", "no run of the part 'read'")
 
 
-def test_crossings_that_differ_between_studies_fail(tmp_path, specification, base_specification, corners):
-    root = both_studies(tmp_path, specification, base_specification, corners)
+def test_crossings_that_differ_between_studies_fail(tmp_path, specification, base_specification, ppass_specification,
+                                                    corners):
+    root = every_study(tmp_path, specification, base_specification, ppass_specification, corners)
     path = root / "signoff" / "base_crossings.toml"
     path.write_text(path.read_text().replace('name = "tt_3v6_hot"\nprocess = "tt"\nvdd = 3.6',
                                              'name = "tt_3v6_hot"\nprocess = "tt"\nvdd = 3.5'))
     assert_refused(lambda: crossings.write(root), "different crossing corners")
+
+
+# kr_ppass
+
+def test_ppass_study_adds_the_crossings_of_kr_miller(corners, ppass_specification):
+    study = crossings.STUDIES["kr_ppass"]
+    assert crossings.corners_of(ROOT, study.config) == corners
+    assert study.folder == crossings.STUDY / "kr_ppass"
+    assert study.output.as_posix() == "build/signoff/ppass_crossings"
+    assert crossings.parts_of(ppass_specification) == ("run", "read", "wiring"), "kr_ppass has no write_time row"
+
+
+def test_ppass_configuration_takes_its_word_line_from_its_benches():
+    base = (ROOT / "signoff" / "base_crossings.toml").read_text().splitlines()
+    ppass = (ROOT / "signoff" / "ppass_crossings.toml").read_text().splitlines()
+    changed = [(old, new) for old, new in zip(base, ppass) if old != new]
+    print(changed)
+    assert len(base) == len(ppass)
+    assert ('include = "signoff/base.toml"', 'include = "signoff/ppass.toml"') in changed
+    assert all(line.startswith(("#", "include = ")) for pair in changed for line in pair)
+    assert not any(line.startswith("params") for line in ppass), "no corner sets a level of its own"
+
+
+def test_ppass_study_runs_its_own_configuration_and_keeps_its_command(tmp_path, monkeypatch):
+    root = project_copy(tmp_path)
+    commands, logged = fake_study(monkeypatch, root, cells.PPASS, workers=3)
+
+    assert commands, "the study ran no signoff command"
+    assert all(arguments[1] == "signoff/ppass_crossings.toml" for arguments in commands)
+    assert all(arguments[-2:] == ["-j", "3"] for arguments in commands), "signoff holds to the workers asked for"
+    assert any("kr_ppass: skipping the part write_time" in line for line in logged)
+    runs = json.loads((root / crossings.STUDIES["kr_ppass"].folder / crossings.RUNS).read_text())
+    assert list(runs) == ["run", "read", "wiring"]
+    assert {entry["study"] for entry in runs.values()} == {"kosmorad crossings --cell kr_ppass --workers 3"}
+    assert runs["wiring"]["command"] == "kosmorad crossings --cell kr_ppass --part wiring --workers 3"
+
+
+def test_report_gives_kr_ppass_after_kr_base(tmp_path, specification, base_specification, ppass_specification,
+                                              corners):
+    root = every_study(tmp_path, specification, base_specification, ppass_specification, corners)
+    text = crossings.write(root).read_text()
+
+    # The title and the opening name every cell
+    assert text.splitlines()[1] == "# Crossings study of kr_miller, its arrays, kr_base and kr_ppass"
+    assert "each row of kr_base and kr_ppass once at the crossings" in text
+    assert "The parts of kr_base and kr_ppass follow, each with its own." in text
+
+    # kr_ppass's part, after kr_base's
+    before, _, ppass = text.partition("\n## kr_ppass\n")
+    assert ppass and "\n## kr_base\n" in before, "kr_ppass's part follows kr_base's"
+    print(ppass)
+    assert "runs from signoff/ppass_crossings.toml" in ppass and "keeps its runs in build/crossings/kr_ppass" in ppass
+    assert "Its benches assert the word line WLB at 0 V and hold it at vdd otherwise, as its sign-off does." in ppass
+    assert "Its benches assert" not in before, "an active-high cell's part says nothing of its word line"
+    assert "The table of kr_ppass has no write_time row, so its study runs no timed write." in ppass
+    assert "| sf_3v0_hot | 3.0 | 125 | 210 mV | 10 mV (5.0 %) | met |" in ppass, "the read row at each crossing"
+    assert "every extracted capacitor of kr_ppass by 0.85 and 1.15" in ppass
+    assert "No row of kr_ppass misses at any crossing." in ppass
+    assert " ran every part" not in text, "records from before the study command was kept name none"
+
+
+def test_report_names_the_command_that_ran_each_part(tmp_path, specification, base_specification,
+                                                     ppass_specification, corners):
+    root = every_study(tmp_path, specification, base_specification, ppass_specification, corners)
+    path = root / crossings.STUDIES["kr_ppass"].folder / crossings.RUNS
+    whole = "kosmorad crossings --cell kr_ppass --workers 3"
+    path.write_text(json.dumps({part: {**RUN, "study": whole} for part in ("run", "read", "wiring")}))
+    assert f"`{whole}` ran every part of the study of kr_ppass." in crossings.write(root).read_text()
+
+    # One part run again by itself
+    read = "kosmorad crossings --cell kr_ppass --part read --workers 3"
+    runs = json.loads(path.read_text())
+    runs["read"]["study"] = read
+    path.write_text(json.dumps(runs))
+    assert f"`{whole}` ran the parts run and wiring. `{read}` ran the part read." in crossings.write(root).read_text()
+
+
+def test_area_past_its_limit_is_the_one_miss_of_kr_ppass(tmp_path, specification, base_specification,
+                                                         ppass_specification, corners):
+    root = every_study(tmp_path, specification, base_specification, ppass_specification, corners)
+    path = root / crossings.STUDIES["kr_ppass"].folder / "run" / results.VALUES
+    path.write_text(path.read_text().replace("kr_ppass,18.0393", "kr_ppass,37.978"))
+    logged = []
+    text = crossings.write(root, log=lambda line: (print(line), logged.append(line))).read_text()
+    _, _, ppass = text.partition("\n## kr_ppass\n")
+    assert "1 row of the table of kr_ppass misses at the crossings." in ppass
+    assert "| cell_area | 37.98 um2 | the bounding box of kr_ppass | not met |" in ppass
+    assert "crossings: kr_ppass, 6 rows, 1 missed" in logged
+    assert "No row of kr_base misses at any crossing." in text, "kr_base's part keeps its verdicts"
+
+
+def test_missing_ppass_study_fails(tmp_path, specification, base_specification, ppass_specification, corners):
+    root = every_study(tmp_path, specification, base_specification, ppass_specification, corners)
+    shutil.rmtree(root / crossings.STUDIES["kr_ppass"].folder)
+    assert_refused(lambda: crossings.write(root), "kr_ppass", "runs.json", "make crossings CELL=kr_ppass")
+    assert not (root / crossings.REPORT).exists(), "no report without the kr_ppass study"
+
+
+def test_unknown_cell_is_refused(tmp_path, capsys):
+    other = dataclasses.replace(cells.PPASS, name="kr_other")
+    assert_refused(lambda: crossings.run(tmp_path, cell=other), "no crossings study of kr_other",
+                   "kr_miller, kr_base, kr_ppass")
+    with pytest.raises(SystemExit):
+        cli.main(["--root", str(tmp_path), "crossings", "--cell", "kr_other"])
+    assert "invalid choice: 'kr_other'" in capsys.readouterr().err

@@ -81,3 +81,29 @@ def test_missing_simulator_raises(monkeypatch):
 def test_unknown_device_is_refused():
     with pytest.raises(ValueError):
         devices.idsat_ua(devices.MIM, "tt")
+
+
+@pytest.mark.parametrize("w_um, l_um, inside", [
+    (2.30, 0.50, True), (2.295, 0.50, False), (3.70, 0.525, True), (3.705, 0.50, False), (3.04, 0.53, False),
+    (0.72, 0.78, True), (0.715, 1.0, False), (1.36, 3.0, True), (1.365, 1.5, False), (1.0, 0.775, False),
+    (3.20, 2.10, True), (3.205, 2.0, False), (2.0, 2.105, False), (0.43, 1.185, False),
+])
+def test_a_pfet_model_window_holds_both_ends(w_um, l_um, inside):
+    assert (devices.model_window(PFET, w_um, l_um) is not None) is inside
+
+
+def test_no_nfet_lies_in_a_model_window():
+    assert devices.model_window(NFET, 3.04, 0.5) is None
+
+
+def test_the_pfet_drive_jumps_inside_the_first_window_and_not_past_its_length():
+    # hold the measured window with a second run of the kit at its worst section
+    def per_um(w_um, l_um):
+        return devices.idsat_ua(PFET, "ff", w_um, l_um, temp=-40) / w_um
+
+    peak, flat = per_um(3.05, 0.5), per_um(4.1, 0.5)
+    longer_peak, longer_flat = per_um(3.05, 0.53), per_um(4.1, 0.53)
+    print(f"pfet drive per um at ff, -40 C: 3.05/0.5 {peak:.0f} uA, 4.1/0.5 {flat:.0f} uA, "
+          f"3.05/0.53 {longer_peak:.0f} uA, 4.1/0.53 {longer_flat:.0f} uA")
+    assert peak > 5 * flat
+    assert longer_peak == pytest.approx(longer_flat, rel=0.03)

@@ -453,3 +453,41 @@ def test_a_model_cell_without_a_capacitor_is_sized_as_drawn(tmp_path):
     assert best.area_um2 == geometry.base_cell(0.45, 0.57, 0.42).area_um2
     assert "qcrit" not in pool.benches and "flip" not in pool.benches
     assert isinstance(engine.point_for(best.candidate, best.capm), design.DesignPoint)
+
+
+def test_a_pmos_pass_gate_where_the_pfet_model_jumps_is_refused_unrun(tmp_path):
+    from kosmorad import cells
+
+    bump = Candidate(3.04, 2.35, 0.43, pull_up_length=1.185)
+    reason = optimiser.model_rough(cells.PPASS, bump)
+    print(reason)
+    assert reason.startswith("not modelled: the pass gate 3.04/0.5 um lies where the pfet model's drive jumps")
+    assert optimiser.model_rough(cells.PPASS, Candidate(3.705, 2.35, 0.43, pull_up_length=1.185)) is None
+    assert optimiser.model_rough(cells.PPASS, Candidate(3.04, 2.35, 0.43, pass_gate_length=0.53)) is None
+    assert optimiser.model_rough(cells.MILLER, bump) is None
+
+
+def test_a_pull_up_where_the_pfet_model_jumps_is_refused_in_every_cell():
+    from kosmorad import cells
+
+    for cell in (cells.MILLER, cells.BASE, cells.PPASS):
+        reason = optimiser.model_rough(cell, Candidate(1.5, 1.5, 0.9, pull_up_length=1.2))
+        assert reason and "the pull-up 0.9/1.2 um" in reason
+
+
+def test_the_engine_answers_a_candidate_in_a_model_window_without_a_run(tmp_path):
+    from kosmorad.sizing import evaluation
+
+    class NoPool:
+        def submit(self, *arguments):
+            raise AssertionError("a candidate in a model window reached the simulator")
+
+    specification = spec.load(ROOT, "signoff/ppass.limits.toml")
+    limits = Limits.from_spec(specification, optimiser.default_guard(specification))
+    start = optimiser.design_point("kr_ppass", START, None)
+    drop = {(corner.name, temp): 0.0 for corner in specification.corners for temp in (-40.0, 125.0)}
+    engine = optimiser.Engine(specification, start, evaluation.Wiring(1.0, 1.0, 0.1, 1.0, 1.0, 1.0), NoPool(),
+                              tmp_path, limits, drop, START, log=print)
+    result = engine.evaluate(Candidate(3.04, 2.35, 0.43))
+    assert not result.feasible and result.error.startswith("not modelled")
+    assert result.objective == optimiser.FAILED_UM2

@@ -1,14 +1,5 @@
 """kr_ppass geometry and generator"""
 
-# Floorplan, bottom edge up: the p-tap strip under the VSS rail, the
-# n-diffusion VSS | PD_L | Q | PD_L | VSS | PD_R | QB | PD_R | VSS, kr_base's
-# two poly-contact rows, then one stepped p-diffusion BL | PG_L | Q | PU_L |
-# VDD | PU_R | QB | PG_R | BLB in the n-well, and the n-tap strip under the
-# VDD rail. The inner pull-down fingers share their gate lines with the
-# pull-ups. A pull-down of 0.84 um or more is folded in two, which fills the
-# n-row under the pass gates and halves its height. The pass-gate lines end
-# on the upper contact row, where the WLB word line runs on met1.
-
 from dataclasses import dataclass
 
 from .geometry import (CONTACT_ROWS, DIFF_ENCLOSE_LICON, GATE_LENGTH, GATE_TO_LICON, GRID,
@@ -160,7 +151,17 @@ def _lengths(lengths_um):
 
 
 def geometry(pass_gate_um, pull_down_um, pull_up_um, lengths_um=(0.5, 0.5, 0.5)):
-    """Return the geometry of kr_ppass for the given widths and (pass gate, pull-down, pull-up) lengths, um"""
+    """Return the geometry of kr_ppass for the given widths and (pass gate, pull-down, pull-up) lengths, um
+
+    From the bottom edge up, the p-tap strip under the VSS rail, the
+    n-diffusion VSS | PD_L | Q | PD_L | VSS | PD_R | QB | PD_R | VSS, kr_base's
+    two poly-contact rows, one stepped p-diffusion BL | PG_L | Q | PU_L | VDD |
+    PU_R | QB | PG_R | BLB in the n-well, and the n-tap strip under the VDD
+    rail. The inner pull-down fingers share their gate lines with the
+    pull-ups. A pull-down of 0.84 um or more is folded in two, which fills the
+    n-row under the pass gates and halves its height. The pass-gate lines end
+    on the upper contact row, where WLB runs on met1.
+    """
     pass_gate, pull_down, pull_up = (nm(width) for width in (pass_gate_um, pull_down_um, pull_up_um))
     pass_length, pull_length = _lengths(lengths_um)
     if min(pass_gate, pull_down, pull_up) < LEAST_WIDTH:

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy
 from scipy.optimize import differential_evolution
 
-from .. import cells, design
+from .. import cells, design, devices
 from ..devices import GRID_UM, LENGTH_UM, MIN_WIDTH_UM
 from ..kit import SimulationError
 from ..layout import geometry
@@ -394,6 +394,10 @@ class Engine:
 
     def _evaluate(self, candidate: Candidate) -> Evaluation:
         result = Evaluation(candidate)
+        rough = model_rough(self.cell, candidate)
+        if rough:
+            result.error = rough
+            return result
         try:
             if self.capacitor_search:
                 options = capacitor.sequence(candidate.pass_gate, candidate.pull_down, candidate.pull_up)
@@ -440,6 +444,20 @@ class Engine:
         """Evaluate a population at once, so that every worker stays busy, each against the area bound"""
         with ThreadPoolExecutor(max_workers=max(1, len(candidates))) as threads:
             return [bounded(result, self.area_bound_um2) for result in threads.map(self.evaluate, candidates)]
+
+
+def model_rough(cell: cells.Cell, candidate: Candidate) -> str | None:
+    """Why the kit's models cannot rank a candidate, None where they hold all its pfets smoothly"""
+    pfets = [("pull-up", candidate.pull_up, candidate.pull_up_length)]
+    if cell.pass_device == "pfet":
+        pfets.insert(0, ("pass gate", candidate.pass_gate, candidate.pass_gate_length))
+    for name, width, length in pfets:
+        window = devices.model_window(devices.PFET, width, length)
+        if window is not None:
+            (w_low, w_high), (l_low, l_high) = window
+            return (f"not modelled: the {name} {width:g}/{length:g} um lies where the pfet model's drive jumps, "
+                    f"{w_low:g} to {w_high:g} um wide and {l_low:g} to {l_high:g} um long")
+    return None
 
 
 def bounded(result: Evaluation, area_bound_um2: float | None) -> Evaluation:

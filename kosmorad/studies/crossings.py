@@ -1,4 +1,4 @@
-"""Crossings study of the bit cells and the arrays of kr_miller, outside CI"""
+"""Crossings study of kr_miller with its arrays, kr_base and kr_ppass, outside CI"""
 
 from __future__ import annotations
 
@@ -78,7 +78,19 @@ class Study:
 STUDIES = {
     cells.MILLER.name: Study(cells.MILLER, CONFIG, STUDY),
     cells.BASE.name: Study(cells.BASE, Path("signoff") / "base_crossings.toml", STUDY / cells.BASE.name),
+    cells.PPASS.name: Study(cells.PPASS, Path("signoff") / "ppass_crossings.toml", STUDY / cells.PPASS.name),
 }
+
+
+def command_of(cell: cells.Cell, parts: tuple[str, ...] | None = None, workers: int | None = None) -> str:
+    """The kosmorad command that runs these parts of a cell's study"""
+    words = ["kosmorad crossings"]
+    if cell is not cells.MILLER:
+        words.append(f"--cell {cell.name}")
+    words += [f"--part {part}" for part in parts or ()]
+    if workers is not None:
+        words.append(f"--workers {workers}")
+    return " ".join(words)
 
 
 def study_of(cell: cells.Cell) -> Study:
@@ -220,6 +232,7 @@ def run(root: Path, workers: int | None = None, parts: tuple[str, ...] | None = 
     if unknown:
         raise CrossingsError(f"no part {', '.join(unknown)}, the parts are {', '.join(PARTS)}")
     study = study_of(cell)
+    study_command = command_of(cell, parts, workers)
     specification = spec.load(root, cell.limits)
 
     # Skip the parts whose rows the table lacks, and refuse one asked for by name
@@ -240,6 +253,7 @@ def run(root: Path, workers: int | None = None, parts: tuple[str, ...] | None = 
 
     # Hold signoff to the workers asked for, since it takes every core by default
     cores = [] if workers is None else ["-j", str(workers)]
+    wiring_command = command_of(cell, ("wiring",), workers)
     workers = workers or os.cpu_count() or 1
 
     # Keep the records of the parts that this run leaves alone
@@ -248,7 +262,8 @@ def run(root: Path, workers: int | None = None, parts: tuple[str, ...] | None = 
 
     def record(part: str, command: str, seconds: float) -> None:
         runs[part] = {"command": command, "date": datetime.datetime.now(datetime.timezone.utc).date().isoformat(),
-                      "commit": commit(root, outside=(REPORT.as_posix(),)), "seconds": round(seconds)}
+                      "commit": commit(root, outside=(REPORT.as_posix(),)), "seconds": round(seconds),
+                      "study": study_command}
         runs_path.write_text(json.dumps({part: runs[part] for part in PARTS if part in runs}, indent=1) + "\n")
 
     # Every row that names no corners, at every crossing
@@ -287,8 +302,7 @@ def run(root: Path, workers: int | None = None, parts: tuple[str, ...] | None = 
         values.parent.mkdir(parents=True, exist_ok=True)
         values.write_text("\n".join(",".join(_quoted(field) for field in line)
                                     for line in [results.HEADER, *lines]) + "\n")
-        option = "" if cell is cells.MILLER else f" --cell {cell.name}"
-        record("wiring", f"kosmorad crossings{option} --part wiring", time.monotonic() - start)
+        record("wiring", wiring_command, time.monotonic() - start)
 
     # Write the report, which needs every cell's study
     try:
@@ -493,17 +507,20 @@ def write(root: Path, log=print) -> Path:
 
 def text(specification: Specification, corners: dict[str, spec.Corner], rows: list[Crossed],
          wiring: list[tuple[str, str, float]], runs: dict, found_lines: dict[str, list[tuple[str, float, str]]]) -> str:
+    others = [name for name in STUDIES if name != cells.MILLER.name]
+    follow = (f"The part of {others[0]} follows with its own." if len(others) == 1
+              else f"The parts of {_names(others)} follow, each with its own.")
     found = [
         GENERATED,
-        "# Crossings study of kr_miller, its arrays and kr_base",
+        f"# Crossings study of {_names(['kr_miller', 'its arrays', *others])}",
         "",
-        "This study runs each row of kr_miller, the shortest benches of its arrays and each row of kr_base once at "
+        f"This study runs each row of kr_miller, the shortest benches of its arrays and each row of "
+        f"{_names(others)} once at "
         "the crossings that the supply and temperature ranges allow, outside CI. Each process corner runs at 3.0 V "
         "and 3.6 V, at -40 °C and 125 °C, with the R and C corner of the table, and sf at 125 °C and fs at -40 °C "
         "also run with R and C opposite to the devices. The benches run on the netlists that signoff extracts.",
         "",
-        "The part of kr_miller and its arrays comes first, with its misses and its runs. The part of kr_base "
-        "follows with its own.",
+        f"The part of kr_miller and its arrays comes first, with its misses and its runs. {follow}",
         "",
         "## Corners",
         "",
@@ -533,7 +550,7 @@ def text(specification: Specification, corners: dict[str, spec.Corner], rows: li
     found += ["## Misses", "", *_misses(rows, "of the table", ", and kosmorad:study:crossings stays in signoff/pending",
                                        "No row misses at any crossing.")]
 
-    found += ["## Runs", "", *_runs_table(runs), ""]
+    found += ["## Runs", "", *_made_by(runs, "kr_miller and its arrays"), *_runs_table(runs), ""]
     return "\n".join(found)
 
 
@@ -547,6 +564,9 @@ def cell_text(outcome: Outcome) -> list[str]:
         if part not in own:
             about.append(f"The table of {cell.name} has no {' or '.join(PART_ROWS[part])} row, so its study runs no "
                          f"{PART_NAMES[part]}.")
+    if cell.word_line.active_low:
+        about.append(f"Its benches assert the word line {cell.word_line_port} at {_level(cell.word_line.asserted)} "
+                     f"and hold it at {_level(cell.word_line.deasserted)} otherwise, as its sign-off does.")
     stretch = [each.line.row.name for each in outcome.rows if each.line.row.stretch]
     if stretch:
         about.append(f"{_names(stretch)} {'is a stretch row' if len(stretch) == 1 else 'are stretch rows'}. The "
@@ -562,7 +582,7 @@ def cell_text(outcome: Outcome) -> list[str]:
 
     found += [f"### Misses of {cell.name}", "",
               *_misses(outcome.rows, f"of the table of {cell.name}", "", f"No row of {cell.name} misses at any crossing.")]
-    found += [f"### Runs of {cell.name}", "", *_runs_table(outcome.runs), ""]
+    found += [f"### Runs of {cell.name}", "", *_made_by(outcome.runs, cell.name), *_runs_table(outcome.runs), ""]
     return found
 
 
@@ -583,7 +603,8 @@ def _misses(rows: list[Crossed], table_name: str, consequence: str, none: str) -
     misses = [each for each in rows if each.miss]
     if not misses:
         return [none, ""]
-    return [f"{_count(len(misses), 'row')} {table_name} miss at the crossings{consequence}.", "",
+    verb = "misses" if len(misses) == 1 else "miss"
+    return [f"{_count(len(misses), 'row')} {table_name} {verb} at the crossings{consequence}.", "",
             *table(["Row", "Worst", "Place", "Verdict"],
                    [[each.line.row.name, figure_text(each.line.value, each.line.row.unit), each.line.where or "",
                      each.verdict] for each in misses]), ""]
@@ -593,6 +614,24 @@ def _runs_table(runs: dict) -> list[str]:
     return table(["Run", "Command", "Date", "Commit", "Time (s)"],
                  [[part, f"`{entry['command']}`", entry["date"], entry["commit"], f"{entry['seconds']}"]
                   for part, entry in runs.items()])
+
+
+def _made_by(runs: dict, name: str) -> list[str]:
+    """The kosmorad command that ran each part, where its record keeps one"""
+    parts: dict[str, list[str]] = {}
+    for part, entry in runs.items():
+        if "study" in entry:
+            parts.setdefault(entry["study"], []).append(part)
+    if not parts:
+        return []
+    if len(parts) == 1 and len(next(iter(parts.values()))) == len(runs):
+        return [f"`{next(iter(parts))}` ran every part of the study of {name}.", ""]
+    return [" ".join(f"`{command}` ran the part{'s' if len(names) > 1 else ''} {_names(names)}."
+                     for command, names in parts.items()), ""]
+
+
+def _level(share: float) -> str:
+    return "0 V" if share == 0 else "vdd" if share == 1 else f"{share:g} vdd"
 
 
 def _count(count: int, noun: str) -> str:

@@ -18,6 +18,7 @@ from ..devices import GRID_UM, MIN_WIDTH_UM
 ROW = "read_snm"
 FIGURE = "snm_mv"
 PATCH = Path("tests") / "faults" / "narrow_pulldown.patch"
+SOURCE = "kosmorad narrow-pulldown"
 
 
 def patch_path(cell: cells.Cell) -> Path:
@@ -94,21 +95,33 @@ def search(margin_at: Callable[[float], Estimate], widest: float, limit: float,
     return round(low * grid, 6)
 
 
-def read_margin(text: str, point, width: float, conditions: spice.Conditions, seeds: list[int],
-                workers: int, folder: Path) -> Estimate:
-    """Read margin (mean less 3 sigma, mV) of the schematic at one pull-down width"""
-    narrowed = dataclasses.replace(point, pull_down=dataclasses.replace(point.pull_down, w_um=width))
-    cell = folder / f"{point.cell}_{width:.3f}.spice"
-    netlist.write(narrowed, "kosmorad narrow-pulldown", cell)
+def resized_netlist(point, device: str, width: float, folder: Path, source: str = SOURCE) -> Path:
+    """Write the schematic of the design point with one device at another width"""
+    changed = dataclasses.replace(point, **{device: dataclasses.replace(getattr(point, device), w_um=width)})
+    path = folder / f"{point.cell}_{device}_{width:.3f}.spice"
+    netlist.write(changed, source, path)
+    return path
+
+
+def read_samples(text: str, point, width: float, conditions: spice.Conditions, seeds: list[int], workers: int,
+                 folder: Path, device: str = "pull_down", source: str = SOURCE) -> list[float]:
+    """Read margin (mV) of each seed's sample of the schematic, one device at a width"""
+    cell = resized_netlist(point, device, width, folder, source)
 
     def job(seed):
         sample = dataclasses.replace(conditions, seed=seed)
-        run = folder / f"{conditions.process}_{width:.3f}_{seed}"
+        run = folder / f"{device}_{width:.3f}_{conditions.process}_{conditions.temp:g}_{seed}"
         values = spice.bench("read", text, cell, sample, run)
         return spice.require(values, FIGURE, f"at {sample.label()}")
 
     jobs = [lambda seed=seed: job(seed) for seed in seeds]
-    return three_sigma(spice.run_all(jobs, workers))
+    return spice.run_all(jobs, workers)
+
+
+def read_margin(text: str, point, width: float, conditions: spice.Conditions, seeds: list[int],
+                workers: int, folder: Path, device: str = "pull_down", source: str = SOURCE) -> Estimate:
+    """Read margin (mean less 3 sigma, mV) of the schematic, one device at a width, the pull-down unless named"""
+    return three_sigma(read_samples(text, point, width, conditions, seeds, workers, folder, device, source))
 
 
 def patch(design_text: str, width: float, corner: str, limit: float, cell: cells.Cell = cells.MILLER) -> str:

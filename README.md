@@ -1,6 +1,6 @@
 # kosmorad
 
-kosmorad sizes, draws and signs off `kr_miller`, a radiation-tolerant 6T SRAM bit cell on the SKY130 thick-oxide devices `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at 3.3 V. The cell has nMOS pass gates and a `cap_mim_m3_1` coupling capacitor between its storage nodes Q and QB, drawn over a zone of flat ground above the pull-ups, where no edge of the front-end layers or met1 lies under it. A sizing engine finds the smallest cell that meets the table at every corner, crossing and Monte Carlo sample, and writes it into the design point `design/kr_miller.toml` with the figure that it predicts for every bit-cell row. The netlist, the layout and the bench decks are written from that design point, together with the mirrored 4x4 block and the 8x8 and 16x16 arrays of the cell, and the `signoff` command checks every layout after Magic R-C extraction against the locked specification in `signoff/miller.limits.toml`. The same engine sizes `kr_base`, the plain cell without the capacitor that the study compares with, and `signoff/base.toml` signs it off against its own table.
+kosmorad sizes, draws and signs off `kr_miller`, a radiation-tolerant 6T SRAM bit cell on the SKY130 thick-oxide devices `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at 3.3 V. The cell has nMOS pass gates and a `cap_mim_m3_1` coupling capacitor between its storage nodes Q and QB, drawn over a zone of flat ground above the pull-ups, where no edge of the front-end layers or met1 lies under it. A sizing engine finds the smallest cell that meets the table at every corner, crossing and Monte Carlo sample, and writes it into the design point `design/kr_miller.toml` with the figure that it predicts for every bit-cell row. The netlist, the layout and the bench decks are written from that design point, together with the mirrored 4x4 block and the 8x8 and 16x16 arrays of the cell, and the `signoff` command checks every layout after Magic R-C extraction against the locked specification in `signoff/miller.limits.toml`. The same engine sizes `kr_base`, the plain cell without the capacitor that the study compares with, and `kr_ppass`, the cell with pMOS pass gates, and `signoff/base.toml` and `signoff/ppass.toml` sign each off against its own table.
 
 ## Getting started
 
@@ -182,6 +182,33 @@ Without a capacitor both storage nodes hold the same charge at every place. `mak
 At sf_hot and 125 °C kr_miller holds 40.31 fC at QB in its datasheet, so its MIM and the zone under it buy 22.65 fC for 3.753 um2 a bit, about 6.0 fC for each um2.
 
 The planted fault `narrow_pulldown` of `signoff/base.toml` narrows kr_base's pull-down as the one of kr_miller does. `make narrow-pulldown CELL=kr_base` found sf_hot the worst read corner and 0.61 um the widest failing pull-down, at 188.9 mV on the schematic, and wrote `tests/faults/base_narrow_pulldown.patch`. `signoff run` caught it at 194.1 mV on the extracted cell.
+
+## The pMOS-pass cell kr_ppass
+
+kr_ppass is the study's second strategy, a 6T cell with pMOS pass gates and no capacitor. All four pMOS share one n-well, with each pass gate beside its pull-up, and only the two pull-downs sit on the n-diffusion. Its ports are BL, BLB, WLB, VDD, VSS, Q and QB, and its word line WLB is asserted at 0 V. `kosmorad.layout.ppass` draws it on a floorplan of its own, one stepped p-row with the pull-down folded into two fingers below it, which mirrors on both axes and keeps BL and BLB on met2 inside the outline. Its locked table, `signoff/ppass.limits.toml`, asks for kr_miller's hold, read and write margins within 35 um2, with the read row at both temperatures.
+
+```
+make size CELL=kr_ppass     # three recorded attempts, then writes design/kr_ppass.toml and its views
+make signoff-ppass          # builds every cell and runs signoff run signoff/ppass.toml
+```
+
+The benches take the word line's levels from the design point's `[word_line]` table, so that hold and the critical charge run with WLB at vdd, the read with WLB at 0 V, and the write ramps WLB from vdd down to -vdd/2. A cell that flips only below 0 V then prints a negative write margin, which fails. The engine searches kr_ppass in three recorded attempts, all lengths at 0.5 um, then the pull-up's length too, then the pass gate's length as well. Where none meets the table, it searches again with the area bound lifted to 80 um2 and writes the point marked out of reach, and it never writes such a point over a feasible one.
+
+### Sizing and sign-off of kr_ppass
+
+No attempt met the table within 35 um2, and the lifted search found no candidate that meets the guarded rows at every supply either. The engine therefore wrote the least-violating candidate, a 3.04 um pass gate, a 2.35 um pull-down and a 0.43/1.185 um pull-up, drawn 5.520 x 6.880 um, 37.978 um2 a bit. The report Sizing of kr_ppass, in `doc/`, gives the run, its three attempts and the contest between read and write that keeps the cell out of reach.
+
+`signoff run signoff/ppass.toml` passes drc, lvs and pex of that cell and meets every margin row after extraction. Its verdict is open on the cell_area row alone, which stays in `signoff/pending`. These are its worst figures, and `make agree` found all 50 places within 15 % of their prediction, the widest gap 8.0 % on the read margin at ss_hot and 125 °C.
+
+| Row | Limit | Measured | Corner and temperature |
+|---|---|---|---|
+| hold_snm | at least 600 mV | 705.6 mV | sf_hot, 125 °C |
+| read_snm | at least 200 mV, mean less 3 sigma of 40 samples | 203.9 mV | fs_cold, 125 °C |
+| write_margin | at least 400 mV | 538.0 mV | ss_hot, -40 °C |
+| qcrit_q, qcrit_qb (stretch) | at least 25 fC | 40.0 fC | ss_hot and sf_hot, 125 °C |
+| cell_area | at most 35 um2 | 37.978 um2 | bounding box |
+
+At sf_hot and 125 °C kr_ppass holds 40.0 fC, kr_miller 40.31 fC and kr_base 17.66 fC. The large pass gate and pull-down of kr_ppass load its storage nodes, so it reaches kr_miller's charge without a MIM, at 2.1 times kr_miller's area.
 
 ## Sizing engine
 
@@ -563,13 +590,13 @@ Every package that the specification names is served by the package registry: la
 | Path | Holds |
 |---|---|
 | `kosmorad/` | the package, in the rooms below |
-| `design/` | the committed design points of kr_miller and kr_base, kr_miller's first cut, and each cell's wiring of its last extraction and guard bands of its last agreement run |
+| `design/` | the committed design points of kr_miller, kr_base and kr_ppass, kr_miller's first cut, and each cell's wiring of its last extraction and guard bands of its last agreement run |
 | `cells/` | schematic netlists, generated and committed |
-| `signoff/` | the sign-off configurations of kr_miller, kr_base and the crossings study, the locked copies and the pending list |
+| `signoff/` | the sign-off configurations of the three cells and of their crossings studies, the locked copies and the pending list |
 | `tests/` | unit tests, with the rendered bench decks and the second-simulation decks in `tests/cases/`, files that `signoff run` wrote in `tests/fixtures/`, and the planted faults in `tests/faults/` |
 | `xschem/`, `lef/` | the symbols with their test schematics and the LEFs, generated and committed |
 | `verilog/` | the behavioural model of kr_miller_8x8 |
-| `doc/` | the datasheet with its plots, the design review table, the sizing report, the benchmark, the flip-row report and the crossings study |
+| `doc/` | the datasheet with its plots, the design review table, the sizing reports of the cells, the benchmark, the flip-row report and the crossings study |
 
 The package keeps what every stage reads at its top and groups the rest by stage.
 
@@ -578,9 +605,9 @@ The package keeps what every stage reads at its top and groups the rest by stage
 | `kosmorad/` | the command line, the cells and their files, the specification reader, the reader of the sign-off's figures, the design point, the device facts, the kit's paths with the ngspice runner, the schematic netlist, and the Jinja2 templates of the benches and the sizing decks |
 | `kosmorad/sizing/` | the hand equations, the first cut, the evaluation netlist, the batch decks and their worker pool, the optimiser, the Monte Carlo, the drawable capacitors and the sizing run |
 | `kosmorad/benches/` | the bench decks, the bench runner and the butterfly margin |
-| `kosmorad/layout/` | the laygo2 technology, the geometry functions, the generators of both bit cells and of the arrays, the GDS writer, the kit-rule check and the run of the kit's full deck |
+| `kosmorad/layout/` | the laygo2 technology, the geometry functions, the generators of the three bit cells and of the arrays, the GDS writer, the kit-rule check and the run of the kit's full deck |
 | `kosmorad/studies/` | the agreement study, the benchmark, the pull-down search, the schematic row check, the time-step check, the lumped word line and the crossings study |
 | `kosmorad/reduced/` | the dummy wiring, the pass-gate terminal runs, the model generator, the reduced bench and the flip-row study |
 | `kosmorad/views/` | the symbol and LEF writers, the replay of the pattern bench on the behavioural model, and the datasheet with its plots |
 
-The locked files come from `../shared/lock/` through `rsync -rl --exclude pending ../shared/lock/ .`, run by hand. They hold the acceptance file and the limits of the three strategies, `miller`, `base` and `ppass`. Only `signoff/miller.toml` reads its table yet, and the rows of kr_base and kr_ppass stay in `signoff/pending`.
+The locked files come from `../shared/lock/` through `rsync -rl --exclude pending ../shared/lock/ .`, run by hand. They hold the acceptance file and the limits of the three strategies, `miller`, `base` and `ppass`, and each cell's sign-off configuration includes its own.
