@@ -76,7 +76,7 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
      - With 0.5 um lengths no kr_ppass within 35 um2 meets both its write and its read row, and a longer pull-up was thought to open a window.
      - high
      - The engine searches the pull-up's length for kr_ppass, and its geometry function draws it. A cell with no feasible point keeps its rows pending with the best figure and the evidence.
-     - ``kosmorad size --cell kr_ppass`` (report Sizing of kr_ppass, Attempts) ran its first attempt with 0.5 um lengths, whose nearest candidate at 28.967 um2 misses write by 36.4 %, and its second with the pull-up's length searched. ``tests/test_reach.py::test_each_attempt_space_stays_inside_the_area_at_its_bounds`` holds the searched bounds, and ``ppass:spec:cell_area`` in ``signoff/pending`` carries the best figure (Step 9).
+     - ``kosmorad size --cell kr_ppass`` (report Sizing of kr_ppass, Attempts) ran its first attempt with 0.5 um lengths, whose nearest candidate at 24.049 um2 writes 30.9 % short at sf_hot, -40 °C and 3.3 V, and its second with the pull-up's length searched, whose nearest at 35.999 um2 still writes 11.3 % short there. ``tests/test_reach.py::test_each_attempt_space_stays_inside_the_area_at_its_bounds`` holds the searched bounds, and ``ppass:spec:write_margin`` and ``ppass:spec:cell_area`` in ``signoff/pending`` carry the best figures (Step 9).
    * - R14
      - The drawn cell broke three foundry rules that neither sign-off deck holds. capm.10 found edges of poly, diffusion, li and met1 under the capm. The thick-oxide n+ diffusion sat 0.34 um from the n-well against the 0.43 um of hvdifftap.18 and .24. The p-tap strip ran to the edges of hvi, which hvdifftap.22 asks to enclose it by 0.18 um.
      - high
@@ -131,7 +131,7 @@ This table follows the findings R1 to R10 of the design review of the kosmorad p
      - R13's window gives its read margin only as a nominal figure. Mismatch takes it to 173.9 mV at fs and 125 °C, and along the 35 um2 edge the write at sf and -40 °C and the read at fs and 125 °C or at ff and -40 °C are never met together.
      - high
      - kr_ppass's table holds the read row at both temperatures, and its engine runs the read Monte Carlo at every corner and temperature of that table, guarding fs at 125 °C and ff at -40 °C with the others. The engine records three attempts.
-     - ``design/kr_ppass.toml`` holds the three attempts, and the report Sizing of kr_ppass gives them with the figures of ``signoff run signoff/ppass.toml`` at all ten places. The extracted point's read margin is least at fs_cold and 125 °C, 203.9 mV, and the row is met there at 37.978 um2 (Step 9).
+     - ``design/kr_ppass.toml`` holds the three attempts, and the report Sizing of kr_ppass gives them with the figures of ``signoff run signoff/ppass.toml`` at all ten places. The extracted point, 47.207 um2, meets the read row by 0.8 mV at fs_cold and 125 °C and misses the write row by 8.4 mV at sf_hot and -40 °C, and the report Pass-gate and pull-down contest of kr_ppass shows each 10 % step of either device trading the two rows (Step 9).
    * - R25
      - A sizing run with no feasible candidate ended with an error and no design point, so kr_ppass would have had no netlist, layout or bench, and its drc, lvs, pex and lef items could never have cleared.
      - high

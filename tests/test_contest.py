@@ -22,8 +22,14 @@ AGREEMENT = 0.15
 
 
 @pytest.fixture(scope="module")
-def point():
+def committed():
     return design.load(ROOT / cells.PPASS.point)
+
+
+@pytest.fixture(scope="module")
+def point(committed):
+    # Fix the sizes of the logic tests, whatever the committed point holds
+    return dataclasses.replace(committed, pass_gate=design.Device(3.04, 0.5), pull_down=design.Device(2.35, 0.5))
 
 
 @pytest.fixture(scope="module")
@@ -162,7 +168,23 @@ def test_a_cell_with_nmos_pass_gates_is_refused(tmp_path):
     assert_refused(contest.ContestError, lambda: contest.run(tmp_path, sized=cells.BASE), "nfet pass gates")
 
 
-def test_one_read_sample_and_one_write_meet_the_prediction(specification, point, tmp_path):
+def test_a_neighbour_where_the_pfet_model_jumps_is_not_run(point):
+    found = contest.variants(point)
+    skipped = contest.unmodelled(point, found)
+    assert [variant.name for variant in skipped] == ["point", "pass gate +10 %", "pass gate -10 %",
+                                                     "pull-down +10 %", "pull-down -10 %"]
+    clear = dataclasses.replace(point, pass_gate=design.Device(4.0, 0.5))
+    around = contest.variants(clear)
+    assert [variant.name for variant in contest.unmodelled(clear, around)] == ["pass gate -10 %"]
+    margins = {"point": {"tt at -40 C": 250.0}, "pass gate +10 %": {"tt at -40 C": 240.0}}
+    text = contest.report(cells.PPASS, clear, around[:2], {contest.READ: ["tt at -40 C"], contest.WRITE: ["tt at -40 C"]},
+                          {contest.READ: margins, contest.WRITE: margins},
+                          {contest.READ: 200, contest.WRITE: 400}, 40, [around[2]])
+    assert "The pass gate -10 % variant puts the pass gate at 3.6/0.5 um, where the pfet model's drive" in text
+
+
+def test_one_read_sample_and_one_write_meet_the_prediction(specification, committed, tmp_path):
+    point = committed
     # Run the study's own helpers on the committed point at one place, one seed
     conditions = dict(spice.places(specification, specification.row(contest.WRITE)))[PLACE]
     seed = specification.acceptance.montecarlo_first_seed

@@ -1,5 +1,6 @@
 """Engine runs of kr_ppass on model tables that no size within the area row meets"""
 
+import re
 import shutil
 from concurrent.futures import Future
 from pathlib import Path
@@ -138,8 +139,9 @@ def test_a_marked_point_never_replaces_a_feasible_one(tmp_path, monkeypatch):
     outcome, _ = sized(tmp_path, monkeypatch, ContestPool(read_ratio=1.2, write_ratio=1.5))
     specification = size.spec.load(tmp_path / "project", cells.PPASS.limits)
     committed = tmp_path / "kr_ppass.toml"
-    feasible = (ROOT / "design" / "kr_ppass.toml").read_text().replace(
-        'case = "least violating"\nout_of_reach = ["cell_area"]', 'case = "feasible"\nout_of_reach = []')
+    feasible = re.sub(r'case = "least violating"\nout_of_reach = \[[^\]]*\]', 'case = "feasible"\nout_of_reach = []',
+                      (ROOT / "design" / "kr_ppass.toml").read_text())
+    assert 'case = "feasible"' in feasible
     committed.write_text(feasible)
     assert_refused(optimiser.SizingError, lambda: size.replace(outcome, specification, committed),
                    "holds a feasible point", "least violating")
@@ -154,15 +156,15 @@ def test_a_feasible_point_replaces_a_marked_one(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, says", [
-    ('case = "least violating"', 'case = "nearly"', "expected one of"),
-    ('case = "least violating"\n', "", "case"),
-    ('"write sf_hot -40 C 3 V" = 0.0218', '"write sf_hot -40 C 3 V" = "some"', "write sf_hot"),
+    (r'case = "least violating"', 'case = "nearly"', "expected one of"),
+    (r'case = "least violating"\n', "", "case"),
+    (r'"write sf_hot -40 C 3 V" = [\d.]+', '"write sf_hot -40 C 3 V" = "some"', "write sf_hot"),
 ])
 def test_a_garbled_record_is_refused(tmp_path, old, new, says):
     path = tmp_path / "kr_ppass.toml"
     text = (ROOT / "design" / "kr_ppass.toml").read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
+    assert re.search(old, text)
+    path.write_text(re.sub(old, new, text, count=1))
     assert_refused((design.DesignError, ValueError), lambda: size.recorded(design.load(path), path), says)
 
 

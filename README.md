@@ -25,7 +25,8 @@ make test    # unit tests, after signoff extract has written the extracted cell 
 | `make views` | writes the symbols, their test schematics and the LEFs into `build/` |
 | `make verilog` | replays the pattern bench on the behavioural model of kr_miller_8x8 |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` |
-| `make crossings` | runs the cell's crossings study outside CI and writes `doc/crossings.md` once both cells' studies have run, about 34 min for kr_miller and 7 min for kr_base on 3 workers |
+| `make crossings` | runs the cell's crossings study outside CI and writes `doc/crossings.md` once the three cells' studies have run, about 34 min for kr_miller, 7 min for kr_base and 10 min for kr_ppass on 3 workers |
+| `make contest` | measures kr_ppass's read and write margins with its pass gate and pull-down 10 % wider and narrower, and writes `doc/ppass_contest.md`, about 5 min on 3 workers |
 | `make flip-rows` | finds the row count at which an opposite bit line flips a read at every corner and temperature, and writes `doc/flip_rows.md` |
 
 ## Tools
@@ -65,7 +66,7 @@ The full deck is `sky130A.lydrc` from `$PDK_ROOT/sky130A/libs.tech/klayout/drc`.
 | capm.4, capm.5 | via2 inside and beside the capm, where the plate contact is via3 | `sky130A_mr.drc` in `signoff`'s drc, on via3 |
 | hvntm.3 | hvntm around the p+ diffusion in the n-well | the own check's hvntm.3, on thick-oxide n+ diffusion |
 
-A GDS that is missing, a deck that does not run or exits with an error, and a report that is missing, cannot be read, belongs to another cell or lacks a section of any rule in the two tables all fail the command. In the `make kit-rules` run on the committed cell and its three arrays, the own check held all 12 rules on each layout. The deck took 3.8 to 5.7 s a layout and reported no foundry rule. Of its wrong rules it reported one capm.11 hit on the cell, and one capm.2b and one capm.11 hit on each array. The deck runs on the hierarchy and reports a hit once in the cell that holds it, so each hit on an array lies in its instance of kr_miller and is not counted again for every cell.
+A GDS that is missing, a deck that does not run or exits with an error, and a report that is missing, cannot be read, belongs to another cell or lacks a section of any rule in the two tables all fail the command. In the `make kit-rules` run on the committed cell and its three arrays, the own check held all 12 rules on each layout. The deck took 3.8 to 5.7 s a layout and reported no foundry rule. Of its wrong rules it reported one capm.11 hit on the cell, and one capm.2b and one capm.11 hit on each array. The deck runs on the hierarchy and reports a hit once in the cell that holds it, so each hit on an array lies in its instance of kr_miller and is not counted again for every cell. On kr_ppass the deck took 5.8 s and reported no hit of any rule, foundry or wrong.
 
 The planted faults `hvntm_cut`, `hvntm_edge`, `nwell_spacing` and `npc_enclosure` each break one of the rules above in the layout generator. Their `[[fault]]` entries run `make kit-rules CELLS=kr_miller`, so that each runs the full deck on the lone cell that its patch changes and not on every array. `npc_enclosure` pulls the npc of the poly contact on PD_L back by 20 nm on its left side, and both the own check and the deck report licon.15 at the same box.
 
@@ -196,19 +197,19 @@ The benches take the word line's levels from the design point's `[word_line]` ta
 
 ### Sizing and sign-off of kr_ppass
 
-No attempt met the table within 35 um2, and the lifted search found no candidate that meets the guarded rows at every supply either. The engine therefore wrote the least-violating candidate, a 3.04 um pass gate, a 2.35 um pull-down and a 0.43/1.185 um pull-up, drawn 5.520 x 6.880 um, 37.978 um2 a bit. The report Sizing of kr_ppass, in `doc/`, gives the run, its three attempts and the contest between read and write that keeps the cell out of reach.
+No attempt met the table within 35 um2, and the lifted search found no candidate up to 80 um2 that meets every guarded row either. The engine therefore wrote the least-violating candidate, a 2.14 um pass gate, a 1.67 um pull-down and a 0.555/2.61 um pull-up, drawn 8.370 x 5.640 um, 47.207 um2 a bit. The report Sizing of kr_ppass, in `doc/`, gives the run, its three attempts and the contest between read and write that keeps the cell out of reach.
 
-`signoff run signoff/ppass.toml` passes drc, lvs and pex of that cell and meets every margin row after extraction. Its verdict is open on the cell_area row alone, which stays in `signoff/pending`. These are its worst figures, and `make agree` found all 50 places within 15 % of their prediction, the widest gap 8.0 % on the read margin at ss_hot and 125 °C.
+`signoff run signoff/ppass.toml` passes drc, lvs and pex of that cell. Its verdict fails on the write_margin and cell_area rows, which stay in `signoff/pending` as out of reach. These are its worst figures, and `make agree` found all 50 places within 15 % of their prediction, the widest gap 9.3 % on the read margin at ss_hot and 125 °C.
 
 | Row | Limit | Measured | Corner and temperature |
 |---|---|---|---|
-| hold_snm | at least 600 mV | 705.6 mV | sf_hot, 125 °C |
-| read_snm | at least 200 mV, mean less 3 sigma of 40 samples | 203.9 mV | fs_cold, 125 °C |
-| write_margin | at least 400 mV | 538.0 mV | ss_hot, -40 °C |
-| qcrit_q, qcrit_qb (stretch) | at least 25 fC | 40.0 fC | ss_hot and sf_hot, 125 °C |
-| cell_area | at most 35 um2 | 37.978 um2 | bounding box |
+| hold_snm | at least 600 mV | 672.5 mV | sf_hot, 125 °C |
+| read_snm | at least 200 mV, mean less 3 sigma of 40 samples | 200.8 mV | fs_cold, 125 °C |
+| write_margin | at least 400 mV | 391.6 mV, not met | sf_hot, -40 °C |
+| qcrit_q, qcrit_qb (stretch) | at least 25 fC | 42.11 fC | ss_hot, 125 °C |
+| cell_area | at most 35 um2 | 47.207 um2, not met | bounding box |
 
-At sf_hot and 125 °C kr_ppass holds 40.0 fC, kr_miller 40.31 fC and kr_base 17.66 fC. The large pass gate and pull-down of kr_ppass load its storage nodes, so it reaches kr_miller's charge without a MIM, at 2.1 times kr_miller's area.
+At sf_hot and 125 °C kr_ppass holds 42.34 fC, kr_miller 40.31 fC and kr_base 17.66 fC. The large pass gates and pull-downs of kr_ppass load its storage nodes, so it passes kr_miller's charge without a MIM, at 2.6 times kr_miller's area.
 
 ## Sizing engine
 
@@ -240,6 +241,14 @@ The objective is the drawn area from the geometry function. A candidate that mis
 | lone-cell write time | at most 1.2 ns at ss_hot, which leaves 0.3 ns of the 1.5 ns row for the 8x8 word line |
 
 The guard band of each row is its worst gap in the last agreement run, rounded up to 0.5 % and at least 2 %, from `design/guard_band.toml`, which `kosmorad agree --guard` writes. Without that file the guard band is the 15 % agreement limit.
+
+The engine runs no candidate with a pfet in one of the windows below, and counts it as a failed run. Near these bin edges the kit's combined library gives a drive per width that no device has, and a search finds such a size and rides it. At 3.05/0.5 um and ff, -40 °C the pfet's Idsat per um is 12 times that at 4.1/0.5 um. A window holds a size whose drive per width differs by more than 5 % from the mean of the widths 0.3 um either side, or by more than 3 % from the line between 1.9 and 4.1 um. It was measured with ngspice at tt, ff and sf at -40 °C and at fs and ss at 125 °C, on a width step of 0.01 to 0.02 um. The nfet showed no such window. `kosmorad.devices.PFET_MODEL_WINDOWS` holds them, and a unit test runs the kit again inside the first window and past its length.
+
+| pfet width (um) | pfet length (um) |
+|---|---|
+| 2.30 to 3.70 | 0.50 to 0.525 |
+| 0.72 to 1.36 | 0.78 to 3.00 |
+| 0.72 to 3.20 | 1.90 to 2.10 |
 
 ### Monte Carlo and the predicted figures
 
@@ -519,7 +528,7 @@ CI writes the datasheet again into `build/datasheet/` after its own `signoff run
 
 ## Crossings study
 
-`make crossings` runs each row of kr_miller and the shortest benches of its arrays once at the crossings that the supply and temperature ranges allow, `make crossings CELL=kr_base` does the same for kr_base, and each writes the report Crossings study of kr_miller, its arrays and kr_base, in `doc/`, once both studies have run. CI does not run it. `signoff/crossings.toml` includes `signoff/miller.toml` and adds 22 corners. Each process corner runs at 3.0 V and 3.6 V and at -40 °C and 125 °C, with the R and C corner that the table gives that process. sf at 125 °C with high R and C and fs at -40 °C with low R and C set the passives against the devices. The study has four parts, and it copies what each `signoff` command leaves into `build/crossings/` before the next command empties that folder.
+`make crossings` runs each row of kr_miller and the shortest benches of its arrays once at the crossings that the supply and temperature ranges allow, `make crossings CELL=kr_base` and `make crossings CELL=kr_ppass` do the same for the other two cells, and each writes the report Crossings study of kr_miller, its arrays, kr_base and kr_ppass, in `doc/`, once the three studies have run. CI does not run it. `signoff/crossings.toml` includes `signoff/miller.toml` and adds 22 corners. Each process corner runs at 3.0 V and 3.6 V and at -40 °C and 125 °C, with the R and C corner that the table gives that process. sf at 125 °C with high R and C and fs at -40 °C with low R and C set the passives against the devices. The study has four parts, and it copies what each `signoff` command leaves into `build/crossings/` before the next command empties that folder.
 
 | Part | Command | What it covers |
 |---|---|---|
@@ -561,6 +570,18 @@ These are kr_base's worst figures. Both cells have the same transistors, and the
 | qcrit_q, qcrit_qb (stretch) | 15.86 fC | sf, 3.0 V, 125 °C | -9.14 fC |
 
 With the wiring at 0.85, kr_base's critical charge at sf, 3.0 V and 125 °C fell 4.0 % to 15.23 fC, and at 1.15 it rose 3.9 % to 16.48 fC. Without a MIM the kit's R and C corners move nothing in kr_base, so the wiring scale is the only parasitic spread that it sees.
+
+kr_ppass's study runs from `signoff/ppass_crossings.toml` in the same way and keeps its runs in `build/crossings/kr_ppass/`. `kosmorad crossings --cell kr_ppass --workers 3`, on the working tree that became the commit adding kr_ppass, took 271 s for the run part, 331 s for the read part and 8 s for the wiring. It found the read and write margins short at 3.0 V, so `kosmorad:study:crossings` stays in `signoff/pending`. These are kr_ppass's worst figures.
+
+| Row | Worst over the crossings | Place | Margin |
+|---|---|---|---|
+| hold_snm | 644.5 mV | sf, 3.0 V, 125 °C | 44.5 mV |
+| read_snm | 198.0 mV | fs, 3.0 V, 125 °C | -2.0 mV, not met |
+| write_margin | 282.8 mV | sf, 3.0 V, -40 °C | -117.2 mV, not met |
+| qcrit_q, qcrit_qb (stretch) | 37.97 fC | ss, 3.0 V, 125 °C | 12.97 fC |
+| cell_area | 47.21 um2 | bounding box | -12.21 um2, not met |
+
+The write falls 109 mV from its sign-off figure at sf and -40 °C when the supply drops to 3.0 V, as the sizing run's guarded write at 3.0 V foresaw. With the wiring at 0.85, kr_ppass's critical charge at sf, 3.0 V and 125 °C fell 3.5 % to 36.95 fC, and at 1.15 it rose 3.5 % to 39.61 fC.
 
 ## Continuous integration
 
@@ -606,7 +627,7 @@ The package keeps what every stage reads at its top and groups the rest by stage
 | `kosmorad/sizing/` | the hand equations, the first cut, the evaluation netlist, the batch decks and their worker pool, the optimiser, the Monte Carlo, the drawable capacitors and the sizing run |
 | `kosmorad/benches/` | the bench decks, the bench runner and the butterfly margin |
 | `kosmorad/layout/` | the laygo2 technology, the geometry functions, the generators of the three bit cells and of the arrays, the GDS writer, the kit-rule check and the run of the kit's full deck |
-| `kosmorad/studies/` | the agreement study, the benchmark, the pull-down search, the schematic row check, the time-step check, the lumped word line and the crossings study |
+| `kosmorad/studies/` | the agreement study, the benchmark, the pull-down search, the schematic row check, the time-step check, the lumped word line, the crossings study and the read and write contest of kr_ppass |
 | `kosmorad/reduced/` | the dummy wiring, the pass-gate terminal runs, the model generator, the reduced bench and the flip-row study |
 | `kosmorad/views/` | the symbol and LEF writers, the replay of the pattern bench on the behavioural model, and the datasheet with its plots |
 

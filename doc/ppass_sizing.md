@@ -21,45 +21,60 @@ The first-cut equations hold nMOS pass gates only, so the run starts from the wi
 
 Each attempt is a search of 300 evaluations within the 35 um2 area row, started from the nearest candidate of the attempt before it. A candidate whose drawn area passes the row misses it as one more shortfall. The search bounds of every variable come from the area row through the cell's geometry function. Where no attempt is feasible, one more search of 300 evaluations runs with the area bound lifted to 80 um2.
 
+The engine runs no candidate with a pfet where the kit's model drive jumps near a bin edge (README, Search). The first sizing run, made before the engine knew those windows, chose a 3.04/0.5 um pass gate at 37.98 um2, right in the first window. There the pfet model gives up to 12 times the drive per width of a 4.1 um device, at ff and -40 °C, and that point drew its write margin from the model, not from its sizes. The run below replaces it.
+
 ## Attempts
 
-`kosmorad size --cell kr_ppass --workers 6` ran on the working tree that became the commit adding kr_ppass. It took 3145 s for 1175 distinct candidates, and its records are in `design/kr_ppass.toml`. The sizes are in um, the pull-up and pass gate given as width/length where the length is not 0.5 um. The shortfalls are those of the guarded figures against their limits.
+`kosmorad size --cell kr_ppass --workers 7` ran on the working tree that became the commit adding kr_ppass. The engine took 2309 s for 1176 distinct candidates, and its records are in `design/kr_ppass.toml`. The sizes are in um, the pull-up given as width/length where its length is not 0.5 um. The shortfalls are those of the guarded figures against their limits, the largest first.
 
 | Attempt | Space | Evaluations | Nearest candidate | Area (um2) | Shortfalls |
 |---|---|---|---|---|---|
-| 1 | all lengths 0.5 um | 300 | pass gate 3.11, pull-down 2.41, pull-up 0.43 | 28.967 | write 36.4 % at sf_hot, -40 °C, 3.0 V, write 13.6 % at ss_hot, -40 °C, 3.0 V, read 6.0 % at ff_cold, -40 °C, 3.6 V |
-| 2 | the pull-up's length searched | 280 | pass gate 3.03, pull-down 2.305, pull-up 0.425/1.205 | 38.086 | area 8.8 %, read up to 7.7 % at fs_cold, 125 °C, write 1.1 % at sf_hot, -40 °C, 3.0 V |
-| 3 | the pass gate's length searched too | 300 | pass gate 3.04, pull-down 2.35, pull-up 0.43/1.185 | 37.978 | area 8.5 %, write 2.2 % at sf_hot, -40 °C, 3.0 V |
+| 1 | all lengths 0.5 um | 300 | pass gate 2.275, pull-down 1.71, pull-up 0.42 | 24.049 | write 54.7 % at sf_hot, -40 °C, 3.0 V and 30.9 % at 3.3 V, read up to 10.3 % at fs_cold, 125 °C, and five more write places |
+| 2 | the pull-up's length searched | 280 | pass gate 1.85, pull-down 1.45, pull-up 0.47/1.86 | 35.999 | write 36.3 % at sf_hot, -40 °C, 3.0 V and 11.3 % at 3.3 V, area 2.9 % |
+| 3 | the pass gate's length searched too | 300 | the same as attempt 2 | 35.999 | the same as attempt 2 |
 
-With all lengths at 0.5 um the nearest candidate fits the row with 6 um2 to spare, but it writes 36 % short. Attempts 2 and 3 close the write by lengthening the pull-up, which weakens the device that holds the falling node, and that length costs the height that takes them over 35 um2. No attempt found a candidate within the row, so the engine lifted the area bound. The lifted search found no candidate up to 80 um2 that meets the guarded rows at 3.0 V as well, so it wrote attempt 3's nearest candidate as the least-violating one. Its 300 evaluations are a small search, and they do not show that no cell up to 80 um2 meets those rows.
+With all lengths at 0.5 um the nearest candidate fits the row with 11 um2 to spare, but it writes 31 % short at 3.3 V and reads short at fs_cold and 125 °C. Attempt 2 closes most of the write by lengthening the pull-up, which weakens the device that holds the falling node, and that length costs the width that takes it just over 35 um2. Attempt 3 found no pass-gate length better than 0.5 um, since a longer pass gate weakens the write that binds. No attempt found a candidate within the row, so the engine lifted the area bound. The lifted search found no candidate up to 80 um2 that meets every guarded row, so it wrote the least-violating candidate. Its 300 evaluations are a small search, and they do not show that no cell up to 80 um2 meets those rows.
 
 ## The point
 
-`design/kr_ppass.toml` holds the case "least violating" and marks the table's cell_area row out of reach, because the point's predicted figures miss no other row at the table's own places. The point is a 3.04/0.5 um pass gate, a 2.35/0.5 um pull-down and a 0.43/1.185 um pull-up, drawn 5.520 x 6.880 um, 37.978 um2.
+`design/kr_ppass.toml` holds the case "least violating" and marks the write_margin and cell_area rows out of reach, because its predicted write margin misses at sf_hot and -40 °C. The point is a 2.14/0.5 um pass gate, a 1.67/0.5 um pull-down and a 0.555/2.61 um pull-up, drawn 8.370 x 5.640 um, 47.207 um2.
 
 `signoff run signoff/ppass.toml`, run on that working tree with the extraction that `make build extract` wrote, passed drc, lvs and pex and gave these figures on the extracted cell.
 
 | Place | Hold (mV) | Read, mean less 3 sigma (mV) | Write (mV) |
 |---|---|---|---|
-| tt, -40 °C | 995.0 | 432.8 | 714.2 |
-| tt, 125 °C | 822.2 | 293.7 | 1027.0 |
-| ss_hot, -40 °C | 1043.9 | 494.5 | 538.0 |
-| ss_hot, 125 °C | 869.4 | 305.9 | 811.2 |
-| ff_cold, -40 °C | 944.8 | 461.6 | 568.5 |
-| ff_cold, 125 °C | 773.8 | 278.6 | 879.9 |
-| sf_hot, -40 °C | 876.2 | 482.0 | 597.4 |
-| sf_hot, 125 °C | 705.6 | 366.0 | 978.2 |
-| fs_cold, -40 °C | 1109.7 | 358.2 | 853.0 |
-| fs_cold, 125 °C | 934.7 | 203.9 | 1133.3 |
+| tt, -40 °C | 972.6 | 482.8 | 567.0 |
+| tt, 125 °C | 796.3 | 293.2 | 864.5 |
+| ss_hot, -40 °C | 1024.8 | 489.9 | 555.8 |
+| ss_hot, 125 °C | 848.6 | 298.7 | 834.4 |
+| ff_cold, -40 °C | 918.5 | 471.5 | 582.2 |
+| ff_cold, 125 °C | 742.9 | 284.9 | 902.3 |
+| sf_hot, -40 °C | 846.7 | 560.3 | 391.6 |
+| sf_hot, 125 °C | 672.5 | 369.1 | 733.9 |
+| fs_cold, -40 °C | 1094.8 | 382.9 | 753.8 |
+| fs_cold, 125 °C | 916.7 | 200.8 | 1024.9 |
 
-Every margin row is met, the read row by 3.9 mV at fs_cold and 125 °C, and the only row missed is the area, by 2.98 um2. The critical charge is 40.0 fC at sf_hot and 125 °C on both nodes. `make agree` holds every predicted place within 15 % of these figures, with worst gaps of 4.0 % on hold, 8.0 % on read and 7.8 % on write. Those gaps are wider than the guard bands that the run used, so you should take the guard bands from this agreement before a further sizing run.
+The hold row is met everywhere. The read row is met by 0.8 mV at fs_cold and 125 °C, and the write row is missed by 8.4 mV at sf_hot and -40 °C. The critical charge is at least 42.11 fC, at ss_hot and 125 °C. `make agree` holds every predicted place within 15 % of these figures, with worst gaps of 3.4 % on hold, 9.3 % on read and 3.7 % on write. At fs_cold and 125 °C the read was predicted 3.0 % high, more than its 2 % guard band, so you should take the guard bands from this agreement before a further sizing run.
 
 ## The read and write contest
 
-In a read, WLB falls to 0 V with both bit lines at vdd, and the pass gate raises the node that stores 0 against its pull-down. The read margin therefore grows with the pull-down over the pass gate. In a write, BL is at 0 V, and the pass gate of that side can pull Q only down to about its threshold voltage, so it needs to beat the pull-up of Q far enough for the other inverter to trip. The pass gate of the other side helps by raising QB against its pull-down, which is the read's contest run the other way. A wider pass gate therefore buys write margin and costs read margin, and a wider pull-down does the reverse. Only a weaker pull-up moves the write without the read, and a longer pull-up is the one way to weaken it at the least width, which costs height.
+In a read, WLB falls to 0 V with both bit lines at vdd, and the pass gate raises the node that stores 0 against its pull-down. The read margin therefore grows with the pull-down over the pass gate. In a write, BL is at 0 V, and the pass gate of that side can pull Q only down to about its threshold voltage, so it needs to beat the pull-up of Q far enough for the other inverter to trip. The pass gate of the other side helps by raising QB against its pull-down, which is the read's contest run the other way. A wider pass gate therefore buys write margin and costs read margin, and a wider pull-down does the reverse. Only a weaker pull-up moves the write without the read, and a longer pull-up is the one way to weaken it at a small width, which costs area.
 
-The corners show the same split. The kit's fs section gives slow nMOS and fast pMOS, so a strong pass gate meets a weak pull-down, and the read is worst at fs_cold at 125 °C. At sf_hot and -40 °C the pass gate is slow and the pull-down fast, and the write is closest to its limit there once the supply falls to 3.0 V, which is where every attempt misses.
+The corners show the same split. The kit's fs section gives slow nMOS and fast pMOS, so a strong pass gate meets a weak pull-down, and the read is worst at fs_cold and 125 °C. At sf_hot and -40 °C the pass gate is slow and the pull-down fast, and the write is worst there.
+
+The report Pass-gate and pull-down contest of kr_ppass measures the point with each of its two contested devices 10 % wider or narrower, on the schematic at the ten places, with `kosmorad contest --cell kr_ppass --workers 3` on the same working tree. These are the worst figures of each variant.
+
+| Variant | Worst read (mV) | Worst write (mV) |
+|---|---|---|
+| the point | 207.1 | 389.5 |
+| pass gate 1.925 um | 293.4 | 316.3 |
+| pull-down 1.835 um | 287.6 | 330.3 |
+| pull-down 1.505 um | 111.4 | 455.5 |
+
+The read is worst at fs_cold and 125 °C and the write at sf_hot and -40 °C in every variant. Narrowing the pull-down by 10 % buys 66 mV of write for 96 mV of read, so the 10.5 mV that the point's write lacks on the schematic would cost about 15 mV of read, which has 7 mV to spare. The pass gate 10 % wider, 2.355 um, lies in the pfet model's first window, so the study does not run it.
 
 ## Open items
 
-The cell_area row stays in `signoff/pending` with the best figure, 37.98 um2, and a pointer to this report. It leaves the list when a drawn kr_ppass within 35 um2 meets its table.
+The write_margin and cell_area rows stay in `signoff/pending` with their best figures and a pointer to this report. They leave the list when a drawn kr_ppass meets its table.
+
+The report Crossings study of kr_miller, its arrays, kr_base and kr_ppass runs the point at 3.0 and 3.6 V as well. There the write falls to 282.8 mV at sf, 3.0 V and -40 °C and the read to 198.0 mV at fs, 3.0 V and 125 °C, so `kosmorad:study:crossings` stays open too.
