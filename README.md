@@ -585,18 +585,19 @@ The write falls 109 mV from its sign-off figure at sf and -40 °C when the suppl
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, runs the unit tests, predicts the figures of both committed design points again, builds and extracts every view, runs the kit-rule check, `signoff run signoff/miller.toml` and `signoff run signoff/base.toml`, holds the predicted figures of both cells to their sign-off, writes the datasheet again and holds it to the committed one, and prints `signoff/pending`. It keeps the status of each check and prints the seconds since its start at each stage. A fresh clone of the commit that ran the crossings study on kr_base passed it with an empty HOME under `taskset -c 0,1` in 1558 s, with nothing else running on the machine.
+`.ci/run` installs what it uses, runs the unit tests, predicts the figures of the three committed design points again, builds and extracts every view, runs the kit-rule check, `signoff run` of `signoff/miller.toml`, `signoff/base.toml` and `signoff/ppass.toml`, holds the predicted figures of each cell to its sign-off, writes the datasheet again and holds it to the committed one, and prints `signoff/pending`. It keeps the status of each check and prints the seconds since its start at each stage. A fresh clone of the commit that added kr_ppass passed it with an empty HOME in 1286 s on all 8 cores and in 2415 s under `taskset -c 0,1`, each run with nothing else running on the machine. These are the stages of the run on 2 cores.
 
 | Stage | Time |
 |---|---|
-| system and Python packages | 27 s |
-| unit tests, 789 of them | 197 s |
-| prediction of both design points | 106 s |
-| build and extraction | 26 s |
-| kit rules | 25 s |
-| `signoff run` of kr_miller, of which spec 472 s and faults 506 s | 980 s |
-| `signoff run` of kr_base, of which spec 83 s and faults 98 s | 181 s |
-| agreement and datasheet | 16 s |
+| system and Python packages | 41 s |
+| unit tests, 907 of them | 300 s |
+| prediction of the three design points | 235 s |
+| build and extraction | 42 s |
+| kit rules | 35 s |
+| `signoff run` of kr_miller, of which spec 584 s and faults 672 s | 1257 s |
+| `signoff run` of kr_base, of which spec 105 s and faults 141 s | 246 s |
+| `signoff run` of kr_ppass, of which spec 236 s | 237 s |
+| agreement and datasheet | 22 s |
 
 The slowest unit tests are the lumped flip-row check (23 s), the two dummy-column runs on the extracted 16x16 (19 and 18 s) and the capacitor search of the sizing engine (13 s). In the faults check `signoff` runs the pattern row of the dead_cell fault at five corners one after another.
 
