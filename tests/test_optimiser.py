@@ -324,7 +324,7 @@ def test_the_first_population_holds_the_start_inside_the_bounds():
     members = optimiser.first_population(START, 30, seed=1)
     assert members.shape == (30, 3)
     assert list(members[0]) == START.steps()
-    for column, (low, high) in zip(members.T, optimiser.bounds_in_steps()):
+    for column, (low, high) in zip(members.T, optimiser.WIDTHS.steps()):
         assert column.min() >= low and column.max() <= high
 
 

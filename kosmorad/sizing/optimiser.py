@@ -105,6 +105,9 @@ class Space:
 
 WIDTHS = Space("widths", DEVICES, tuple(BOUNDS_UM[name] for name in DEVICES))
 
+# Every variable, unbounded, to order candidates by all their steps
+ALL = Space("all", VARIABLES, ())
+
 
 def design_point(cell: str, candidate: Candidate, capm: tuple[float, float] | None) -> design.DesignPoint:
     """The design point of a candidate with its capm, if any"""
@@ -492,10 +495,6 @@ class Progress:
         return self.unchanged >= STALL_GENERATIONS
 
 
-def bounds_in_steps(space: Space = WIDTHS) -> list[tuple[int, int]]:
-    return space.steps()
-
-
 def first_population(start: Candidate, size: int, seed: int, space: Space = WIDTHS) -> numpy.ndarray:
     """The start and members drawn around it, on the grid and inside the bounds"""
     generator = numpy.random.default_rng(seed)
@@ -640,7 +639,7 @@ def finalists(evaluations: list[Evaluation], headroom, count: int = FINALISTS) -
     """The smallest feasible candidates, the one with the most headroom first among equal areas"""
     feasible = [result for result in evaluations if result.feasible]
     feasible.sort(key=lambda result: (round(result.area_um2, 6), -headroom(result),
-                                      result.candidate.steps(Space("all", VARIABLES, ()))))
+                                      result.candidate.steps(ALL)))
     return feasible[:count]
 
 
@@ -648,10 +647,6 @@ def finalists(evaluations: list[Evaluation], headroom, count: int = FINALISTS) -
 FEASIBLE = "feasible"
 AREA_LIFTED = "area lifted"
 LEAST_VIOLATING = "least violating"
-
-# Rows of the table that each constraint stands for
-ROW_OF = {"hold": "hold_snm", "read": "read_snm", "write": "write_margin", "qcrit": "qcrit_q", "capacitor": "qcrit_q",
-          "flip": "write_time", AREA: "cell_area"}
 
 
 @dataclass
@@ -671,14 +666,6 @@ class Reach:
     attempts: list[Attempt]
     case: str
     chosen: Evaluation
-    lifted: Search | None = None
-
-    def missed_rows(self) -> list[str]:
-        """Rows that the chosen candidate misses, in the table's order of ROW_OF"""
-        missed = {ROW_OF[key.split(" ")[0]] for key in self.chosen.shortfalls}
-        if self.case == AREA_LIFTED:
-            missed.add(ROW_OF[AREA])
-        return [row for row in ROW_OF.values() if row in missed]
 
 
 def within(candidate: Candidate, space: Space) -> bool:
@@ -689,7 +676,7 @@ def within(candidate: Candidate, space: Space) -> bool:
 def _best(results, area_bound_um2: float | None) -> Evaluation | None:
     """The least objective of some evaluations against an area bound"""
     held = [bounded(result, area_bound_um2) for result in results]
-    return min(held, key=lambda result: (result.objective, result.candidate.steps(Space("all", VARIABLES, ()))),
+    return min(held, key=lambda result: (result.objective, result.candidate.steps(ALL)),
                default=None)
 
 
@@ -726,8 +713,8 @@ def reach(engine: Engine, start: Candidate, spaces: list[Space], area_um2: float
     begin = _best(engine.cache.values(), LIFTED_AREA_UM2)
     log(f"size: nothing meets the table within {area_um2:g} um2, searching up to {LIFTED_AREA_UM2:g} um2 "
         f"from {begin.candidate.label()}")
-    lifted = search(engine.evaluate_many, begin.candidate, seed=seed, budget=lifted_budget, log=log,
-                    space=spaces[-1], required=False)
+    search(engine.evaluate_many, begin.candidate, seed=seed, budget=lifted_budget, log=log, space=spaces[-1],
+           required=False)
     best = _best(list(engine.cache.values()), LIFTED_AREA_UM2)
     case = AREA_LIFTED if best.feasible else LEAST_VIOLATING
-    return Reach(attempts, case, best, lifted)
+    return Reach(attempts, case, best)

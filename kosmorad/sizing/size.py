@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import cells, design, render, spec
-from ..devices import GRID_UM, LENGTH_UM, MIN_WIDTH_UM
+from ..devices import GRID_UM, MIN_WIDTH_UM
 from ..kit import SimulationError
 from ..layout.geometry import GeometryError
 from . import batch, equations, evaluation, firstcut, montecarlo, optimiser

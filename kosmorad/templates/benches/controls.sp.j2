@@ -8,7 +8,7 @@ option temp=$&{{ temperature }}{% endif %}{% endmacro %}
 
 {% macro butterfly(prefix="", temperature="", values={}) -%}
 {{ setup(values, temperature) }}
-* force Q and then QB through its port, kosmorad.benches.butterfly fitting the squares
+* write both curves for kosmorad.benches.butterfly, which takes the largest square of the smaller lobe
 * sweep Q, read QB
 alter rforce_q = 1m
 dc vforce_q 0 $&supply {{ step_v }}
